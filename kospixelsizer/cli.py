@@ -44,6 +44,13 @@ def layout(arguments):
         print(f"layout {out / (name + '.gds')}: {x1 - x0:.2f} um x {y1 - y0:.2f} um")
 
 
+def vectors(arguments):
+    from .vectors import FILES
+    for path, make in FILES.items():
+        Path(path).write_text(make())
+        print(f"vectors {path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kospixelsizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -55,6 +62,8 @@ def main(argv=None):
         command.add_argument("--sizes", default=str(sizes_file.DEFAULT))
         command.add_argument("--out", default=folder)
         command.set_defaults(function=function, known=tuple(choices))
+    command = commands.add_parser("vectors")
+    command.set_defaults(function=vectors, cells=[], known=())
     arguments = parser.parse_args(argv)
     unknown = [cell for cell in arguments.cells if cell not in arguments.known]
     if unknown:

@@ -1,0 +1,38 @@
+# ==========================================================================
+# Makefile   kospixelsizer flow on the committed sizes
+# ==========================================================================
+
+SHELL  := bash
+PYTHON ?= python3
+VENV   := .venv
+TOOL   := $(VENV)/bin/kospixelsizer
+CONFIG := signoff/column.toml
+
+# Each recipe prints its own time, so CI logs show where the minutes go.
+TIMED = start=$$SECONDS; $(1); status=$$?; echo "== $@: $$((SECONDS - start)) s"; exit $$status
+
+.PHONY: all netlist layout vectors signoff test clean
+
+all: signoff
+
+$(TOOL): pyproject.toml
+	@$(call TIMED,$(PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]' && touch $(TOOL))
+
+netlist: | $(TOOL)
+	@$(call TIMED,$(TOOL) netlist)
+
+layout: | $(TOOL)
+	@$(call TIMED,$(TOOL) layout)
+
+vectors: | $(TOOL)
+	@$(call TIMED,$(TOOL) vectors)
+
+signoff: netlist layout
+	@$(call TIMED,signoff run $(CONFIG))
+
+test: | $(TOOL)
+	@$(call TIMED,$(VENV)/bin/python -m pytest -q)
+	@$(MAKE) --no-print-directory all
+
+clean:
+	rm -rf build

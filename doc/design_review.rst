@@ -1,0 +1,303 @@
+.. ==========================================================================
+   design_review.rst   failing cases of the pixel column and their fixes
+   ==========================================================================
+
+=====================
+Design review table
+=====================
+
+The kospixelsizer pixel senses charge on a TopMetal2 electrode with a
+charge-sensitive amplifier (CSA) and compares the CSA output with a global
+threshold. A hit enters a priority chain that gives the seven-line address bus
+of the 64-row column to the hit row nearest row 0. The column readout unit
+waits for the bus to settle, latches the row address and answers with COL_RST,
+which resets the CSA of that row and frees the bus. In normal operation one
+charge therefore gives one hit, one readout and one reset.
+
+The plan of this design (kospixelsizer architecture) was examined twice. The
+failing cases of Design review of the plan were found by reading the plan,
+working cases by hand and running short ngspice decks on proxy circuits sized
+from the plan, and no requirement was eased by their fixes. The three cases of
+Cases from a second review of the plan concern the handover of the bus and the
+end of the reset.
+
+
+1 Findings of the plan review
+=============================
+
+The table below holds the eleven findings of Design review of the plan and the
+case noted there under "Also seen" (row A). The Plan column gives the section
+of kospixelsizer architecture that the case concerns. The note under "Also
+seen" carries no severity and takes that of case 1 of Section 2, which is the
+same case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 22 16 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Part that brings the test
+     - Plan
+   * - 1
+     - The Mf gate falls fast at the end of a reset and its charge lifts OUT
+       by about the signal of 1 fC. The pixel either fires after every reset
+       or misses the hit.
+     - serious
+     - Mf at the kit minimum and outside the optimiser. VRST of about 2 V and
+       a current-starved release over at least 200 ns. A pedestal hand
+       equation and the new row reset_pedestal.
+     - The hit bench at every corner and crossing, printing the pedestal and
+       counting one readout (single_hit, reset_pedestal).
+     - the hit bench, with the pixel layout, and the crossings run
+     - 2.2
+   * - 2
+     - A falling bus line drives its pull-up out of saturation, which draws
+       charge from VBP, shared with the CSA loads. Unhit OUTs rise and other
+       rows fire, again at each readout.
+     - serious
+     - Pull-ups on their own bias line VBPU with their own master. VBP
+       decoupled at the bus end.
+     - The busread bench counts one readout of the column for a hit in row 0
+       (column_single_hit) and prints the largest unhit OUT excursion
+       (bus_disturb).
+     - the busread bench, with the column layout
+     - 2.5
+   * - 3
+     - With a fixed FB_VREF the feedback time constant runs from nanoseconds
+       (fast, hot) to seconds (slow, cold), and a fixed VTH drifts off the
+       baseline. The CI corners hide this and the crossings show it.
+     - serious
+     - VFB from a replica of the input device and Mf in the bias cell. Each
+       bench sets VTH from its own baseline.
+     - The csa bench prints the time constant (feedback_tau). All pixel
+       benches run at the crossings.
+     - the csa bench, with the bias cell and the pixel layout, and the
+       crossings run
+     - 2.2, 2.8
+   * - 4
+     - A supply ramp with MASK high lets OUT reach the rail before Mf has
+       charged IN. HIT grounds the Mf gate and the pixel stays latched on a
+       charge that never came.
+     - moderate
+     - MASK held low until the CSA has settled.
+     - The hit bench ramps the supplies with MASK low and prints the settling
+       time (startup).
+     - the hit bench, with the pixel layout
+     - 2.2
+   * - 5
+     - The device tables stop below the biases of the CSA load and the
+       switches at ff_cold, and VSB is not interpolated. A failed lookup
+       reaches SLSQP as a traceback.
+     - serious
+     - Sweeps to 3.6 V, VSB to 2.2 V and interpolated. Range errors name the
+       device, the corner and the request.
+     - Unit tests: lookups at VSD 2.95 V and VGS 3.6 V pass, one at 3.7 V
+       fails and names the range, and an optimisation that leaves the tables
+       reports it without a traceback.
+     - the device tables and the optimiser
+     - 3.1, 3.3
+   * - 6
+     - A quarter of the width of a kit-minimum pull-down cannot be drawn.
+       The fault build fails or loses its figure, which counts as a crash.
+     - moderate
+     - The fault keeps the minimum width and takes four times the length.
+       Fault builds run only the netlist and layout steps.
+     - The fault narrowed_bus_pulldown run alone, in which address_valid
+       must fail with a value.
+     - the bus bench, with the column layout
+     - 4.4
+   * - 7
+     - The bus time started at HIT of row 0, an inner net that a deck cannot
+       probe under a layout fault.
+     - moderate
+     - Charge injected with MASK low and the hit started by the MASK edge at
+       the column port.
+     - As finding 6.
+     - the bus bench, with the column layout
+     - 2.6, 4.3
+   * - 8
+     - The trnoise source does not repeat, and at 375 pulses the fitted
+       width scatters enough that clean runs fail CI at random.
+     - serious
+     - At least 1,500 pulses, VTH steps within two sigma of the transition
+       after a coarse scan, and noise only around each pulse. The window of
+       the row is kept.
+     - 50 repetitions outside CI, with the scatter recorded.
+     - the scurve bench, with the pixel layout
+     - 4.3
+   * - 9
+     - The schematic comparison at three corners ran in CI on top of the
+       sign-off run and came to about the 60-minute limit. A fault build
+       calling make would run the sign-off inside the fault.
+     - serious
+     - CI compares predictions with the extracted figures only, and the
+       schematic comparison runs outside CI. Address valid has its own short
+       bench. Fault builds run only the netlist and layout steps.
+     - Each CI step prints its time, and each issue gives the CI time of its
+       last green run.
+     - in place, except the extracted comparison, which comes with the
+       predictions
+     - 3.4, 4.7
+   * - 10
+     - The comparator at the current left by the pixel budget is far slower
+       than comp_delay allows. Meeting it would break the 5 uA budget.
+     - moderate
+     - None in the design. The stretch row comp_delay is measured and
+       expected to be missed, with the reason in the datasheet.
+     - The comp bench at every corner.
+     - the comp bench, with the comparator
+     - 2.3
+   * - 11
+     - Rows 5 and 58 hit together and both pull the bus until PFO ripples
+       through. The lines then rise slowly through weak pull-ups and the
+       address settles late.
+     - moderate
+     - 20 uA pull-ups. Readout unit clock of 25 MHz with its four-cycle wait
+       (160 ns).
+     - The busread bench prints two_hit_ns and release_ns (two_hit_valid,
+       bus_release).
+     - the busread bench, with the column layout
+     - 2.5
+   * - A
+     - A hit that arrives between the last look of the readout unit at the
+       bus and COL_RST can be reset without being read. The plan review left
+       it to the readout unit of the next release.
+     - serious
+     - FREEZE in the priority cell, as case 1 of Section 2.
+     - As case 1 of Section 2.
+     - in place in the priority cell, and the column readout unit
+       co-simulation for FREEZE (cru_lost_hits)
+     - 2.4
+
+
+2 Cases of the second review
+============================
+
+2.1 Cases
+---------
+
+The table below holds the three cases of Cases from a second review of the
+plan. Case 3 is rated serious as well, because a short COL_RST brings back the
+pedestal of finding 1 whatever the selector is sized for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 24 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Part that brings the test
+   * - 1
+     - A row above the bus owner is hit after the readout unit has latched
+       the address and before COL_RST. It takes the bus, holds ADDREN
+       through COL_RST and is reset unread. Found to hold for the equations
+       of kospixelsizer architecture, Section 2.4.
+     - serious
+     - New column input FREEZE stops a row from taking the bus while the
+       readout unit reads it. COL_RST now only gates CSA_RST (Section 2.2).
+     - The prio bench on the extracted netlist at tt, ss_hot and ff_cold:
+       all 64 input rows (truth_rows, truth_errors) and a race in which row 5
+       is hit between the latch of row 58 and COL_RST (race_errors, held at
+       0 by row late_hit).
+     - in place in the priority cell, and the column readout unit
+       co-simulation for FREEZE (cru_lost_hits)
+   * - 2
+     - Without detector capacitance at the electrodes, ground bounce on the
+       extracted VSS rail does not reach IN as a signal, so the false hits
+       it causes stay hidden.
+     - serious
+     - Each electrode port carries 100 fF to the ideal ground of the bench,
+       not to the extracted VSS rail, in the hit, bus, busread and scurve
+       benches and in the co-simulation.
+     - The rows single_hit, reset_pedestal, column_single_hit and the
+       S-curve rows, whose pending entries carry the rule.
+     - the hit, bus, busread and scurve benches, with the pixel and column
+       layouts, and the co-simulation
+   * - 3
+     - COL_RST has no minimum width. A short pulse ends the reset while HIT
+       is still 1, so the Mf gate falls fast to VSS and injects the pedestal.
+     - serious
+     - Minimum COL_RST width longer than the slowest reset plus the
+       comparator fall at the lowest allowed threshold. The readout unit
+       model of the hit bench uses exactly this width, and the Verilog
+       readout unit must meet it.
+     - The rows single_hit and reset_pedestal, whose pending entries carry
+       the rule.
+     - the hit bench, with the CSA, selector, comparator and pixel layout,
+       and the co-simulation for the Verilog readout unit
+
+2.2 Priority logic with FREEZE
+------------------------------
+
+The fix of case 1 replaces the equations of kospixelsizer architecture,
+Section 2.4, with those below. The readout unit asserts FREEZE when AB6 falls,
+before its four-cycle wait, and releases it after COL_RST. While FREEZE is
+high, a row that does not already hold ADDREN cannot take the bus, so a late
+hit waits for the next readout instead of being reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48
+
+   * - Signal
+     - Equation
+   * - HIT
+     - COMP and MASK
+   * - ADDREN
+     - HIT and not PFI and (not FREEZE or ADDREN)
+   * - PFO
+     - PFI or ADDREN
+   * - CSA_RST
+     - ADDREN and COL_RST
+
+
+3 Status
+========
+
+The state of each part that brings a test is given below. Only the priority
+cell is built so far. Its netlist and gdstk layout are generated from one gate
+description and the sizes file, and the planted fault two_bus_drivers must
+fail spec:truth_errors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 28 22
+
+   * - Part
+     - State
+     - Findings and cases
+   * - Priority cell ``prio`` and prio bench
+     - built, clean in KLayout DRC and in LVS (Magic, netgen) under
+       ``signoff``
+     - finding A, case 1
+   * - CI step times and fault builds
+     - in place
+     - finding 9 in part
+   * - Extracted comparison
+     - not built
+     - finding 9
+   * - Device tables and optimiser
+     - not built
+     - finding 5
+   * - CSA, selector, bias cell and comparator
+     - not built
+     - findings 1, 3, 4, 10, case 3
+   * - Pixel and column layouts
+     - not built
+     - findings 1 to 4, 6 to 8, 11, cases 2 and 3
+   * - Hit, bus, busread and scurve benches
+     - not built
+     - findings 1, 2, 4, 6 to 8, 11, cases 2 and 3
+   * - Crossings run
+     - not run
+     - findings 1, 3
+   * - Column readout unit co-simulation
+     - next release
+     - finding A, cases 1 to 3

@@ -1,0 +1,50 @@
+# kospixelsizer
+
+kospixelsizer sizes a charge-sensing pixel and its 64-row column readout on IHP SG13G2, with the
+3.3 V devices sg13_hv_nmos, sg13_hv_pmos and cap_cmim. It writes the SPICE netlist and the layout of
+every cell from one sizes file, and hands both to the `signoff` command, which judges them against
+the locked specification in `signoff/column.limits.toml`.
+
+## Running it
+
+Two commands set up and run everything on a fresh machine, from the root of a clone:
+
+    make          # main job: netlists and layouts of the committed sizes, then the sign-off run
+    make test     # unit tests, then the main job
+
+`make` creates a virtual environment in `.venv` on its first run and installs the package with its
+pinned dependencies there. CI runs `bash .ci/run`, which installs the system packages it needs and
+then runs `make test` with an empty HOME.
+
+## Tools it needs
+
+The project needs these tools on PATH. None of them is installed by pip.
+
+| Tool       | Used for                                                        |
+|------------|-----------------------------------------------------------------|
+| `signoff`  | the project's sign-off: DRC, LVS, extraction and every bench     |
+| ngspice    | the benches, run by `signoff`                                    |
+| KLayout    | the kit's DRC deck, run by `signoff`                             |
+| Magic, netgen | extraction and LVS, run by `signoff`                          |
+| python3    | 3.11 or newer, for the virtual environment and the post scripts  |
+
+The IHP SG13G2 kit must be installed under `$PDK_ROOT` (default `/opt/pdk`). Only a last line of
+`SIGNOFF PASS` from `signoff run signoff/column.toml` means that the design is signed off. A last
+line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds
+every open item of the design, including the parts that are not built yet.
+
+## Layout of the repository
+
+| Path                    | Content                                                 |
+|-------------------------|---------------------------------------------------------|
+| `kospixelsizer/`        | gate descriptions, netlist and layout generators, stimulus tables |
+| `designs/`              | the sizes file                                          |
+| `benches/`              | ngspice testbenches, their stimulus tables and post scripts |
+| `signoff/`              | sign-off configuration, the locked limits and the pending list |
+| `tests/`                | pytest, with `cases/` and `faults/` (planted test bugs)  |
+| `doc/`                  | design review table and datasheets (reStructuredText)   |
+
+The plan names gdstk and the kit's KLayout PCells for the layouts. The priority cell is drawn by the
+gdstk generator alone, because its series stacks share diffusion, which the kit's single-device
+PCells do not draw. Every package that the plan names (numpy, scipy, gdstk, klayout) is served by
+the registry and pinned in `pyproject.toml`.
