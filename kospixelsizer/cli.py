@@ -9,6 +9,7 @@ from pathlib import Path
 from . import sizes as sizes_file
 from .cells import prio
 from .layout.row import RouteError
+from .tables import TableError
 
 NETLISTS = {"prio": prio.netlist}
 
@@ -51,6 +52,15 @@ def vectors(arguments):
         print(f"vectors {path}")
 
 
+def tables(arguments):
+    from . import tables as device_tables
+    chosen = None
+    if arguments.corner:
+        chosen = [device_tables.corner_by_name(name) for name in arguments.corner]
+    device_tables.build(out=arguments.out, jobs=arguments.jobs, crossings=arguments.crossings,
+                        chosen=chosen)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kospixelsizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -62,6 +72,12 @@ def main(argv=None):
         command.add_argument("--sizes", default=str(sizes_file.DEFAULT))
         command.add_argument("--out", default=folder)
         command.set_defaults(function=function, known=tuple(choices))
+    command = commands.add_parser("tables")
+    command.add_argument("--crossings", action="store_true")
+    command.add_argument("--corner", action="append")
+    command.add_argument("--jobs", type=int)
+    command.add_argument("--out", default="build/tables")
+    command.set_defaults(function=tables, cells=[], known=())
     command = commands.add_parser("vectors")
     command.set_defaults(function=vectors, cells=[], known=())
     arguments = parser.parse_args(argv)
@@ -70,7 +86,7 @@ def main(argv=None):
         parser.error(f"unknown cell {', '.join(unknown)}; known: {', '.join(arguments.known)}")
     try:
         arguments.function(arguments)
-    except (sizes_file.SizesError, RouteError) as error:
+    except (sizes_file.SizesError, RouteError, TableError) as error:
         print(f"kospixelsizer {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,160 @@
+# ==========================================================================
+# lookup.py   interpolation in the device tables
+# ==========================================================================
+
+import math
+import zipfile
+from pathlib import Path
+
+import numpy as np
+
+from .tables import OUT, QUANTITIES, TableError, corner_by_name
+
+# Quantities that scale with the width, interpolated as logarithms per um
+EXTENSIVE = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdb", "sth", "sfl")
+TINY = 1e-40
+EDGE = 1e-9
+
+
+class RangeError(TableError):
+    pass
+
+
+class Table:
+    """One device at one corner, as swept by `kospixelsizer tables`."""
+
+    def __init__(self, path, device=None, corner=None):
+        self.path = Path(path)
+        try:
+            with np.load(self.path, allow_pickle=False) as data:
+                content = {key: data[key] for key in data.files}
+        except FileNotFoundError:
+            raise TableError(f"{self.path}: no such table; run `kospixelsizer tables`") from None
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+            raise TableError(f"{self.path}: unreadable or truncated table ({error})") from None
+        needed = ("device", "corner", "length_um", "vgs", "vds", "vsb", "width_um") + QUANTITIES
+        missing = [key for key in needed if key not in content]
+        if missing:
+            raise TableError(f"{self.path}: table lacks {', '.join(missing)}")
+        self.device = str(content["device"])
+        self.corner = str(content["corner"])
+        if device is not None and self.device != device:
+            raise TableError(f"{self.path}: holds {self.device}, not {device}")
+        if corner is not None and self.corner != corner:
+            raise TableError(f"{self.path}: holds corner {self.corner}, not {corner}")
+        self.lengths = content["length_um"].astype(float)
+        self.vgs = content["vgs"].astype(float)
+        self.vds = content["vds"].astype(float)
+        self.vsb = content["vsb"].astype(float)
+        self.width = float(content["width_um"])
+        shape = (len(self.lengths), len(self.vsb), len(self.vds), len(self.vgs))
+        for name in QUANTITIES:
+            if content[name].shape != shape:
+                raise TableError(f"{self.path}: {name} has shape {content[name].shape}, "
+                                 f"expected {shape}")
+        self.grid = {}
+        for name in QUANTITIES:
+            values = content[name].astype(float)
+            if name in EXTENSIVE:
+                values = np.log(np.maximum(np.abs(values), TINY) / self.width)
+            self.grid[name] = values
+        self.gm_id = np.exp(self.grid["gm"] - self.grid["id"])
+
+    @classmethod
+    def load(cls, device, corner, folder=OUT):
+        corner_by_name(corner)
+        return cls(Path(folder) / f"{device}_{corner}.npz", device, corner)
+
+    # ----------------------------------------------------------------------
+    # Requests
+    # ----------------------------------------------------------------------
+
+    def _outside(self, quantity, value, low, high):
+        return RangeError(f"{self.device} at {self.corner}: {quantity} = {value:g} is outside "
+                          f"the swept range {low:g} to {high:g}")
+
+    def _bracket(self, axis, value, quantity, logarithmic=False):
+        low, high = float(axis[0]), float(axis[-1])
+        if not low - EDGE <= value <= high + EDGE:
+            raise self._outside(quantity, value, low, high)
+        value = min(max(value, low), high)
+        upper = int(np.searchsorted(axis, value))
+        upper = min(max(upper, 1), len(axis) - 1)
+        lower = upper - 1
+        if logarithmic:
+            share = math.log(value / axis[lower]) / math.log(axis[upper] / axis[lower])
+        else:
+            share = (value - axis[lower]) / (axis[upper] - axis[lower])
+        return ((lower, 1 - share), (upper, share))
+
+    def _corners(self, length, vds, vsb):
+        for l_index, l_weight in self._bracket(self.lengths, length, "L (um)", True):
+            for b_index, b_weight in self._bracket(self.vsb, vsb, self._name("VSB")):
+                for d_index, d_weight in self._bracket(self.vds, vds, self._name("VDS")):
+                    weight = l_weight * b_weight * d_weight
+                    if weight > 0:
+                        yield (l_index, b_index, d_index), weight
+
+    def _name(self, voltage):
+        if self.device == "pmos":
+            return {"VGS": "VSG (V)", "VDS": "VSD (V)", "VSB": "VBS (V)"}[voltage]
+        return f"{voltage} (V)"
+
+    def at_vgs(self, length, vgs, vds, vsb=0.0):
+        """Quantities per um of width at one bias; voltages are magnitudes."""
+        gate = self._bracket(self.vgs, vgs, self._name("VGS"))
+        values = {name: 0.0 for name in QUANTITIES}
+        for node, weight in self._corners(length, vds, vsb):
+            for g_index, g_weight in gate:
+                for name in QUANTITIES:
+                    values[name] += weight * g_weight * self.grid[name][node + (g_index,)]
+        return self._point(values, vgs)
+
+    def at_gm_id(self, gm_id, length, vds, vsb=0.0):
+        """Quantities per um of width where gm/ID takes the asked value."""
+        values = {name: 0.0 for name in QUANTITIES}
+        vgs = 0.0
+        for node, weight in self._corners(length, vds, vsb):
+            curve = self.gm_id[node]
+            start = int(np.argmax(curve))
+            falling = curve[start:]
+            if not falling[-1] - EDGE <= gm_id <= falling[0] + EDGE:
+                raise self._outside("gm/ID (1/V)", gm_id, float(falling[-1]), float(falling[0]))
+            # gm/ID falls with VGS past its weak-inversion peak
+            position = float(np.interp(-gm_id, -falling, np.arange(len(falling)))) + start
+            lower = min(int(position), len(curve) - 2)
+            share = position - lower
+            vgs += weight * ((1 - share) * self.vgs[lower] + share * self.vgs[lower + 1])
+            for name in QUANTITIES:
+                line = self.grid[name][node]
+                values[name] += weight * ((1 - share) * line[lower] + share * line[lower + 1])
+        return self._point(values, vgs)
+
+    def _point(self, values, vgs):
+        point = {name: float(math.exp(value) if name in EXTENSIVE else value)
+                 for name, value in values.items()}
+        point["vgs"] = float(vgs)
+        point["gm_id"] = point["gm"] / point["id"]
+        point["gm_gds"] = point["gm"] / point["gds"]
+        point["ft"] = point["gm"] / (2 * math.pi * point["cgg"])
+        return point
+
+
+# --------------------------------------------------------------------------
+# Worst corner
+# --------------------------------------------------------------------------
+
+def scaled(point, width):
+    """Absolute values of a device of the given width in um."""
+    return {name: value * width if name in EXTENSIVE else value for name, value in point.items()}
+
+
+def worst(tables, quantity, pick, request):
+    """The corner whose table gives the least ("min") or greatest ("max") value."""
+    if pick not in ("min", "max"):
+        raise ValueError(f"pick must be min or max, not {pick}")
+    if not tables:
+        raise TableError("no table to pick a worst corner from")
+    results = [(table.corner, request(table)[quantity]) for table in tables]
+    choose = min if pick == "min" else max
+    return choose(results, key=lambda result: result[1])

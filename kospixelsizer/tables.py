@@ -1,0 +1,243 @@
+# ==========================================================================
+# tables.py   batch ngspice sweeps of the 3.3 V devices
+# ==========================================================================
+
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+LIMITS    = Path("signoff/column.limits.toml")
+CROSSINGS = Path("designs/crossings.toml")
+OUT       = Path("build/tables")
+
+# --------------------------------------------------------------------------
+# Sweep points, V and um
+# --------------------------------------------------------------------------
+
+LENGTHS = {"nmos": (0.45, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0),
+           "pmos": (0.4, 0.45, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0)}
+WIDTH   = 10.0
+VGS     = tuple(round(0.025 * step, 3) for step in range(145))
+VDS     = (0.05, 0.1, 0.2, 0.4, 0.7, 1.0, 1.5, 2.0, 2.5, 3.0, 3.6)
+VSB     = (0.0, 0.5, 1.0, 1.5, 2.2)
+FLICKER_HZ = 1e3
+
+MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+
+# Operating-point outputs of the PSP model, saved at every point
+SAVED = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cgsol", "cgdol",
+         "cdb", "cjd", "sid", "sfl", "vth", "fug")
+
+# Quantities kept in a table; the capacitances include overlap and junction
+QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdb", "sth", "sfl", "vth", "fug")
+
+
+class TableError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+
+
+# --------------------------------------------------------------------------
+# Corners
+# --------------------------------------------------------------------------
+
+def read_corners(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise TableError(f"{path}: cannot read the corners ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise TableError(f"{path}: not valid TOML ({error})") from None
+    corners = []
+    for entry in data.get("corner", []):
+        try:
+            corners.append(Corner(str(entry["name"]), str(entry["process"]), float(entry["temp"])))
+        except (KeyError, TypeError, ValueError):
+            raise TableError(f"{path}: a corner lacks name, process or temp") from None
+    if not corners:
+        raise TableError(f"{path}: no [[corner]] entries")
+    return corners
+
+
+def corners(crossings=False, limits=LIMITS, crossings_file=CROSSINGS):
+    found = read_corners(limits)
+    if crossings:
+        found += read_corners(crossings_file)
+    return found
+
+
+def corner_by_name(name, limits=LIMITS, crossings_file=CROSSINGS):
+    everything = corners(False, limits)
+    if Path(crossings_file).exists():
+        everything += read_corners(crossings_file)
+    for corner in everything:
+        if corner.name == name:
+            return corner
+    raise TableError(f"corner {name} is not in {limits} nor in {crossings_file}")
+
+
+# --------------------------------------------------------------------------
+# Decks
+# --------------------------------------------------------------------------
+
+def kit_models():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    return root / "models", root / "osdi"
+
+
+def deck(device, corner):
+    models, _ = kit_models()
+    sign = 1 if device == "nmos" else -1
+    lines = [f"{device} table sweep at {corner.name}",
+             f".lib {models / 'cornerMOShv.lib'} mos_{corner.process}",
+             f".temp {corner.temp:g}",
+             ".option num_threads=1",
+             "vd d 0 0", "vg g 0 0", "vs s 0 0", "vb b 0 0"]
+    for index, length in enumerate(LENGTHS[device]):
+        lines.append(f"xm{index} d g s b {MODELS[device]} w={WIDTH:g}u l={length:g}u ng=1")
+    saved = " ".join(f"@n.xm{index}.n{MODELS[device]}[{name}]"
+                     for index in range(len(LENGTHS[device])) for name in SAVED)
+    lines += [".control", f"save {saved}", "set wr_singlescale", "set wr_vecnames"]
+    for bulk_index, vsb in enumerate(VSB):
+        lines.append(f"alter vb dc = {-sign * vsb:g}")
+        for drain_index, vds in enumerate(VDS):
+            lines.append(f"alter vd dc = {sign * vds:g}")
+            lines.append(f"dc vg 0 {sign * VGS[-1]:g} {sign * 0.025:g}")
+            lines.append(f"wrdata sweep_{bulk_index}_{drain_index}.txt {saved}")
+            lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    _, osdi = kit_models()
+    return "".join(f"osdi '{osdi / name}'\n" for name in ("psp103.osdi", "psp103_nqs.osdi"))
+
+
+# --------------------------------------------------------------------------
+# Running and reading
+# --------------------------------------------------------------------------
+
+def ngspice_version():
+    done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    match = re.search(r"ngspice-(\S+)", done.stdout)
+    if done.returncode or not match:
+        raise TableError("cannot read the ngspice version")
+    return match[1]
+
+
+def sweep(device, corner, folder):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "table.sp").write_text(deck(device, corner))
+    (folder / ".spiceinit").write_text(spiceinit())
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(folder / "ngspice.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "table.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT, env=environment)
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if re.match(r"\s*Error", line)]
+    if done.returncode or errors:
+        raise TableError(f"ngspice failed for {device} at {corner.name}: "
+                         f"{errors[0].strip() if errors else 'exit ' + str(done.returncode)}; "
+                         f"see {folder / 'ngspice.log'}")
+    return read_sweeps(device, folder)
+
+
+def read_sweeps(device, folder):
+    lengths = LENGTHS[device]
+    shape = (len(lengths), len(VSB), len(VDS), len(VGS))
+    raw = {name: np.empty(shape) for name in SAVED}
+    for bulk_index in range(len(VSB)):
+        for drain_index in range(len(VDS)):
+            path = Path(folder) / f"sweep_{bulk_index}_{drain_index}.txt"
+            try:
+                with open(path) as handle:
+                    header = handle.readline().split()
+                    data = np.loadtxt(handle, ndmin=2)
+            except (OSError, ValueError) as error:
+                raise TableError(f"{path}: cannot read the sweep ({error})") from None
+            if data.shape != (len(VGS), len(header)):
+                raise TableError(f"{path}: {data.shape} values, expected {len(VGS)} rows "
+                                 f"of {len(header)}")
+            columns = {name: index for index, name in enumerate(header)}
+            for length_index in range(len(lengths)):
+                for name in SAVED:
+                    key = f"@n.xm{length_index}.n{MODELS[device]}[{name}]"
+                    if key not in columns:
+                        raise TableError(f"{path}: no column {key}")
+                    raw[name][length_index, bulk_index, drain_index] = data[:, columns[key]]
+    # PSP reports current and threshold of a PMOS as magnitudes already
+    return {
+        "id":  raw["ids"],
+        "gm":  raw["gm"],
+        "gds": raw["gds"],
+        "gmb": raw["gmb"],
+        "cgg": raw["cgg"] + raw["cgsol"] + raw["cgdol"],
+        "cgs": raw["cgs"] + raw["cgsol"],
+        "cgd": raw["cgd"] + raw["cgdol"],
+        "cdb": raw["cdb"] + raw["cjd"],
+        "sth": raw["sid"],
+        # PSP gives the flicker density at 1 Hz with exponent EF = 1 for these models
+        "sfl": raw["sfl"] / FLICKER_HZ,
+        "vth": raw["vth"],
+        "fug": raw["fug"],
+    }
+
+
+def file_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
+
+
+def build_one(device, corner, out, version):
+    started = time.monotonic()
+    values = sweep(device, corner, Path(out) / "run" / f"{device}_{corner.name}")
+    models, osdi = kit_models()
+    files = [models / "cornerMOShv.lib", models / "sg13g2_moshv_mod.lib",
+             models / "sg13g2_moshv_parm.lib", osdi / "psp103.osdi"]
+    path = Path(out) / f"{device}_{corner.name}.npz"
+    np.savez_compressed(
+        path, device=device, corner=corner.name, process=corner.process, temp=corner.temp,
+        ngspice=version, models=np.array([f"{file} sha256:{file_digest(file)}" for file in files]),
+        width_um=WIDTH, length_um=np.array(LENGTHS[device]), vgs=np.array(VGS),
+        vds=np.array(VDS), vsb=np.array(VSB), flicker_hz=FLICKER_HZ, **values)
+    return path, time.monotonic() - started
+
+
+def build(devices=("nmos", "pmos"), chosen=None, out=OUT, jobs=None, crossings=False,
+          progress=print):
+    chosen = chosen or corners(crossings)
+    version = ngspice_version()
+    Path(out).mkdir(parents=True, exist_ok=True)
+    jobs = jobs or os.cpu_count() or 1
+    work = [(device, corner) for corner in chosen for device in devices]
+    written = []
+
+    # Each worker thread waits on one single-threaded ngspice process.
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(build_one, device, corner, out, version): (device, corner)
+                   for device, corner in work}
+        for count, future in enumerate(as_completed(futures), 1):
+            device, corner = futures[future]
+            path, seconds = future.result()
+            written.append(path)
+            progress(f"[{count}/{len(work)}] {device} at {corner.name}: {path} in {seconds:.1f} s")
+    return sorted(written)
