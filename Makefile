@@ -7,16 +7,22 @@ PYTHON ?= python3
 VENV   := .venv
 TOOL   := $(VENV)/bin/kospixelsizer
 CONFIG := signoff/column.toml
+TABLES := build/tables/done
 
 # Each recipe prints its own time, so CI logs show where the minutes go.
 TIMED = start=$$SECONDS; $(1); status=$$?; echo "== $@: $$((SECONDS - start)) s"; exit $$status
 
-.PHONY: all netlist layout vectors signoff test clean
+.PHONY: all tables netlist layout vectors signoff test clean
 
 all: signoff
 
 $(TOOL): pyproject.toml
 	@$(call TIMED,$(PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]' && touch $(TOOL))
+
+tables: $(TABLES)
+
+$(TABLES): signoff/column.limits.toml kospixelsizer/tables.py | $(TOOL)
+	@$(call TIMED,$(TOOL) tables && touch $@)
 
 netlist: | $(TOOL)
 	@$(call TIMED,$(TOOL) netlist)
@@ -27,10 +33,10 @@ layout: | $(TOOL)
 vectors: | $(TOOL)
 	@$(call TIMED,$(TOOL) vectors)
 
-signoff: netlist layout
+signoff: tables netlist layout
 	@$(call TIMED,signoff run $(CONFIG))
 
-test: | $(TOOL)
+test: tables
 	@$(call TIMED,$(VENV)/bin/python -m pytest -q)
 	@$(MAKE) --no-print-directory all
 

@@ -95,10 +95,12 @@ same case.
      - serious
      - Sweeps to 3.6 V, VSB to 2.2 V and interpolated. Range errors name the
        device, the corner and the request.
-     - Unit tests: lookups at VSD 2.95 V and VGS 3.6 V pass, one at 3.7 V
-       fails and names the range, and an optimisation that leaves the tables
-       reports it without a traceback.
-     - the device tables and the optimiser
+     - Unit tests in test_tables.py: lookups at VSD 2.95 V and VSG 3.6 V
+       pass at ff_cold, one at 3.7 V fails and names the range, and each edge
+       of L, VDS and VSB is tried just inside and just outside. An
+       optimisation that leaves the tables must report it without a
+       traceback.
+     - the device tables (in place), and the optimiser for the last part
      - 3.1, 3.3
    * - 6
      - A quarter of the width of a kit-minimum pull-down cannot be drawn.
@@ -262,9 +264,9 @@ hit waits for the next readout instead of being reset.
 ========
 
 The state of each part that brings a test is given below. Only the priority
-cell is built so far. Its netlist and gdstk layout are generated from one gate
-description and the sizes file, and the planted fault two_bus_drivers must
-fail spec:truth_errors.
+cell and the device tables are built so far. The cell's netlist and gdstk
+layout are generated from one gate description and the sizes file, and the
+planted fault two_bus_drivers must fail spec:truth_errors.
 
 .. list-table::
    :header-rows: 1
@@ -283,9 +285,12 @@ fail spec:truth_errors.
    * - Extracted comparison
      - not built
      - finding 9
-   * - Device tables and optimiser
-     - not built
+   * - Device tables
+     - built, swept to 3.6 V and VSB 2.2 V at every corner
      - finding 5
+   * - Optimiser
+     - not built
+     - finding 5 in part
    * - CSA, selector, bias cell and comparator
      - not built
      - findings 1, 3, 4, 10, case 3

@@ -61,6 +61,11 @@ def tables(arguments):
                         chosen=chosen)
 
 
+def charts(arguments):
+    from . import charts as design_charts
+    design_charts.write(out=arguments.out, tables=arguments.tables)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kospixelsizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -78,6 +83,10 @@ def main(argv=None):
     command.add_argument("--jobs", type=int)
     command.add_argument("--out", default="build/tables")
     command.set_defaults(function=tables, cells=[], known=())
+    command = commands.add_parser("charts")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--out", default="doc/figures")
+    command.set_defaults(function=charts, cells=[], known=())
     command = commands.add_parser("vectors")
     command.set_defaults(function=vectors, cells=[], known=())
     arguments = parser.parse_args(argv)

@@ -4,16 +4,21 @@
 
 import math
 import zipfile
+import zlib
 from pathlib import Path
 
 import numpy as np
 
 from .tables import OUT, QUANTITIES, TableError, corner_by_name
 
-# Quantities that scale with the width, interpolated as logarithms per um
-EXTENSIVE = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdb", "sth", "sfl")
-TINY = 1e-40
-EDGE = 1e-9
+# Interpolated as logarithms per um, as ratios to ID, and linearly per um
+LOGARITHMIC = ("id", "sth", "sfl")
+PER_ID      = ("gm", "gds", "gmb")
+PER_WIDTH   = ("cgg", "cgs", "cgd", "cdb")
+EXTENSIVE   = LOGARITHMIC + PER_ID + PER_WIDTH
+TINY  = 1e-40
+EDGE  = 1e-9
+FLOOR = 1e-12   # A/um, below which gm/ID is leakage noise
 
 
 class RangeError(TableError):
@@ -29,8 +34,9 @@ class Table:
             with np.load(self.path, allow_pickle=False) as data:
                 content = {key: data[key] for key in data.files}
         except FileNotFoundError:
-            raise TableError(f"{self.path}: no such table; run `kospixelsizer tables`") from None
-        except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+            raise TableError(f"{self.path}: no such table; run `kospixelsizer tables`, "
+                             f"with --crossings for a crossing") from None
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile, zlib.error) as error:
             raise TableError(f"{self.path}: unreadable or truncated table ({error})") from None
         needed = ("device", "corner", "length_um", "vgs", "vds", "vsb", "width_um") + QUANTITIES
         missing = [key for key in needed if key not in content]
@@ -52,13 +58,21 @@ class Table:
             if content[name].shape != shape:
                 raise TableError(f"{self.path}: {name} has shape {content[name].shape}, "
                                  f"expected {shape}")
+        raw = {name: content[name].astype(float) for name in QUANTITIES}
+        current = np.maximum(raw["id"], TINY)
         self.grid = {}
-        for name in QUANTITIES:
-            values = content[name].astype(float)
-            if name in EXTENSIVE:
-                values = np.log(np.maximum(np.abs(values), TINY) / self.width)
+        for name, values in raw.items():
+            if name in LOGARITHMIC:
+                values = np.log(np.maximum(values, TINY) / self.width)
+            elif name in PER_ID:
+                values = values / current
+            elif name in PER_WIDTH:
+                values = values / self.width
             self.grid[name] = values
-        self.gm_id = np.exp(self.grid["gm"] - self.grid["id"])
+
+        # PSP gives a PMOS a small negative gm at cut-off, so the gm/ID curve
+        # is only read where the current is above leakage.
+        self.gm_id = np.where(raw["id"] / self.width >= FLOOR, self.grid["gm"], -np.inf)
 
     @classmethod
     def load(cls, device, corner, folder=OUT):
@@ -70,8 +84,8 @@ class Table:
     # ----------------------------------------------------------------------
 
     def _outside(self, quantity, value, low, high):
-        return RangeError(f"{self.device} at {self.corner}: {quantity} = {value:g} is outside "
-                          f"the swept range {low:g} to {high:g}")
+        return RangeError(f"{self.device} at {self.corner}: {quantity} = {value:.6g} is outside "
+                          f"the swept range {low:.6g} to {high:.6g}")
 
     def _bracket(self, axis, value, quantity, logarithmic=False):
         low, high = float(axis[0]), float(axis[-1])
@@ -117,8 +131,10 @@ class Table:
         for node, weight in self._corners(length, vds, vsb):
             curve = self.gm_id[node]
             start = int(np.argmax(curve))
-            falling = curve[start:]
-            if not falling[-1] - EDGE <= gm_id <= falling[0] + EDGE:
+            steps = np.diff(curve[start:])
+            rises = np.nonzero(steps >= 0)[0]
+            falling = curve[start:start + (rises[0] + 1 if len(rises) else len(curve))]
+            if len(falling) < 2 or not falling[-1] - EDGE <= gm_id <= falling[0] + EDGE:
                 raise self._outside("gm/ID (1/V)", gm_id, float(falling[-1]), float(falling[0]))
             # gm/ID falls with VGS past its weak-inversion peak
             position = float(np.interp(-gm_id, -falling, np.arange(len(falling)))) + start
@@ -131,8 +147,11 @@ class Table:
         return self._point(values, vgs)
 
     def _point(self, values, vgs):
-        point = {name: float(math.exp(value) if name in EXTENSIVE else value)
-                 for name, value in values.items()}
+        point = {name: float(value) for name, value in values.items()}
+        for name in LOGARITHMIC:
+            point[name] = math.exp(point[name])
+        for name in PER_ID:
+            point[name] *= point["id"]
         point["vgs"] = float(vgs)
         point["gm_id"] = point["gm"] / point["id"]
         point["gm_gds"] = point["gm"] / point["gds"]

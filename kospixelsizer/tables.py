@@ -64,8 +64,11 @@ def read_corners(path):
         raise TableError(f"{path}: cannot read the corners ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise TableError(f"{path}: not valid TOML ({error})") from None
+    entries = data.get("corner", [])
+    if not isinstance(entries, list):
+        raise TableError(f"{path}: corners must be [[corner]] entries")
     corners = []
-    for entry in data.get("corner", []):
+    for entry in entries:
         try:
             corners.append(Corner(str(entry["name"]), str(entry["process"]), float(entry["temp"])))
         except (KeyError, TypeError, ValueError):
@@ -154,12 +157,17 @@ def sweep(device, corner, folder):
         done = subprocess.run(["ngspice", "-b", "table.sp"], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT, env=environment)
     text = (folder / "ngspice.log").read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"\s*Error", line)]
+    errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.I)]
     if done.returncode or errors:
         raise TableError(f"ngspice failed for {device} at {corner.name}: "
                          f"{errors[0].strip() if errors else 'exit ' + str(done.returncode)}; "
                          f"see {folder / 'ngspice.log'}")
-    return read_sweeps(device, folder)
+    values = read_sweeps(device, folder)
+
+    # The raw sweeps are ten times the table, and every fault run copies build/
+    for path in folder.glob("sweep_*.txt"):
+        path.unlink()
+    return values
 
 
 def read_sweeps(device, folder):

@@ -1,0 +1,8 @@
+# ==========================================================================
+# no_temp.toml   corner without a temperature
+# ==========================================================================
+
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 3.3
