@@ -9,8 +9,8 @@ the locked specification in `signoff/column.limits.toml`.
 
 Two commands set up and run everything on a fresh machine, from the root of a clone:
 
-    make          # main job: netlists and layouts of the committed sizes, then the sign-off run
-    make test     # unit tests, then the main job
+    make          # main job: device tables, netlists and layouts of the committed sizes, sign-off
+    make test     # device tables, unit tests, then the main job
 
 `make` creates a virtual environment in `.venv` on its first run and installs the package with its
 pinned dependencies there. CI runs `bash .ci/run`, which installs the system packages it needs and
@@ -37,14 +37,19 @@ every open item of the design, including the parts that are not built yet.
 
 | Path                    | Content                                                 |
 |-------------------------|---------------------------------------------------------|
-| `kospixelsizer/`        | gate descriptions, netlist and layout generators, stimulus tables |
+| `kospixelsizer/`        | device tables and lookup, gate descriptions, netlist and layout generators, stimulus tables, charts |
 | `designs/`              | the sizes file                                          |
 | `benches/`              | ngspice testbenches, their stimulus tables and post scripts |
 | `signoff/`              | sign-off configuration, the locked limits and the pending list |
 | `tests/`                | pytest, with `cases/` and `faults/` (planted test bugs)  |
 | `doc/`                  | design review table and datasheets (reStructuredText)   |
+| `scripts/`              | the table build benchmark                               |
+
+The sub-commands of `kospixelsizer` are `tables` (with `--crossings` for the corner crossings of
+`designs/crossings.toml`), `netlist`, `layout`, `vectors` (the prio bench's stimulus table) and
+`charts` (the gm/ID charts under `doc/figures/`).
 
 The plan names gdstk and the kit's KLayout PCells for the layouts. The priority cell is drawn by the
 gdstk generator alone, because its series stacks share diffusion, which the kit's single-device
 PCells do not draw. Every package that the plan names (numpy, scipy, gdstk, klayout) is served by
-the registry and pinned in `pyproject.toml`.
+the registry and pinned in `pyproject.toml`, with matplotlib for the charts.
