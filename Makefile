@@ -12,7 +12,7 @@ TABLES := build/tables/done
 # Each recipe prints its own time, so CI logs show where the minutes go.
 TIMED = start=$$SECONDS; $(1); status=$$?; echo "== $@: $$((SECONDS - start)) s"; exit $$status
 
-.PHONY: all tables netlist layout vectors signoff test clean
+.PHONY: all tables check netlist layout vectors signoff test clean
 
 all: signoff
 
@@ -24,6 +24,10 @@ tables: $(TABLES)
 $(TABLES): signoff/column.limits.toml kospixelsizer/tables.py | $(TOOL)
 	@$(call TIMED,$(TOOL) tables && touch $@)
 
+# The committed sizes must still meet their targets with the current tables
+check: $(TABLES)
+	@$(call TIMED,$(TOOL) size --check)
+
 netlist: | $(TOOL)
 	@$(call TIMED,$(TOOL) netlist)
 
@@ -33,7 +37,7 @@ layout: | $(TOOL)
 vectors: | $(TOOL)
 	@$(call TIMED,$(TOOL) vectors)
 
-signoff: tables netlist layout
+signoff: check netlist layout
 	@$(call TIMED,signoff run $(CONFIG))
 
 test: tables

@@ -36,11 +36,16 @@ class Gate:
                    self.p[index + 1], supply, self.wp, self.l)
 
 
-def subckt(name, ports, gates, supply, ground):
-    lines = [f".subckt {name} {' '.join(ports)}"]
+def device_lines(gates, supply, ground):
+    lines = []
     for gate in gates:
         for device, model, drain, gate_net, source, body, w, l in gate.devices(supply, ground):
             lines.append(f"X{device} {drain} {gate_net} {source} {body} {model} "
                          f"w={w:g}u l={l:g}u ng=1 m=1")
-    lines.append(f".ends {name}")
+    return lines
+
+
+def subckt(name, ports, gates, supply, ground):
+    lines = [f".subckt {name} {' '.join(ports)}", *device_lines(gates, supply, ground),
+             f".ends {name}"]
     return "\n".join(lines) + "\n"

@@ -146,6 +146,32 @@ class Table:
                 values[name] += weight * ((1 - share) * line[lower] + share * line[lower + 1])
         return self._point(values, vgs)
 
+    def at_id(self, id_per_um, length, vds, vsb=0.0):
+        """Quantities per um of width at a drain current density in A/um."""
+        if not id_per_um > 0:
+            raise self._outside("ID/W (A/um)", id_per_um, 0, math.inf)
+        target = math.log(id_per_um)
+        values = {name: 0.0 for name in QUANTITIES}
+        vgs = 0.0
+        for node, weight in self._corners(length, vds, vsb):
+            curve = self.grid["id"][node]
+            usable = np.nonzero(curve >= math.log(FLOOR))[0]
+            start = int(usable[0]) if len(usable) else len(curve) - 1
+            steps = np.diff(curve[start:])
+            falls = np.nonzero(steps <= 0)[0]
+            rising = curve[start:start + (falls[0] + 1 if len(falls) else len(curve))]
+            if len(rising) < 2 or not rising[0] - EDGE <= target <= rising[-1] + EDGE:
+                raise self._outside("ID/W (A/um)", id_per_um, math.exp(rising[0]),
+                                    math.exp(rising[-1]))
+            position = float(np.interp(target, rising, np.arange(len(rising)))) + start
+            lower = min(int(position), len(curve) - 2)
+            share = position - lower
+            vgs += weight * ((1 - share) * self.vgs[lower] + share * self.vgs[lower + 1])
+            for name in QUANTITIES:
+                line = self.grid[name][node]
+                values[name] += weight * ((1 - share) * line[lower] + share * line[lower + 1])
+        return self._point(values, vgs)
+
     def _point(self, values, vgs):
         point = {name: float(value) for name, value in values.items()}
         for name in LOGARITHMIC:

@@ -377,3 +377,21 @@ def test_corners_follow_limits():
 def test_corners_with_crossings():
     expected = corner_names(LIMITS) + corner_names(CROSSINGS)
     assert [corner.name for corner in tables.corners(crossings=True)] == expected
+
+
+# ==========================================================================
+# Lookup by current density
+# ==========================================================================
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_current_density_round_trip(device, table):
+    point = table(device).at_gm_id(GM_ID, LENGTH, VDS, VSB)
+    again = table(device).at_id(point["id"], LENGTH, VDS, VSB)
+    assert again["vgs"] == pytest.approx(point["vgs"], abs=1e-3)
+    assert again["gm_id"] == pytest.approx(GM_ID, rel=0.01)
+
+
+@pytest.mark.parametrize("density", [0.0, 1.0])
+def test_current_density_out_of_range(density, table):
+    with pytest.raises(RangeError, match="ID/W"):
+        table("nmos").at_id(density, LENGTH, VDS, VSB)

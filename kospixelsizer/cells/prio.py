@@ -12,12 +12,18 @@ SUPPLY = "DVDD"
 GROUND = "VSS"
 
 
-def gates(sizes):
+def table_length(sizes):
     try:
-        table = sizes["prio"]
-    except KeyError:
-        raise SizesError("sizes file has no [prio] table") from None
-    l = length(table.get("l"), "n", "prio.l")
+        return sizes["prio"]["l"]
+    except (KeyError, TypeError):
+        raise SizesError("sizes file has no [prio] table with l") from None
+
+
+def gates(sizes):
+    table = sizes.get("prio")
+    if not isinstance(table, dict):
+        raise SizesError("sizes file has no [prio] table")
+    l = length(table_length(sizes), "n", "prio.l")
 
     def gate(name, inputs, n, p):
         entry = table.get(name)

@@ -1,0 +1,47 @@
+# ==========================================================================
+# outside_gm_id.toml   input gm/ID above the weak-inversion peak
+# ==========================================================================
+
+[margins]
+binding = 0.15
+
+[conditions]
+electrode_ff        = 10.0
+wiring_in_ff        = 3.0
+wiring_out_ff       = 2.0
+cf_wiring_ff        = 0.2
+comparator_in_ff    = 6.4
+comparator_ua       = 1.0
+x_v                 = 0.25
+vfb_over_baseline_v = 0.3
+vrst_v              = 2.0
+release_ns          = 1000.0
+slope_n             = 1.3
+
+[cap]
+typ = 1.0
+wcs = 1.1
+bcs = 0.9
+
+[variables]
+current_ua    = [0.3, 3.3]
+cf_um         = [1.14, 4.0]
+input_gm_id   = [32.0, 36.0]
+input_l       = [0.45, 3.0]
+cascode_gm_id = [8.0, 24.0]
+cascode_l     = [0.45, 3.0]
+load_gm_id    = [2.5, 16.0]
+load_l        = [0.4, 10.0]
+
+[starts.middle]
+current_ua    = 1.5
+cf_um         = 1.8
+input_gm_id   = 34.0
+input_l       = 1.0
+cascode_gm_id = 15.0
+cascode_l     = 0.8
+load_gm_id    = 8.0
+load_l        = 3.0
+
+[fixed.prio]
+l = 0.45
