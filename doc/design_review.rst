@@ -51,8 +51,10 @@ same case.
        a current-starved release over at least 200 ns. A pedestal hand
        equation and the new row reset_pedestal.
      - The hit bench at every corner and crossing, printing the pedestal and
-       counting one readout (single_hit, reset_pedestal).
-     - the hit bench, with the pixel layout, and the crossings run
+       counting one readout (single_hit, reset_pedestal). On the schematic
+       it counts one readout with a pedestal of at most 0.0101 fC.
+     - the hit bench (in place on the schematic), the pixel layout, and the
+       crossings run
      - 2.2
    * - 2
      - A falling bus line drives its pull-up out of saturation, which draws
@@ -75,8 +77,8 @@ same case.
        bench sets VTH from its own baseline.
      - The csa bench prints the time constant (feedback_tau). All pixel
        benches run at the crossings.
-     - the csa bench, with the bias cell and the pixel layout, and the
-       crossings run
+     - the csa bench and the bias cell (in place on the schematic), the
+       pixel layout, and the crossings run
      - 2.2, 2.8
    * - 4
      - A supply ramp with MASK high lets OUT reach the rail before Mf has
@@ -86,7 +88,7 @@ same case.
      - MASK held low until the CSA has settled.
      - The hit bench ramps the supplies with MASK low and prints the settling
        time (startup).
-     - the hit bench, with the pixel layout
+     - the hit bench (in place on the schematic), with the pixel layout
      - 2.2
    * - 5
      - The device tables stop below the biases of the CSA load and the
@@ -98,9 +100,9 @@ same case.
      - Unit tests in test_tables.py: lookups at VSD 2.95 V and VSG 3.6 V
        pass at ff_cold, one at 3.7 V fails and names the range, and each edge
        of L, VDS and VSB is tried just inside and just outside. An
-       optimisation that leaves the tables must report it without a
-       traceback.
-     - the device tables (in place), and the optimiser for the last part
+       optimisation that leaves the tables reports the device, corner and
+       request without a traceback (test_optimise.py).
+     - the device tables and the optimiser (both in place)
      - 3.1, 3.3
    * - 6
      - A quarter of the width of a kit-minimum pull-down cannot be drawn.
@@ -150,8 +152,10 @@ same case.
      - moderate
      - None in the design. The stretch row comp_delay is measured and
        expected to be missed, with the reason in the datasheet.
-     - The comp bench at every corner.
-     - the comp bench, with the comparator
+     - The comp bench at every corner. On the schematic the delay is 46 ns
+       to 66 ns at 1.0 uA.
+     - the comp bench (in place on the schematic), with the comparator
+       layout
      - 2.3
    * - 11
      - Rows 5 and 58 hit together and both pull the bus until PFO ripples
@@ -219,9 +223,10 @@ pedestal of finding 1 whatever the selector is sized for.
        not to the extracted VSS rail, in the hit, bus, busread and scurve
        benches and in the co-simulation.
      - The rows single_hit, reset_pedestal, column_single_hit and the
-       S-curve rows, whose pending entries carry the rule.
-     - the hit, bus, busread and scurve benches, with the pixel and column
-       layouts, and the co-simulation
+       S-curve rows, whose pending entries carry the rule. The csa, current
+       and hit benches already hold 100 fF from IN to their own ground.
+     - the hit bench (in place), the bus, busread and scurve benches, the
+       pixel and column layouts, and the co-simulation
    * - 3
      - COL_RST has no minimum width. A short pulse ends the reset while HIT
        is still 1, so the Mf gate falls fast to VSS and injects the pedestal.
@@ -230,10 +235,11 @@ pedestal of finding 1 whatever the selector is sized for.
        comparator fall at the lowest allowed threshold. The readout unit
        model of the hit bench uses exactly this width, and the Verilog
        readout unit must meet it.
-     - The rows single_hit and reset_pedestal, whose pending entries carry
-       the rule.
-     - the hit bench, with the CSA, selector, comparator and pixel layout,
-       and the co-simulation for the Verilog readout unit
+     - The rows single_hit and reset_pedestal. The hit bench drives COL_RST
+       for 240 ns, and HIT fell 84 ns (tt) and 92 ns (ss_hot) after COL_RST
+       rose in hand runs of that bench.
+     - the hit bench (in place on the schematic), the pixel layout, and the
+       co-simulation for the Verilog readout unit
 
 2.2 Priority logic with FREEZE
 ------------------------------
@@ -263,10 +269,11 @@ hit waits for the next readout instead of being reset.
 3 Status
 ========
 
-The state of each part that brings a test is given below. Only the priority
-cell and the device tables are built so far. The cell's netlist and gdstk
-layout are generated from one gate description and the sizes file, and the
-planted fault two_bus_drivers must fail spec:truth_errors.
+The state of each part that brings a test is given below. The priority
+cell is drawn, and the pixel front end and the bias cell exist as schematics
+with their testbenches. The priority cell's netlist and gdstk layout are
+generated from one gate description and the sizes file, and the planted
+fault two_bus_drivers must fail spec:truth_errors.
 
 .. list-table::
    :header-rows: 1
@@ -288,10 +295,13 @@ planted fault two_bus_drivers must fail spec:truth_errors.
    * - Device tables
      - built, swept to 3.6 V and VSB 2.2 V at every corner
      - finding 5
-   * - Optimiser
-     - not built
-     - finding 5 in part
-   * - CSA, selector, bias cell and comparator
+   * - Hand equations and optimiser
+     - built
+     - finding 5
+   * - CSA, selector, bias cell and comparator netlists
+     - built, with the csa, current, comp and hit benches on the schematic
+     - findings 1, 3, 4, 10, case 3
+   * - CSA, selector, bias cell and comparator layouts
      - not built
      - findings 1, 3, 4, 10, case 3
    * - Pixel and column layouts

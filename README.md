@@ -45,9 +45,19 @@ every open item of the design, including the parts that are not built yet.
 | `doc/`                  | design review table and datasheets (reStructuredText)   |
 | `scripts/`              | the table build benchmark                               |
 
-The sub-commands of `kospixelsizer` are `tables` (with `--crossings` for the corner crossings of
-`designs/crossings.toml`), `netlist`, `layout`, `vectors` (the prio bench's stimulus table) and
-`charts` (the gm/ID charts under `doc/figures/`).
+The sub-commands of `kospixelsizer` are listed below.
+
+| Command                 | Does                                                              |
+|-------------------------|-------------------------------------------------------------------|
+| `tables`                | device tables at every corner (`--crossings` adds the crossings of `designs/crossings.toml`) |
+| `size`                  | rewrites `designs/pixel.sizes.toml` from `designs/targets.toml`; `--check` only re-evaluates it |
+| `netlist`, `layout`     | SPICE netlists and GDS layouts of the committed sizes               |
+| `vectors`               | the prio bench's stimulus table                                    |
+| `charts`                | the gm/ID charts under `doc/figures/`                              |
+| `compare --schematic`   | predictions against the schematic benches, into `doc/predictions.rst` |
+
+`make` runs `size --check` but never `size`, so the sizes change only when `kospixelsizer size` is
+run by hand and its output committed. `compare --schematic` is run outside CI.
 
 The plan names gdstk and the kit's KLayout PCells for the layouts. The priority cell is drawn by the
 gdstk generator alone, because its series stacks share diffusion, which the kit's single-device
