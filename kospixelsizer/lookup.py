@@ -138,12 +138,7 @@ class Table:
                 raise self._outside("gm/ID (1/V)", gm_id, float(falling[-1]), float(falling[0]))
             # gm/ID falls with VGS past its weak-inversion peak
             position = float(np.interp(-gm_id, -falling, np.arange(len(falling)))) + start
-            lower = min(int(position), len(curve) - 2)
-            share = position - lower
-            vgs += weight * ((1 - share) * self.vgs[lower] + share * self.vgs[lower + 1])
-            for name in QUANTITIES:
-                line = self.grid[name][node]
-                values[name] += weight * ((1 - share) * line[lower] + share * line[lower + 1])
+            vgs += self._add_along_vgs(values, node, weight, position)
         return self._point(values, vgs)
 
     def at_id(self, id_per_um, length, vds, vsb=0.0):
@@ -164,13 +159,17 @@ class Table:
                 raise self._outside("ID/W (A/um)", id_per_um, math.exp(rising[0]),
                                     math.exp(rising[-1]))
             position = float(np.interp(target, rising, np.arange(len(rising)))) + start
-            lower = min(int(position), len(curve) - 2)
-            share = position - lower
-            vgs += weight * ((1 - share) * self.vgs[lower] + share * self.vgs[lower + 1])
-            for name in QUANTITIES:
-                line = self.grid[name][node]
-                values[name] += weight * ((1 - share) * line[lower] + share * line[lower + 1])
+            vgs += self._add_along_vgs(values, node, weight, position)
         return self._point(values, vgs)
+
+    def _add_along_vgs(self, values, node, weight, position):
+        """Adds one grid node's share at a fractional VGS index, and returns its VGS share."""
+        lower = min(int(position), len(self.vgs) - 2)
+        share = position - lower
+        for name in QUANTITIES:
+            line = self.grid[name][node]
+            values[name] += weight * ((1 - share) * line[lower] + share * line[lower + 1])
+        return weight * ((1 - share) * self.vgs[lower] + share * self.vgs[lower + 1])
 
     def _point(self, values, vgs):
         point = {name: float(value) for name, value in values.items()}

@@ -6,7 +6,6 @@ import json
 import math
 import os
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,7 +15,7 @@ from scipy.optimize import minimize
 from . import equations
 from .equations import BAND_LOW_HZ, FEMTO, K, MICRO
 from .lookup import RangeError, Table, scaled
-from .sizes import GRID, MIN_W, SizesError, length, width
+from .sizes import GRID, MIN_W, SizesError, length, read_toml, width
 from .spice import MIM_MIN_UM, mim_ff
 from .tables import LIMITS, OUT
 
@@ -159,15 +158,7 @@ def worst_corner(values, sense):
 
 
 def _read_toml(path, what):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise OptimiseError(f"{path}: cannot read the {what} file ({error.strerror})") from None
-    try:
-        return tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise OptimiseError(f"{path}: not a valid {what} file ({error})") from None
+    return read_toml(path, what, OptimiseError)
 
 
 def _table(data, key, where):

@@ -18,15 +18,19 @@ class SizesError(Exception):
 
 
 def load(path=DEFAULT):
+    return read_toml(path, "sizes")
+
+
+def read_toml(path, what, error=SizesError):
     path = Path(path)
     try:
         text = path.read_text()
-    except OSError as error:
-        raise SizesError(f"{path}: cannot read the sizes file ({error.strerror})") from None
+    except OSError as failure:
+        raise error(f"{path}: cannot read the {what} file ({failure.strerror})") from None
     try:
         return tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SizesError(f"{path}: not a valid sizes file ({error})") from None
+    except tomllib.TOMLDecodeError as failure:
+        raise error(f"{path}: not a valid {what} file ({failure})") from None
 
 
 def length(value, kind, where):
