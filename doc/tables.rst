@@ -103,6 +103,10 @@ magnitudes.
      - drain-bulk capacitance
      - F
      - cdb + cjd
+   * - cdd
+     - load of the drain node, the other terminals held still
+     - F
+     - cdd + cgdol + cjd
    * - sth
      - thermal noise density of the drain current
      - A²/Hz
@@ -176,13 +180,13 @@ smoothly, as listed below.
      - logarithm of the value per um of W
    * - gm, gds, gmb
      - ratio to ID, multiplied by the interpolated ID afterwards
-   * - cgg, cgs, cgd, cdb
+   * - cgg, cgs, cgd, cdb, cdd
      - value per um of W
    * - vth, fug
      - value
 
-A lookup is made either at a given VGS (``at_vgs``) or at a given gm/ID
-(``at_gm_id``). For a gm/ID request, VGS is found on the falling part of the
+A lookup is made at a given VGS (``at_vgs``), at a given gm/ID
+(``at_gm_id``) or at a given drain current density (``at_id``). For a gm/ID request, VGS is found on the falling part of the
 gm/ID curve of each neighbouring grid node, from the weak-inversion peak up to
 the first VGS where gm/ID stops falling. Points with ID/W below 1e-12 A/um are
 left out of that search, because PSP gives the PMOS a small negative gm in

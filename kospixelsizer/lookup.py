@@ -14,7 +14,7 @@ from .tables import OUT, QUANTITIES, TableError, corner_by_name
 # Interpolated as logarithms per um, as ratios to ID, and linearly per um
 LOGARITHMIC = ("id", "sth", "sfl")
 PER_ID      = ("gm", "gds", "gmb")
-PER_WIDTH   = ("cgg", "cgs", "cgd", "cdb")
+PER_WIDTH   = ("cgg", "cgs", "cgd", "cdb", "cdd")
 EXTENSIVE   = LOGARITHMIC + PER_ID + PER_WIDTH
 TINY  = 1e-40
 EDGE  = 1e-9

@@ -395,7 +395,7 @@ class Model:
         cin = (self.targets.cdet_ff + given["electrode_ff"] + m1["cgg"] / FEMTO
                + given["wiring_in_ff"])
         cf = mim_ff(design["cf_um"]) * corner.cap + overlap_ff + given["cf_wiring_ff"]
-        cl = ((m2["cdb"] + m2["cgd"] + m3["cdb"] + m3["cgd"]) / FEMTO
+        cl = ((m2["cdd"] + m3["cdd"]) / FEMTO
               + given["comparator_in_ff"] + given["wiring_out_ff"])
         if "cl_um" in design:
             cl += mim_ff(design["cl_um"]) * corner.cap

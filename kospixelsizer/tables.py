@@ -35,10 +35,11 @@ MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 
 # Operating-point outputs of the PSP model, saved at every point
 SAVED = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cgsol", "cgdol",
-         "cdb", "cjd", "sid", "sfl", "vth", "fug")
+         "cdb", "cdd", "cjd", "sid", "sfl", "vth", "fug")
 
 # Quantities kept in a table; the capacitances include overlap and junction
-QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdb", "sth", "sfl", "vth", "fug")
+QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdb", "cdd", "sth", "sfl", "vth",
+              "fug")
 
 
 class TableError(Exception):
@@ -203,6 +204,8 @@ def read_sweeps(device, folder):
         "cgs": raw["cgs"] + raw["cgsol"],
         "cgd": raw["cgd"] + raw["cgdol"],
         "cdb": raw["cdb"] + raw["cjd"],
+        # the drain node's load with gate, source and bulk held still
+        "cdd": raw["cdd"] + raw["cgdol"] + raw["cjd"],
         "sth": raw["sid"],
         # PSP gives the flicker density at 1 Hz with exponent EF = 1 for these models
         "sfl": raw["sfl"] / FLICKER_HZ,
