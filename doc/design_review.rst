@@ -52,7 +52,7 @@ same case.
        equation and the new row reset_pedestal.
      - The hit bench at every corner and crossing, printing the pedestal and
        counting one readout (single_hit, reset_pedestal). On the schematic
-       it counts one readout with a pedestal of at most 0.0101 fC.
+       it counts one readout with a pedestal of at most 0.0104 fC.
      - the hit bench (in place on the schematic), the pixel layout, and the
        crossings run
      - 2.2
@@ -236,7 +236,7 @@ pedestal of finding 1 whatever the selector is sized for.
        model of the hit bench uses exactly this width, and the Verilog
        readout unit must meet it.
      - The rows single_hit and reset_pedestal. The hit bench drives COL_RST
-       for 240 ns, and HIT fell 84 ns (tt) and 92 ns (ss_hot) after COL_RST
+       for 240 ns, and HIT fell 86 ns (tt) and 93 ns (ss_hot) after COL_RST
        rose in hand runs of that bench.
      - the hit bench (in place on the schematic), the pixel layout, and the
        co-simulation for the Verilog readout unit

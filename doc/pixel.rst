@@ -38,29 +38,29 @@ sizes file, which ``kospixelsizer size`` writes (Section 4).
      - Role
    * - M1
      - sg13_hv_nmos
-     - 12.12 / 0.45
+     - 12.1 / 0.45
      - 1.27 uA
      - input, gate IN
    * - M2
      - sg13_hv_nmos
-     - 0.3 / 0.645
+     - 0.3 / 0.45
      - VCAS
      - cascode
    * - M3
      - sg13_hv_pmos
-     - 1.405 / 9.035
+     - 1.56 / 10
      - VBP
      - load, mirrored 1:1 from the bias cell
    * - Cf
      - cap_cmim
-     - 1.84 / 1.84
+     - 1.845 / 1.845
      -
-     - feedback, 5.08 fF drawn
+     - feedback, 5.40 fF drawn
    * - CL
      - cap_cmim
-     - 1.14 / 1.14
+     - 2.31 / 2.31
      -
-     - output load, 1.95 fF drawn
+     - output load, 8.37 fF drawn
    * - Mf
      - sg13_hv_nmos
      - 0.3 / 0.45
@@ -167,8 +167,8 @@ is OUT 6 us after the charge minus the baseline, divided by the response.
 The minimum COL_RST width must cover the reset and the comparator's fall at
 the lowest threshold, or else CSA_RST ends while HIT is still high and the Mf
 gate falls fast to VSS. In copies of the hit bench with two more measures, run
-by hand with ngspice on the netlists of commit 70117d8, HIT fell 84 ns (tt)
-and 92 ns (ss_hot) after COL_RST rose. The width of 240 ns leaves room for a
+by hand with ngspice on the netlists of commit be6b6d3, HIT fell 86 ns (tt)
+and 93 ns (ss_hot) after COL_RST rose. The width of 240 ns leaves room for a
 lower threshold, and the readout unit of the next release must keep at least
 this width.
 
@@ -177,7 +177,7 @@ this width.
 ==========================
 
 The figures below were printed by ``signoff run signoff/column.toml -v`` on
-the schematic netlists of commit 70117d8 on 2026-12-20. Rows of the
+the schematic netlists of commit be6b6d3 on 2026-12-20. Rows of the
 specification are binding unless marked stretch.
 
 .. list-table::
@@ -192,33 +192,33 @@ specification are binding unless marked stretch.
      - Unit
    * - charge_gain (csa.gain_mv_fc)
      - at least 100
-     - 193.6
-     - 176.8
-     - 213.7
+     - 191.8
+     - 175.2
+     - 211.6
      - mV/fC
    * - csa_rise (csa.rise_ns)
      - at most 50
-     - 22.1
-     - 25.2
-     - 18.7
+     - 32.1
+     - 37.3
+     - 26.7
      - ns
    * - enc (csa.enc_e)
      - at most 100
-     - 80.3
-     - 90.4
      - 68.5
+     - 77.0
+     - 58.6
      - e-
    * - enc_bare, stretch (csa.enc_e, cdet = 0)
      - at most 13
-     - 43.3
-     - 49.1
-     - 36.8
+     - 37.9
+     - 42.8
+     - 32.3
      - e-
    * - feedback_tau, stretch (csa.tauf_us)
      - none
-     - 195.7
-     - 180.6
-     - 238.1
+     - 190.5
+     - 178.1
+     - 227.6
      - us
    * - pixel_current (current.pixel_ua)
      - at most 5
@@ -234,9 +234,9 @@ specification are binding unless marked stretch.
      -
    * - reset_pedestal (hit.pedestal_fc)
      - at most 0.1
-     - 0.0092
-     - 0.0101
-     - 0.0076
+     - 0.0094
+     - 0.0104
+     - 0.0078
      - fC
    * - startup, stretch (hit.startup_us)
      - none
@@ -257,9 +257,9 @@ specification are binding unless marked stretch.
      - 3.25
      - mV
 
-Under mismatch at tt, charge_gain_mc ranged from 191.7 to 195.8 mV/fC over
-10 samples and pixel_current_mc from 1.736 uA to 1.793 uA over 10 samples.
-The spread of the baseline (baseline_sigma) was 2.97 mV and that of the
+Under mismatch at tt, charge_gain_mc ranged from 190.1 to 193.8 mV/fC over
+10 samples and pixel_current_mc from 1.736 uA to 1.792 uA over 10 samples.
+The spread of the baseline (baseline_sigma) was 2.98 mV and that of the
 comparator offset (comp_offset_sigma) 4.40 mV, each over 20 samples.
 
 The injection capacitance reads about -0.001 fF on the schematic, because
@@ -287,11 +287,14 @@ the priority cell, the selector, the comparator and the bias cell are copied
 from the targets file.
 
 The predictions are set against the schematic benches at tt by
-``kospixelsizer compare --schematic`` in the predictions datasheet. The rise
-time is predicted at 38.1 ns against 22.1 ns simulated, a ratio of 1.73,
-which fails the comparison's factor of 1.5 and stays listed as a miss. The
-model's load on OUT (18 fF) is about twice what the simulated rise implies,
-so the optimiser spends more current than the rise time needs. The ENC of
-90.4 e- at ss_hot meets the limit of 100 e- but not the optimiser's own
-target of 87 e-, because the model leaves out the noise of the cascode and
-of VCAS.
+``kospixelsizer compare --schematic`` in the predictions datasheet, and every
+one lies within its factor of 1.5. The largest gaps are the gain (predicted
+12 % low) and the pixel current, which the model takes with the comparator's
+second stage on (1.0 uA) while the bench sees it off (0.5 uA).
+
+An earlier sizing loaded OUT in the model with the PSP drain-bulk
+transcapacitance of the load, which is no load while the bulk is held still.
+Its rise prediction was 1.73 times the simulated one. With a capacitor of
+10 fF added on OUT in a copy of the csa bench, the rise time grew by 17.7 ns
+at tt, which gave the real load on OUT and showed the error. The tables now
+hold the drain node load (cdd), and the optimiser uses it.
