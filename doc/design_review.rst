@@ -52,7 +52,8 @@ same case.
        equation and the new row reset_pedestal.
      - The hit bench at every corner and crossing, printing the pedestal and
        counting one readout (single_hit, reset_pedestal). On the schematic
-       it counts one readout with a pedestal of at most 0.0104 fC.
+       it counts one readout with a pedestal of at most 0.0104 fC (sign-off
+       run at commit be6b6d3).
      - the hit bench (in place on the schematic), the pixel layout, and the
        crossings run
      - 2.2
@@ -153,7 +154,7 @@ same case.
      - None in the design. The stretch row comp_delay is measured and
        expected to be missed, with the reason in the datasheet.
      - The comp bench at every corner. On the schematic the delay is 46 ns
-       to 66 ns at 1.0 uA.
+       to 66 ns at 1.0 uA (sign-off run at commit be6b6d3).
      - the comp bench (in place on the schematic), with the comparator
        layout
      - 2.3
@@ -237,7 +238,7 @@ pedestal of finding 1 whatever the selector is sized for.
        readout unit must meet it.
      - The rows single_hit and reset_pedestal. The hit bench drives COL_RST
        for 240 ns, and HIT fell 86 ns (tt) and 93 ns (ss_hot) after COL_RST
-       rose in hand runs of that bench.
+       rose in hand runs of that bench at commit be6b6d3.
      - the hit bench (in place on the schematic), the pixel layout, and the
        co-simulation for the Verilog readout unit
 

@@ -3,8 +3,6 @@
 # ==========================================================================
 
 import math
-import zipfile
-import zlib
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +10,7 @@ from matplotlib import colormaps
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
+from .lookup import read_table
 from .tables import MODELS, OUT, TableError
 
 OUT_FIGURES = Path("doc/figures")
@@ -25,7 +24,6 @@ SIZE_IN     = (11.0, 3.6)
 # Matplotlib stamps its own version into Software unless it is given, and
 # writes no date into a PNG, so fixed metadata keeps the bytes repeatable.
 SOFTWARE = "kospixelsizer charts"
-KIT      = ("ngspice", "models")
 
 
 # --------------------------------------------------------------------------
@@ -33,20 +31,7 @@ KIT      = ("ngspice", "models")
 # --------------------------------------------------------------------------
 
 def load(path, device):
-    needed = ("device", "corner", "length_um", "width_um", "vds", "vsb", "id", "gm", "gds", "cgg")
-    try:
-        with np.load(path, allow_pickle=False) as data:
-            missing = [key for key in needed if key not in data.files]
-            if missing:
-                raise TableError(f"{path}: table lacks {', '.join(missing)}")
-            table = {key: data[key] for key in needed + KIT if key in data.files}
-    except FileNotFoundError:
-        raise TableError(f"{path}: no such table; run `kospixelsizer tables`") from None
-    except (OSError, ValueError, EOFError, zipfile.BadZipFile, zlib.error) as error:
-        raise TableError(f"{path}: unreadable or truncated table ({error})") from None
-    if str(table["device"]) != device or str(table["corner"]) != CORNER:
-        raise TableError(f"{path}: holds {table['device']} at {table['corner']}, "
-                         f"not {device} at {CORNER}")
+    table = read_table(path, device, CORNER)
     table["path"] = Path(path)
     return table
 

@@ -25,39 +25,46 @@ class RangeError(TableError):
     pass
 
 
+def read_table(path, device=None, corner=None):
+    """The arrays of a table file, with its keys, device, corner and shapes checked."""
+    path = Path(path)
+    try:
+        with np.load(path, allow_pickle=False) as data:
+            content = {key: data[key] for key in data.files}
+    except FileNotFoundError:
+        raise TableError(f"{path}: no such table; run `kospixelsizer tables`, "
+                         f"with --crossings for a crossing") from None
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile, zlib.error) as error:
+        raise TableError(f"{path}: unreadable or truncated table ({error})") from None
+    needed = ("device", "corner", "length_um", "vgs", "vds", "vsb", "width_um") + QUANTITIES
+    missing = [key for key in needed if key not in content]
+    if missing:
+        raise TableError(f"{path}: table lacks {', '.join(missing)}")
+    if device is not None and str(content["device"]) != device:
+        raise TableError(f"{path}: holds {content['device']}, not {device}")
+    if corner is not None and str(content["corner"]) != corner:
+        raise TableError(f"{path}: holds corner {content['corner']}, not {corner}")
+    shape = tuple(len(content[axis]) for axis in ("length_um", "vsb", "vds", "vgs"))
+    for name in QUANTITIES:
+        if content[name].shape != shape:
+            raise TableError(f"{path}: {name} has shape {content[name].shape}, "
+                             f"expected {shape}")
+    return content
+
+
 class Table:
     """One device at one corner, as swept by `kospixelsizer tables`."""
 
     def __init__(self, path, device=None, corner=None):
         self.path = Path(path)
-        try:
-            with np.load(self.path, allow_pickle=False) as data:
-                content = {key: data[key] for key in data.files}
-        except FileNotFoundError:
-            raise TableError(f"{self.path}: no such table; run `kospixelsizer tables`, "
-                             f"with --crossings for a crossing") from None
-        except (OSError, ValueError, EOFError, zipfile.BadZipFile, zlib.error) as error:
-            raise TableError(f"{self.path}: unreadable or truncated table ({error})") from None
-        needed = ("device", "corner", "length_um", "vgs", "vds", "vsb", "width_um") + QUANTITIES
-        missing = [key for key in needed if key not in content]
-        if missing:
-            raise TableError(f"{self.path}: table lacks {', '.join(missing)}")
+        content = read_table(self.path, device, corner)
         self.device = str(content["device"])
         self.corner = str(content["corner"])
-        if device is not None and self.device != device:
-            raise TableError(f"{self.path}: holds {self.device}, not {device}")
-        if corner is not None and self.corner != corner:
-            raise TableError(f"{self.path}: holds corner {self.corner}, not {corner}")
         self.lengths = content["length_um"].astype(float)
         self.vgs = content["vgs"].astype(float)
         self.vds = content["vds"].astype(float)
         self.vsb = content["vsb"].astype(float)
         self.width = float(content["width_um"])
-        shape = (len(self.lengths), len(self.vsb), len(self.vds), len(self.vgs))
-        for name in QUANTITIES:
-            if content[name].shape != shape:
-                raise TableError(f"{self.path}: {name} has shape {content[name].shape}, "
-                                 f"expected {shape}")
         raw = {name: content[name].astype(float) for name in QUANTITIES}
         current = np.maximum(raw["id"], TINY)
         self.grid = {}
