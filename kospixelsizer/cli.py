@@ -7,18 +7,16 @@ import sys
 from pathlib import Path
 
 from . import sizes as sizes_file
-from .cells import bias, comp, pixel, prio
+from .cells import NETLISTS, bias
 from .layout.row import RouteError
 from .tables import TableError
-
-NETLISTS = {"prio": prio.netlist, "bias": bias.netlist, "comp": comp.netlist,
-            "pixel": pixel.netlist}
 
 
 def layouts():
     import gdstk
-    from .layout import prio as prio_layout
-    return gdstk, {"prio": prio_layout.build}
+    from .layout import bias as bias_layout, comp as comp_layout, prio as prio_layout
+    return gdstk, {"prio": prio_layout.build, "comp": comp_layout.build,
+                   "bias": bias_layout.build}
 
 
 def netlist(arguments):
@@ -89,7 +87,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     for name, function, folder, choices in (
             ("netlist", netlist, "build/spice", NETLISTS),
-            ("layout", layout, "build/gds", ("prio",))):
+            ("layout", layout, "build/gds", ("prio", "comp", "bias"))):
         command = commands.add_parser(name)
         command.add_argument("cells", nargs="*")
         command.add_argument("--sizes", default=str(sizes_file.DEFAULT))

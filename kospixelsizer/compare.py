@@ -14,8 +14,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from . import sizes as sizes_file
-from .cells import bias
-from .cli import NETLISTS
+from .cells import NETLISTS, bias
 from .sizes import SizesError
 
 CONFIG   = "signoff/column.toml"

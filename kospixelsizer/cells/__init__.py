@@ -1,0 +1,8 @@
+# ==========================================================================
+# __init__.py   netlist writers of every cell
+# ==========================================================================
+
+from . import bias, comp, pixel, prio
+
+NETLISTS = {"prio": prio.netlist, "bias": bias.netlist, "comp": comp.netlist,
+            "pixel": pixel.netlist}

@@ -57,9 +57,10 @@ def netlist(sizes):
     for index, (top, bottom) in enumerate((("VRST", "rst1"), ("rst1", "rst2"), ("rst2", "VSS"))):
         lines.append(mos(f"MRST{index}", "n", top, top, bottom, "VSS", stack, "bias.vrst"))
 
-    # decoupling of the bias lines at the bus end
+    # Decoupling at the bus end. The supply takes the top plate, so that the
+    # plates of one supply share a TopMetal1 sheet and the lines stay on Metal5.
     for line in ("VBN", "VBP", "VBPU", "VCAS", "VFB", "VBR"):
-        lines.append(mim(f"CD{line}", line, "AVDD" if line in PMOS_LINES else "VSS",
+        lines.append(mim(f"CD{line}", "AVDD" if line in PMOS_LINES else "VSS", line,
                          number(bias, "decoupling_um", "bias"), "bias.decoupling_um"))
 
     lines.append(f".ends {NAME}")
