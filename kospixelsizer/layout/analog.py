@@ -107,9 +107,13 @@ class Strip:
     top: float = 0.0
     columns: list = field(default_factory=list)
     polys: list = field(default_factory=list)
+    flipped: bool = False
 
     def column_net(self, index):
-        return self.device.source if index % 2 == 0 else self.device.drain
+        first, second = self.device.source, self.device.drain
+        if self.flipped:
+            first, second = second, first
+        return first if index % 2 == 0 else second
 
 
 def fingers(device, most):
@@ -157,7 +161,7 @@ class AnalogCell:
     """
 
     def __init__(self, name, netlist, ports, supply, ground, order=None, finger=10.0,
-                 mim_columns=3, mim_origin=(0.0, 0.0), exits=None):
+                 mim_columns=3, mim_origin=(0.0, 0.0), exits=None, fingers=None, flipped=()):
         self.name = name
         self.ports = tuple(ports)
         self.supply = supply
@@ -173,7 +177,11 @@ class AnalogCell:
                 raise RouteError(f"{name}: order leaves out {', '.join(missing)}")
             self.transistors.sort(key=lambda device: rank[device.name])
         self._check_bodies()
-        self._place_strips(finger)
+        names = {device.name for device in self.transistors}
+        unknown = sorted((set(fingers or {}) | set(flipped)) - names)
+        if unknown:
+            raise RouteError(f"{name}: floorplan names no device {', '.join(unknown)}")
+        self._place_strips(finger, fingers or {}, set(flipped))
         self._place_rows()
         self._place_mims(mim_columns, mim_origin)
         self._collect_pins()
@@ -186,12 +194,12 @@ class AnalogCell:
             if device.body != body:
                 raise RouteError(f"{device.name}: body {device.body}, the row ties it to {body}")
 
-    def _place_strips(self, finger):
+    def _place_strips(self, finger, largest, flipped):
         self.strips = {"n": [], "p": []}
         cursors = {"n": 0.0, "p": 0.0}
         for device in self.transistors:
-            count, width = fingers(device, finger)
-            strip = Strip(device, count, width)
+            count, width = fingers(device, largest.get(device.name, finger))
+            strip = Strip(device, count, width, flipped=device.name in flipped)
             offset = gate_offset(device.l)
             x = snap(cursors[device.kind] + CONT_EDGE)
             strip.columns = [x]
