@@ -1,7 +1,7 @@
 comp delay and offset testbench
 
 * ==========================================================================
-* comp.sp   comparator delay, trip points and supply current
+* comp.sp   comparator delay, trip points and supply currents
 * ==========================================================================
 
 .include bias.inc
@@ -70,6 +70,22 @@ set falling = "$&falling_v"
 let offset_mv = (($rising + $falling) / 2 - $threshold) * 1e3
 let hysteresis_mv = ($rising - $falling) * 1e3
 print offset_mv hysteresis_mv
+
+* The supply with COMP high comes from a second transient with INP held
+* 100 mV above VTH, so that a mismatch sample that the 10 mV step leaves low
+* still switches. The figure is printed only if COMP stays above half the
+* supply throughout the window.
+let above = $threshold + 0.1
+set above = "$&above"
+alter @vinp[dc] = $above
+alter @vinp[pwl] = [ 0 $above 1u $above ]
+tran 1n 1u 0 1n
+meas tran comp_least min v(comp) from=0.5u to=0.9u
+meas tran supply_high_a avg i(vcavdd) from=0.5u to=0.9u
+if comp_least > $half
+  let supply_high_ua = -supply_high_a * 1e6
+  print supply_high_ua
+end
 .endc
 
 .end

@@ -147,9 +147,9 @@ bias cell. The benches are listed below.
      - MASK raised after settling, VTH out of reach
      - pixel_ua
    * - comp
-     - INP from VTH - 100 mV to VTH + 10 mV, and DC sweeps up and down
-       around VTH
-     - delay_ns, offset_mv, hysteresis_mv, supply_ua
+     - INP from VTH - 100 mV to VTH + 10 mV, DC sweeps up and down around
+       VTH, and INP held at VTH + 100 mV
+     - delay_ns, offset_mv, hysteresis_mv, supply_ua, supply_high_ua
    * - hit
      - supplies ramped in 2 us with MASK low, MASK raised at 30 us, 1 fC at
        32 us, a readout unit model answering
