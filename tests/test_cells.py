@@ -76,6 +76,28 @@ def test_selector_picks_one_source(sizes, hit, reset, hold, feedback):
 
 
 # --------------------------------------------------------------------------
+# Comparator
+# --------------------------------------------------------------------------
+
+def test_hysteresis_switch_is_an_nmos_on_comp(sizes):
+    lines = devices(comp.netlist(sizes), comp.NAME)
+    switch = next(line for line in lines if line.startswith("XMH2 "))
+    assert switch.split()[1:6] == ["h", "COMP", "a2", "VSS", "sg13_hv_nmos"]
+    assert not any("COMPB" in line for line in lines)
+
+
+def test_comparator_uses_only_the_high_voltage_devices(sizes):
+    for line in devices(comp.netlist(sizes), comp.NAME):
+        assert line.split()[5] in ("sg13_hv_nmos", "sg13_hv_pmos"), line
+
+
+def test_missing_switch_size(sizes):
+    del sizes["comp"]["switch"]
+    with pytest.raises(sizes_file.SizesError, match="comp.switch"):
+        comp.netlist(sizes)
+
+
+# --------------------------------------------------------------------------
 # Bias cell and references
 # --------------------------------------------------------------------------
 

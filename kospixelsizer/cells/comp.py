@@ -28,16 +28,18 @@ def netlist(sizes):
     lines.append(mos("M6", "n", "b", "a2", "VSS", "VSS", *part("second")))
     lines.append(mos("M7", "p", "b", "VBN", "AVDD", "AVDD", *part("source")))
 
-    # While COMP is high a small current into a2 holds the decision, which
-    # moves the falling threshold below VTH by the hysteresis.
+    # While COMP is high an NMOS switch passes a small current from a long
+    # PMOS on VBN into a2, which moves the falling threshold below VTH by the
+    # hysteresis. The switch is gated by COMP itself, so the charge it injects
+    # as COMP rises pushes a2 further up. A PMOS switch on the inverted output
+    # pulled a2 down at that edge, and the faster stage then made COMP bounce.
     lines.append(mos("MH1", "p", "h", "VBN", "AVDD", "AVDD", *part("hysteresis")))
-    lines.append(mos("MH2", "p", "a2", "COMPB", "h", "AVDD", *part("hysteresis")))
+    lines.append(mos("MH2", "n", "h", "COMP", "a2", "VSS", *part("switch")))
 
-    # output inverters
-    for name, source, drain in (("I1", "b", "COMP"), ("I2", "COMP", "COMPB")):
-        lines.append(mos(f"{name}N", "n", drain, source, "VSS", "VSS",
-                         {"w": inverter.get("wn"), "l": inverter.get("l")}, "comp.inverter"))
-        lines.append(mos(f"{name}P", "p", drain, source, "AVDD", "AVDD",
-                         {"w": inverter.get("wp"), "l": inverter.get("l")}, "comp.inverter"))
+    # output inverter
+    lines.append(mos("I1N", "n", "COMP", "b", "VSS", "VSS",
+                     {"w": inverter.get("wn"), "l": inverter.get("l")}, "comp.inverter"))
+    lines.append(mos("I1P", "p", "COMP", "b", "AVDD", "AVDD",
+                     {"w": inverter.get("wp"), "l": inverter.get("l")}, "comp.inverter"))
     lines.append(f".ends {NAME}")
     return "\n".join(lines) + "\n"
