@@ -79,10 +79,12 @@ def test_selector_picks_one_source(sizes, hit, reset, hold, feedback):
 # Comparator
 # --------------------------------------------------------------------------
 
-def test_hysteresis_switch_is_an_nmos_on_comp(sizes):
+def test_hysteresis_current_is_steered_by_comp(sizes):
     lines = devices(comp.netlist(sizes), comp.NAME)
-    switch = next(line for line in lines if line.startswith("XMH2 "))
-    assert switch.split()[1:6] == ["h", "COMP", "a2", "VSS", "sg13_hv_nmos"]
+    into_a2 = next(line for line in lines if line.startswith("XMH2 "))
+    into_vss = next(line for line in lines if line.startswith("XMH3 "))
+    assert into_a2.split()[1:6] == ["h", "COMP", "a2", "VSS", "sg13_hv_nmos"]
+    assert into_vss.split()[1:6] == ["VSS", "COMP", "h", "AVDD", "sg13_hv_pmos"]
     assert not any("COMPB" in line for line in lines)
 
 

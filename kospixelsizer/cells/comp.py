@@ -28,13 +28,16 @@ def netlist(sizes):
     lines.append(mos("M6", "n", "b", "a2", "VSS", "VSS", *part("second")))
     lines.append(mos("M7", "p", "b", "VBN", "AVDD", "AVDD", *part("source")))
 
-    # While COMP is high an NMOS switch passes a small current from a long
-    # PMOS on VBN into a2, which moves the falling threshold below VTH by the
-    # hysteresis. The switch is gated by COMP itself, so the charge it injects
-    # as COMP rises pushes a2 further up. A PMOS switch on the inverted output
-    # pulled a2 down at that edge, and the faster stage then made COMP bounce.
+    # The hysteresis current of the long PMOS on VBN is steered by COMP: into
+    # a2 through an NMOS while COMP is high, which moves the falling threshold
+    # below VTH, and into VSS through a PMOS while COMP is low. The NMOS is
+    # gated by COMP, so its charge at the rising edge pushes a2 further up,
+    # where a PMOS switch on the inverted output made COMP bounce. The PMOS to
+    # VSS keeps h from floating up to AVDD, whose charge threw a2 up by about
+    # 0.9 V at the edge and stopped one mismatch run on its time step.
     lines.append(mos("MH1", "p", "h", "VBN", "AVDD", "AVDD", *part("hysteresis")))
     lines.append(mos("MH2", "n", "h", "COMP", "a2", "VSS", *part("switch")))
+    lines.append(mos("MH3", "p", "VSS", "COMP", "h", "AVDD", *part("switch")))
 
     # output inverter
     lines.append(mos("I1N", "n", "COMP", "b", "VSS", "VSS",
