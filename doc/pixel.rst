@@ -78,10 +78,12 @@ arrives. The selector logic is static CMOS on DVDD.
 
 The comparator has a PMOS input pair (INP = OUT, INN = VTH) on a PMOS tail
 biased by VBN, an NMOS mirror load, an NMOS common-source second stage with a
-PMOS current source on VBN, and two inverters. While COMP is high a current
-of about 12 nA from a long PMOS on VBN is switched into the first-stage
-output, which gives 3 mV to 4 mV of hysteresis. Its tail takes 0.5 uA, and the
-second stage another 0.5 uA while COMP is high.
+PMOS current source on VBN, and an output inverter. A long PMOS on VBN gives
+a hysteresis current of about 60 nA, which COMP steers into the first-stage
+output while it is high and into VSS while it is low. This gives about 5 mV of
+hysteresis. The tail takes 2.0 uA, and the second stage another 0.49 uA while
+COMP is high. Section 5 gives the sizes of the comparator and the reasons for
+them.
 
 The bias cell sits at the bus end of the column and is fed by reference
 currents on its ports, which the benches supply as ideal sources. Its lines
@@ -96,7 +98,7 @@ are listed below.
      - Reference
    * - VBN
      - PMOS diode equal to the comparator tail
-     - 0.5 uA out
+     - 2.0 uA out
    * - VBP
      - PMOS diode equal to the CSA load
      - 1.27 uA out
@@ -167,17 +169,18 @@ is OUT 6 us after the charge minus the baseline, divided by the response.
 The minimum COL_RST width must cover the reset and the comparator's fall at
 the lowest threshold, or else CSA_RST ends while HIT is still high and the Mf
 gate falls fast to VSS. In copies of the hit bench with two more measures, run
-by hand with ngspice on the netlists of commit be6b6d3, HIT fell 86 ns (tt)
-and 93 ns (ss_hot) after COL_RST rose. The width of 240 ns leaves room for a
-lower threshold, and the readout unit of the next release must keep at least
-this width.
+by hand with ngspice on the netlists of commit 2cb0103, HIT fell 43.5 ns (tt),
+36.1 ns (ss_hot) and 43.0 ns (ff_cold) after COL_RST rose. With the earlier
+comparator of commit a64c683 in the same copies it fell after 85.6 ns, 86.9 ns
+and 78.2 ns. The width of 240 ns leaves room for a lower threshold, and the
+readout unit of the next release must keep at least this width.
 
 
 3 Figures on the schematic
 ==========================
 
-The figures below were printed by ``signoff run signoff/column.toml -v`` on
-the schematic netlists of commit be6b6d3 on 2026-12-20. Rows of the
+The figures below were printed by ``signoff run signoff/column.toml -v -j 2``
+on the schematic netlists of commit 2cb0103 on 2026-12-20. Rows of the
 specification are binding unless marked stretch.
 
 .. list-table::
@@ -198,21 +201,21 @@ specification are binding unless marked stretch.
      - mV/fC
    * - csa_rise (csa.rise_ns)
      - at most 50
-     - 32.1
-     - 37.3
-     - 26.7
+     - 32.3
+     - 37.5
+     - 26.9
      - ns
    * - enc (csa.enc_e)
      - at most 100
-     - 68.5
-     - 77.0
-     - 58.6
+     - 68.6
+     - 77.1
+     - 58.7
      - e-
    * - enc_bare, stretch (csa.enc_e, cdet = 0)
      - at most 13
-     - 37.9
-     - 42.8
-     - 32.3
+     - 38.2
+     - 43.1
+     - 32.6
      - e-
    * - feedback_tau, stretch (csa.tauf_us)
      - none
@@ -222,9 +225,9 @@ specification are binding unless marked stretch.
      - us
    * - pixel_current (current.pixel_ua)
      - at most 5
-     - 1.774
-     - 1.773
-     - 1.775
+     - 3.336
+     - 3.329
+     - 3.345
      - uA
    * - single_hit (hit.count)
      - exactly 1
@@ -234,9 +237,9 @@ specification are binding unless marked stretch.
      -
    * - reset_pedestal (hit.pedestal_fc)
      - at most 0.1
-     - 0.0094
+     - 0.0095
      - 0.0104
-     - 0.0078
+     - 0.0079
      - fC
    * - startup, stretch (hit.startup_us)
      - none
@@ -246,32 +249,46 @@ specification are binding unless marked stretch.
      - us
    * - comp_delay, stretch (comp.delay_ns)
      - at most 20
-     - 55.6
-     - 66.3
-     - 45.6
+     - 13.8
+     - 15.8
+     - 10.8
      - ns
    * - comp_hysteresis, stretch (comp.hysteresis_mv)
      - none
-     - 3.44
-     - 3.65
-     - 3.25
+     - 4.98
+     - 5.34
+     - 4.72
      - mV
+   * - comp_current, stretch (comp.supply_ua)
+     - at most 1.2
+     - 2.064
+     - 2.057
+     - 2.072
+     - uA
+   * - comp_current_high, stretch (comp.supply_high_ua)
+     - at most 2.7
+     - 2.550
+     - 2.520
+     - 2.595
+     - uA
 
 Under mismatch at tt, charge_gain_mc ranged from 190.1 to 193.8 mV/fC over
-10 samples and pixel_current_mc from 1.736 uA to 1.792 uA over 10 samples.
+10 samples and pixel_current_mc from 3.248 uA to 3.369 uA over 10 samples.
 The spread of the baseline (baseline_sigma) was 2.98 mV and that of the
-comparator offset (comp_offset_sigma) 4.40 mV, each over 20 samples.
+comparator offset (comp_offset_sigma) 5.36 mV, each over 20 samples.
 
 The injection capacitance reads about -0.001 fF on the schematic, because
 the coupling between the ring and the electrode exists only in the layout.
 The pixel current is taken with COMP low, when the comparator's second stage
-is off. The comparator delay misses its stretch row as the design review of
-the plan expected (finding 10), because a faster comparator would need about
-3.5 uA. The startup figure is 0 us, which means that OUT is within 10 mV of
-its baseline by the end of the 2 us supply ramp. The feedback time constant
-lies above the 5 us to 50 us of the plan at a reference current of 1 nA on
-VFB. It falls in proportion to that current, which a chip sets with its bias
-DAC.
+is off. The comparator meets its delay row at every corner and misses
+comp_current, because its tail alone takes 2.0 uA (Section 5). The sign-off
+run loads COMP with the extracted priority cell, the only drawn cell, and its
+comparator delay at ff_cold differs from the 11.4 ns of the schematic runs in
+Section 5 by about 0.6 ns. The startup figure is 0 us, which means that OUT is
+within 10 mV of its baseline by the end of the 2 us supply ramp. The feedback
+time constant lies above the 5 us to 50 us of the plan at a reference current
+of 1 nA on VFB. It falls in proportion to that current, which a chip sets with
+its bias DAC.
 
 
 4 Sizing
@@ -290,7 +307,12 @@ The predictions are set against the schematic benches at tt by
 ``kospixelsizer compare --schematic`` in the predictions datasheet, and every
 one lies within its factor of 1.5. The largest gaps are the gain (predicted
 12 % low) and the pixel current, which the model takes with the comparator's
-second stage on (1.0 uA) while the bench sees it off (0.5 uA).
+second stage on (1.0 uA) while the bench sees it off (0.5 uA). That datasheet
+was made before the comparator of Section 5. The targets still give the
+earlier comparator to the optimiser (comparator_ua = 1.0 uA and
+comparator_in_ff = 6.4 fF), so the predicted pixel current of 2.27 uA now lies
+1.47 times below the 3.34 uA of the current bench, just inside the factor of
+1.5.
 
 An earlier sizing loaded OUT in the model with the PSP drain-bulk
 transcapacitance of the load, which is no load while the bulk is held still.
@@ -298,3 +320,273 @@ Its rise prediction was 1.73 times the simulated one. With a capacitor of
 10 fF added on OUT in a copy of the csa bench, the rise time grew by 17.7 ns
 at tt, which gave the real load on OUT and showed the error. The tables now
 hold the drain node load (cdd), and the optimiser uses it.
+
+
+5 Comparator delay
+==================
+
+The stretch row comp_delay asks for at most 20 ns from a step of INP from
+VTH - 100 mV to VTH + 10 mV until COMP crosses half the supply. The comparator
+of commit a64c683, with a 0.5 uA tail, took 46 ns to 66 ns. One attempt was
+made to meet the row while the whole pixel, with COMP high, stays at or under
+4 uA. Beside the 1.27 uA of the CSA this leaves about 2.7 uA for the
+comparator, which the stretch row comp_current_high holds. The attempt met the
+row at every corner and was kept (commit 2cb0103).
+
+5.1 Sizes
+---------
+
+The delay is set by the first-stage output a2, which must rise from near VSS
+to the gate voltage at which M6 carries the second-stage current. The tail
+current sets the current that charges a2, and the mirror length sets both the
+settling of the mirror and the mismatch that the mirror adds to the offset. In
+strong inversion that share of the offset falls with the mirror length and
+with the square root of the mirror current, so the fourfold tail allows a
+mirror of half the length for a moderate rise of the offset. The second-stage
+source was made narrower to keep the comparator within its share with COMP
+high. The input pair is unchanged, so OUT sees the same gate area. The devices
+of both designs are listed below, with W / L in um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 22 22 30
+
+   * - Device
+     - Kind
+     - a64c683
+     - 2cb0103
+     - Role
+   * - MT
+     - sg13_hv_pmos
+     - 2.4 / 2, 0.5 uA
+     - 2.4 / 2, 2.0 uA
+     - tail, gate VBN
+   * - M1, M2
+     - sg13_hv_pmos
+     - 3.8 / 1
+     - 3.8 / 1
+     - input pair
+   * - M3, M4
+     - sg13_hv_nmos
+     - 0.3 / 7
+     - 0.3 / 3.5
+     - mirror load
+   * - M6
+     - sg13_hv_nmos
+     - 0.3 / 0.45
+     - 0.3 / 0.45
+     - second stage
+   * - M7
+     - sg13_hv_pmos
+     - 2.4 / 2, 0.5 uA
+     - 0.5 / 2, 0.49 uA
+     - second-stage source, gate VBN
+   * - MH1
+     - sg13_hv_pmos
+     - 0.3 / 10
+     - 0.3 / 10
+     - hysteresis source, gate VBN
+   * - MH2
+     - sg13_hv_pmos, now sg13_hv_nmos
+     - 0.3 / 10
+     - 0.3 / 0.45
+     - switch into a2, gate COMPB before and COMP now
+   * - MH3
+     - sg13_hv_pmos
+     -
+     - 0.3 / 0.45
+     - switch into VSS on COMP, new
+   * - I1
+     - inverter
+     - 0.3 + 0.6 / 0.45
+     - 0.3 + 0.6 / 0.45
+     - output inverter, NMOS + PMOS width
+   * - I2
+     - inverter
+     - 0.3 + 0.6 / 0.45
+     -
+     - made COMPB for MH2, removed
+
+The hysteresis switch changed for two reasons. With the new sizes and the
+earlier PMOS switch on COMPB, the switch pulled a2 down as COMP rose, and COMP
+crossed half the supply three times at the rising edge in a hand-run
+ngspice deck built like the comp bench at tt (not kept). An NMOS gated by COMP
+injects its charge the other way and gives one clean edge. With only the NMOS
+(commit ef1c7eb), h floated up to AVDD while COMP was low, its charge threw a2
+up by about 0.9 V at the edge, and mismatch sample 10 of the comp bench at tt
+stopped with a time step too small. MH3 carries the current into VSS while
+COMP is low, h stays at about 1.3 V, and all 20 samples now run.
+
+5.2 Hand equation
+-----------------
+
+The delay is taken as the sum of three terms. The first is the time constant
+of the mirror, whose gate node a1 must settle before a2 sees the full current.
+The second is the slewing of a2 from its level before the step, V0, to V6, the
+gate voltage at which M6 carries the second-stage current I2, by the current
+gm1 Vod. The third is the discharge of the second-stage output b to half the
+supply while the M6 current grows exponentially under the ramp of a2, with the
+time constant tau.
+
+.. code-block:: text
+
+   t_d = C_a1 / gm3 + C1 (V6 - V0) / (gm1 Vod) + tau ln(C_b VDD / (2 I2 tau))
+   tau = C1 / (gm1 Vod) x (ID / gm of M6 at I2)
+
+Here gm1 belongs to one input device at half the tail current, gm3 to the
+mirror diode, C_a1 is the load of a1 (the gates of M3 and M4, the drain of
+M1), C1 the load of a2 with M6 off and M4 saturated (drains of M2 and M4, the
+a2 side of MH2, the gate of M6), and C_b the load of b (drains of M6 and M7,
+the gate of I1). The inputs below were read from PSP operating points of the
+comp bench netlists at tt, with INP at VTH for the small-signal terms and at
+VTH - 100 mV for C1 and V0. V6 comes from a DC sweep of M6 alone at a VDS of
+1.65 V. These ngspice runs were made by hand on commits a64c683 and 2cb0103.
+The inputs and terms are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 10
+
+   * - Quantity
+     - a64c683
+     - 2cb0103
+     - Unit
+   * - gm1
+     - 4.73
+     - 12.1
+     - uS
+   * - gm3
+     - 1.41
+     - 4.37
+     - uS
+   * - C_a1
+     - 13.0
+     - 7.55
+     - fF
+   * - C1
+     - 2.15
+     - 2.24
+     - fF
+   * - V0
+     - 0.024
+     - 0.070
+     - V
+   * - V6
+     - 0.665
+     - 0.663
+     - V
+   * - I2
+     - 0.505
+     - 0.488
+     - uA
+   * - ID / gm of M6 at I2
+     - 59.6
+     - 58.8
+     - mV
+   * - C_b
+     - 2.82
+     - 1.82
+     - fF
+   * - mirror term C_a1 / gm3
+     - 9.2
+     - 1.7
+     - ns
+   * - slewing term
+     - 29.2
+     - 11.0
+     - ns
+   * - output term
+     - 3.3
+     - 1.9
+     - ns
+   * - t_d, sum of the terms
+     - 41.8
+     - 14.6
+     - ns
+   * - delay_ns of the comp bench at tt
+     - 55.6
+     - 13.8
+     - ns
+
+For the new comparator the equation gives 14.6 ns against 13.8 ns, 6 % high
+and within the factor of 1.5. For the earlier one it gives 41.8 ns against
+55.6 ns, 25 % low. The equation leaves out the channel of M4 while a2 is near
+VSS and M4 is in triode, which adds 3.1 fF at a2 with the 7 um mirror and
+1.5 fF with the 3.5 um one, so it reads low for the long mirror. The slewing
+term dominates, and each 0.1 fF of wiring that the layout adds at a2 costs
+about 0.5 ns.
+
+5.3 Figures
+-----------
+
+The figures below come from the comp bench on the schematic, with the
+commands below run on commit a64c683 for the earlier comparator and on commit
+2cb0103 for the new one, on 2026-12-20. The offset spread is the sigma of
+offset_mv over 20 mismatch samples at tt, and the supplies are those of the
+comparator alone, with COMP low (supply_ua) and high (supply_high_ua).
+
+.. code-block:: text
+
+   signoff sim signoff/column.toml comp --schematic --corner tt,ss_hot,ff_cold --samples 0 -j 2
+   signoff sim signoff/column.toml comp --schematic --corner tt --samples 20 -j 2
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10 10
+
+   * - Figure
+     - a64c683 tt
+     - ss_hot
+     - ff_cold
+     - 2cb0103 tt
+     - ss_hot
+     - ff_cold
+   * - delay_ns (ns), at most 20
+     - 55.6
+     - 66.3
+     - 45.6
+     - 13.8
+     - 15.8
+     - 11.4
+   * - hysteresis_mv (mV)
+     - 3.44
+     - 3.65
+     - 3.25
+     - 4.98
+     - 5.34
+     - 4.72
+   * - offset_mv sigma (mV)
+     - 4.40
+     -
+     -
+     - 5.36
+     -
+     -
+   * - supply_ua (uA), at most 1.2
+     - 0.502
+     - 0.501
+     - 0.502
+     - 2.064
+     - 2.057
+     - 2.072
+   * - supply_high_ua (uA), at most 2.7
+     - 1.023
+     - 1.020
+     - 1.028
+     - 2.550
+     - 2.520
+     - 2.595
+
+The new comparator meets comp_delay at every corner with at least 4.1 ns to
+spare, and misses comp_current by its 2.0 uA tail. Its offset spread grew by
+a fifth and its hysteresis by about 1.5 mV. In copies of the current bench
+with VTH at 0.3 V and MASK held low, run by hand with ngspice on the netlists
+of commit 2cb0103, the whole pixel took 3.82 uA (tt), 3.79 uA (ss_hot) and
+3.87 uA (ff_cold) with COMP high, within the 4 uA of the attempt. With COMP
+low the current bench gives 3.33 uA to 3.35 uA (Section 3). Every binding row
+of the csa, current and hit benches still holds on the schematic.
+
+The bench steps its transient by at most 1 ns, which places the faster edge
+to about 0.6 ns only. The comparator is not drawn yet, so every figure here
+holds for the schematic only, and its layout must keep the wiring at a2
+short.
