@@ -76,6 +76,30 @@ def test_selector_picks_one_source(sizes, hit, reset, hold, feedback):
 
 
 # --------------------------------------------------------------------------
+# Comparator
+# --------------------------------------------------------------------------
+
+def test_hysteresis_current_is_steered_by_comp(sizes):
+    lines = devices(comp.netlist(sizes), comp.NAME)
+    into_a2 = next(line for line in lines if line.startswith("XMH2 "))
+    into_vss = next(line for line in lines if line.startswith("XMH3 "))
+    assert into_a2.split()[1:6] == ["h", "COMP", "a2", "VSS", "sg13_hv_nmos"]
+    assert into_vss.split()[1:6] == ["VSS", "COMP", "h", "AVDD", "sg13_hv_pmos"]
+    assert not any("COMPB" in line for line in lines)
+
+
+def test_comparator_uses_only_the_high_voltage_devices(sizes):
+    for line in devices(comp.netlist(sizes), comp.NAME):
+        assert line.split()[5] in ("sg13_hv_nmos", "sg13_hv_pmos"), line
+
+
+def test_missing_switch_size(sizes):
+    del sizes["comp"]["switch"]
+    with pytest.raises(sizes_file.SizesError, match="comp.switch"):
+        comp.netlist(sizes)
+
+
+# --------------------------------------------------------------------------
 # Bias cell and references
 # --------------------------------------------------------------------------
 

@@ -28,16 +28,21 @@ def netlist(sizes):
     lines.append(mos("M6", "n", "b", "a2", "VSS", "VSS", *part("second")))
     lines.append(mos("M7", "p", "b", "VBN", "AVDD", "AVDD", *part("source")))
 
-    # While COMP is high a small current into a2 holds the decision, which
-    # moves the falling threshold below VTH by the hysteresis.
+    # The hysteresis current of the long PMOS on VBN is steered by COMP: into
+    # a2 through an NMOS while COMP is high, which moves the falling threshold
+    # below VTH, and into VSS through a PMOS while COMP is low. The NMOS is
+    # gated by COMP, so its charge at the rising edge pushes a2 further up,
+    # where a PMOS switch on the inverted output made COMP bounce. The PMOS to
+    # VSS keeps h from floating up to AVDD, whose charge threw a2 up by about
+    # 0.9 V at the edge and stopped one mismatch run on its time step.
     lines.append(mos("MH1", "p", "h", "VBN", "AVDD", "AVDD", *part("hysteresis")))
-    lines.append(mos("MH2", "p", "a2", "COMPB", "h", "AVDD", *part("hysteresis")))
+    lines.append(mos("MH2", "n", "h", "COMP", "a2", "VSS", *part("switch")))
+    lines.append(mos("MH3", "p", "VSS", "COMP", "h", "AVDD", *part("switch")))
 
-    # output inverters
-    for name, source, drain in (("I1", "b", "COMP"), ("I2", "COMP", "COMPB")):
-        lines.append(mos(f"{name}N", "n", drain, source, "VSS", "VSS",
-                         {"w": inverter.get("wn"), "l": inverter.get("l")}, "comp.inverter"))
-        lines.append(mos(f"{name}P", "p", drain, source, "AVDD", "AVDD",
-                         {"w": inverter.get("wp"), "l": inverter.get("l")}, "comp.inverter"))
+    # output inverter
+    lines.append(mos("I1N", "n", "COMP", "b", "VSS", "VSS",
+                     {"w": inverter.get("wn"), "l": inverter.get("l")}, "comp.inverter"))
+    lines.append(mos("I1P", "p", "COMP", "b", "AVDD", "AVDD",
+                     {"w": inverter.get("wp"), "l": inverter.get("l")}, "comp.inverter"))
     lines.append(f".ends {NAME}")
     return "\n".join(lines) + "\n"
