@@ -104,10 +104,24 @@ def test_body_off_the_rail_is_refused():
         analog.AnalogCell("pair", netlist(device), ("OUT", "IN", "AVDD", "VSS"), "AVDD", "VSS")
 
 
-def test_supply_on_the_nmos_strip_is_refused():
+def test_supply_on_the_nmos_strip_drops_to_its_rail():
     device = "XMA OUT IN AVDD VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1"
-    with pytest.raises(RouteError, match="AVDD on the n strip"):
-        analog.AnalogCell("pair", netlist(device), ("OUT", "IN", "AVDD", "VSS"), "AVDD", "VSS")
+    cell = analog.AnalogCell("pair", netlist(device, PMOS), ("OUT", "IN", "AVDD", "VSS"),
+                             "AVDD", "VSS")
+    drops = [drop for drop in cell.drops if drop["kind"] == "rail"]
+    assert [drop["net"] for drop in drops] == ["AVDD"]
+    drawn = cell.draw()
+    top = cell.ntap[1]
+    metal4 = [polygon.bounding_box() for polygon in drawn.polygons
+              if (polygon.layer, polygon.datatype) == layers.METAL4]
+    assert any(box[1][1] >= top - 0.5 and box[0][0] <= drops[0]["x"] <= box[1][0]
+               for box in metal4)
+
+
+def test_floorplan_naming_no_device_is_refused():
+    with pytest.raises(RouteError, match="names no device MX"):
+        analog.AnalogCell("pair", netlist(NMOS, PMOS), ("OUT", "IN", "AVDD", "VSS"),
+                          "AVDD", "VSS", flipped=("MX",))
 
 
 def test_port_without_device_is_refused():

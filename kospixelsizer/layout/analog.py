@@ -19,7 +19,9 @@ from .row import (CONT, CONT_ACTIV, CONT_EDGE, CONT_PITCH, ENDCAP, GAP, M1_HALF,
 # Drawing rules, um
 # --------------------------------------------------------------------------
 
-GATE_CONT    = 0.195   # gate edge to the contact column edge, as in the priority row
+GATE_CONT    = 0.12    # gate edge to the contact column edge, Cnt.f with 10 nm to spare
+M1_PAD_HALF  = 0.105   # Metal1 over a poly contact, narrow so that it clears the columns
+M1_PAD_LENGTH = 0.43
 RAIL_TRACK   = 0.60    # rail centre to the nearest Metal3 track
 M4_HALF      = 0.15
 TM1_HALF     = 0.82    # TopMetal1 strap, 1.64 um wide (TM1.a)
@@ -30,7 +32,11 @@ WIDE_SPACE   = 0.60    # Metal5 space beside a plate wider than 10 um
 TM1_SPACE    = 1.64
 M4_PITCH     = 0.50    # candidate spacing of the Metal4 drops
 LANDING_SLIDE = 3.00   # room to move a TopVia1 landing off an exit
-TRACK_STEPS  = 20000
+TRACK_STEPS  = 5000
+VIA_SPACE    = 0.22
+WIDEST_GAP   = 12      # tracks added at most to the gate gap
+PMOS_SLIDE   = 1.00    # PMOS band offsets tried against the NMOS band
+SLIDE_STEP   = 0.05
 
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
@@ -181,12 +187,23 @@ class AnalogCell:
         unknown = sorted((set(fingers or {}) | set(flipped)) - names)
         if unknown:
             raise RouteError(f"{name}: floorplan names no device {', '.join(unknown)}")
-        self._place_strips(finger, fingers or {}, set(flipped))
-        self._place_rows()
-        self._place_mims(mim_columns, mim_origin)
-        self._collect_pins()
-        self._place_drops()
-        self._assign_tracks()
+        # A row that does not route is tried with the PMOS band slid against the
+        # NMOS band, and then opened up at the gate gap one track at a time.
+        attempts = [(extra, slide) for extra in range(WIDEST_GAP + 1)
+                    for slide in range(int(PMOS_SLIDE / SLIDE_STEP) + 1)]
+        for extra, slide in attempts:
+            self.gap = snap(GAP + extra * TRACK_PITCH)
+            self._place_strips(finger, fingers or {}, set(flipped), snap(slide * SLIDE_STEP))
+            self._place_rows()
+            self._place_mims(mim_columns, mim_origin)
+            self._collect_pins()
+            self._place_drops()
+            try:
+                self._assign_tracks()
+                break
+            except RouteError:
+                if (extra, slide) == attempts[-1]:
+                    raise
 
     def _check_bodies(self):
         for device in self.transistors:
@@ -194,9 +211,9 @@ class AnalogCell:
             if device.body != body:
                 raise RouteError(f"{device.name}: body {device.body}, the row ties it to {body}")
 
-    def _place_strips(self, finger, largest, flipped):
+    def _place_strips(self, finger, largest, flipped, slide):
         self.strips = {"n": [], "p": []}
-        cursors = {"n": 0.0, "p": 0.0}
+        cursors = {"n": 0.0, "p": slide}
         for device in self.transistors:
             count, width = fingers(device, largest.get(device.name, finger))
             strip = Strip(device, count, width, flipped=device.name in flipped)
@@ -221,7 +238,7 @@ class AnalogCell:
         self.ptap = (-TAP_HALF, TAP_HALF)
         self.n_low = snap(TAP_HALF + N_FROM_TAP)
         self.n_high = snap(self.n_low + wn)
-        self.p_low = snap(self.n_high + GAP)
+        self.p_low = snap(self.n_high + self.gap)
         self.p_high = snap(self.p_low + wp)
         centre = snap(self.p_high + P_TO_TAP + TAP_HALF)
         self.ntap = (centre - TAP_HALF, centre + TAP_HALF)
@@ -256,15 +273,17 @@ class AnalogCell:
 
     def _collect_pins(self):
         self.pins = {}
+        self.rail_nets = set()
         for kind, strips in self.strips.items():
             for strip in strips:
                 rail = self.ground if kind == "n" else self.supply
                 for index, x in enumerate(strip.columns):
                     net = strip.column_net(index)
-                    if net in (self.supply, self.ground):
-                        if net != rail:
-                            raise RouteError(f"{strip.device.name}: {net} on the {kind} strip")
+                    if net == rail:
                         continue
+                    if net in (self.supply, self.ground):
+                        # a supply on the other band's strip reaches its rail from a track
+                        self.rail_nets.add(net)
                     low, high = contact_range(strip.bottom, strip.top)
                     self.pins.setdefault(net, []).append(("diffusion", x, low, high))
                 for x in strip.polys:
@@ -287,6 +306,12 @@ class AnalogCell:
             if net not in self.pins:
                 raise RouteError(f"{self.name}: exit {net} is no routed net")
             self.drops.append({"net": net, "x": snap(x), "kind": "exit"})
+        for net in sorted(self.rail_nets):
+            xs = [x for _, x, _, _ in self.pins[net]]
+            centre = sum(xs) / len(xs)
+            candidates = sorted((snap(centre + index * M4_PITCH) for index in range(-20, 21)),
+                                key=lambda value: abs(value - centre))
+            self._add_drop(net, candidates, {"kind": "rail"})
         for mim in self.mims:
             if mim.shares is not None:
                 self._add_drop(mim.device.bottom, self._plate_candidates(mim),
@@ -324,14 +349,26 @@ class AnalogCell:
         return [drop["x"] for drop in self.drops if drop["net"] == net]
 
     def stubs(self, net, track):
-        """Metal2 stubs of a net for a given track, as (x, low, high)."""
+        """Metal2 of a net for a given track, as (left, right, low, high) rectangles.
+
+        Two stubs of one net closer than a Metal2 space are joined where both
+        reach the track, because a gap there would be a notch.
+        """
         spans = {}
         for kind, x, low, high in self.pins[net]:
             via_y = min(max(track, low), high)
             span = spans.get(x, (track, track))
             spans[x] = (min(span[0], via_y), max(span[1], via_y))
-        return [(x, *stretch(low - VIA_END, high + VIA_END, M2_LENGTH))
-                for x, (low, high) in spans.items()]
+        stubs = {x: stretch(low - VIA_END, high + VIA_END, M2_LENGTH)
+                 for x, (low, high) in spans.items()}
+        rectangles = [(x - M2_HALF, x + M2_HALF, low, high) for x, (low, high) in stubs.items()]
+        xs = sorted(stubs)
+        for left, right in zip(xs, xs[1:]):
+            if right - left < 2 * M2_HALF + METAL_SPACE - 1e-9:
+                low = max(stubs[left][0], stubs[right][0])
+                high = min(stubs[left][1], stubs[right][1])
+                rectangles.append((left - M2_HALF, right + M2_HALF, low, high))
+        return rectangles
 
     def track_span(self, net):
         xs = [x for _, x, _, _ in self.pins[net]] + self._signal_drops(net)
@@ -347,9 +384,9 @@ class AnalogCell:
         def clash(net, track, other, other_track):
             if other_track == track and overlap(spans[net], spans[other]):
                 return True
-            for x, low, high in stubs[net, track]:
-                for other_x, other_low, other_high in stubs[other, other_track]:
-                    if (abs(x - other_x) < 2 * M2_HALF + METAL_SPACE - 1e-9
+            for left, right, low, high in stubs[net, track]:
+                for other_left, other_right, other_low, other_high in stubs[other, other_track]:
+                    if (overlap((left, right), (other_left, other_right))
                             and overlap((low, high), (other_low, other_high))):
                         return True
             return False
@@ -456,12 +493,16 @@ class AnalogCell:
                 if kind.startswith("poly"):
                     y = snap(min(max(track, low), high))
                     self.box(layers.CONT, x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
-                    self.box(layers.METAL1, x - PAD_HALF, y - M1_LENGTH / 2, x + PAD_HALF,
-                             y + M1_LENGTH / 2)
+                    self.box(layers.METAL1, x - M1_PAD_HALF, y - M1_PAD_LENGTH / 2,
+                             x + M1_PAD_HALF, y + M1_PAD_LENGTH / 2)
                     via(self.cell, layers.VIA1, x, y)
-            for x, low, high in self.stubs(net, track):
-                self.box(layers.METAL2, x - M2_HALF, low, x + M2_HALF, high)
-                via(self.cell, layers.VIA2, x, track)
+            for left, right, low, high in self.stubs(net, track):
+                self.box(layers.METAL2, left, low, right, high)
+            placed = []
+            for x in sorted({x for _, x, _, _ in pins}):
+                if not placed or x - placed[-1] >= 2 * VIA_HALF + VIA_SPACE:
+                    via(self.cell, layers.VIA2, x, track)
+                    placed.append(x)
             left, right = self.track_span(net)
             self.box(layers.METAL3, left, track - M3_HALF, right, track + M3_HALF)
 
@@ -503,6 +544,10 @@ class AnalogCell:
         for drop in self.drops:
             if drop["kind"] == "exit":
                 self._drop_to(drop["net"], drop["x"], self.top_edge)
+            elif drop["kind"] == "rail":
+                track = self.track_of[drop["net"]]
+                via(self.cell, layers.VIA3, drop["x"], track)
+                self._drop_to(drop["net"], drop["x"], track)
         for mim in self.mims:
             side = mim.device.side
             for polygon in pcell.shapes("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}):

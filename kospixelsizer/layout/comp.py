@@ -5,12 +5,12 @@
 from ..cells import comp
 from .analog import AnalogCell
 
-# The first-stage output a2 is the slow node, so its devices sit together:
-# the pair drains face the hysteresis switch above the mirror and M6.
-ORDER   = ("MT", "M1", "M2", "MH2", "MH1", "M7", "I1P", "I2P",
-           "M3", "M4", "M6", "I1N", "I2N")
+# The first-stage output a2 is the slow node, so its devices stand together:
+# the pair drain above the mirror drain, the hysteresis switch and M6.
+ORDER   = ("MT", "M1", "M2", "MH3", "MH1", "M7", "I1P",
+           "M3", "M4", "MH2", "M6", "I1N")
 FINGERS = {"M1": 2.0, "M2": 2.0}
-FLIPPED = ("MH2",)
+FLIPPED = ()
 
 
 def build(sizes):

@@ -61,5 +61,8 @@ run by hand and its output committed. `compare --schematic` is run outside CI.
 
 The plan names gdstk and the kit's KLayout PCells for the layouts. The priority cell is drawn by the
 gdstk generator alone, because its series stacks share diffusion, which the kit's single-device
-PCells do not draw. Every package that the plan names (numpy, scipy, gdstk, klayout) is served by
-the registry and pinned in `pyproject.toml`, with matplotlib for the charts.
+PCells do not draw. The comparator and the bias cell are drawn by the analog row generator from
+their netlists, with the kit's cmim PCell for every MIM (see `doc/layout.rst`). Every package that
+the plan names (numpy, scipy, gdstk, klayout) is served by the registry and pinned in
+`pyproject.toml`, with matplotlib for the charts and psutil, which the kit's PCell library imports
+when it loads.
