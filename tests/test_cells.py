@@ -92,8 +92,56 @@ def test_masters_copy_their_devices(sizes):
     master = next(line for line in lines if line.startswith("XMBP "))
     load = sizes["csa"]["load"]
     assert f"w={load['w']:g}u l={load['l']:g}u" in master
-    replica = next(line for line in lines if line.startswith("XMFREP "))
-    assert f"w={0.3 * sizes['bias']['feedback_ratio']:g}u" in replica
+
+
+def named(lines, prefix):
+    return [line for line in lines if re.match(rf"X{prefix}\d+ ", line)]
+
+
+def test_replicas_keep_the_density_of_mf(sizes):
+    sizes["bias"].update(feedback_na=3.0, release_na=8.0, replica_na=1.0, starve_na=2.0)
+    lines = devices(bias.netlist(sizes), "bias")
+    width = f"w={0.3 * sizes['bias']['feedback_ratio']:g}u l=0.45u"
+    feedback = named(lines, "MFREP")
+    release = named(lines, "MRELREP")
+    starve = named(lines, "MREL")
+    assert (len(feedback), len(release), len(starve)) == (3, 8, 4)
+    assert all(width in line for line in feedback + release)
+    assert all(line.split()[1:4] == ["VFB", "VFB", "VREP"] for line in feedback)
+    assert all(line.split()[1:4] == ["rel", "rel", "VREP"] for line in release)
+    assert all(line.split()[1:4] == ["VBR", "VBR", "rel"] for line in starve)
+    assert all("w=0.3u l=0.45u" in line for line in starve)
+
+
+@pytest.mark.parametrize("key, value", [("feedback_na", 2.5), ("release_na", 3.0),
+                                        ("replica_na", 0.0)])
+def test_replicas_need_whole_copies(sizes, key, value):
+    sizes["bias"][key] = value
+    with pytest.raises(sizes_file.SizesError, match="bias"):
+        bias.netlist(sizes)
+
+
+def test_startup_path(sizes):
+    lines = {line.split()[0]: line.split() for line in devices(bias.netlist(sizes), "bias")}
+    assert lines["XMTIMER"][1:5] == ["timer", "VBPU", "AVDD", "AVDD"]
+    assert lines["XCTIMER"][1:3] == ["timer", "VSS"]
+    assert lines["XMSTARTN"][1:3] == lines["XMSTARTP"][1:3] == ["starting", "timer"]
+    assert lines["XMRUNN"][1:3] == lines["XMRUNP"][1:3] == ["running", "starting"]
+    for line in bias.PRECHARGED:
+        assert lines[f"XMPRE{line}"][1:5] == [line, "running", "AVDD", "AVDD"]
+        assert "sg13_hv_pmos" in lines[f"XMPRE{line}"]
+
+
+def test_precharged_lines_have_no_mim(sizes):
+    lines = devices(bias.netlist(sizes), "bias")
+    decoupled = {line.split()[1] for line in lines if line.startswith("XCD")}
+    assert decoupled == {"VBN", "VBP", "VBPU", "VCAS"}
+
+
+def test_bias_devices_on_the_grid(sizes):
+    for line in devices(bias.netlist(sizes), "bias"):
+        for size in re.findall(r"\b[wl]=([0-9.]+)u", line):
+            assert abs(float(size) / 0.005 - round(float(size) / 0.005)) < 1e-6, line
 
 
 def test_missing_reference_current(sizes):

@@ -1,5 +1,5 @@
 # ==========================================================================
-# bias.py   column bias cell: masters, replica and VRST
+# bias.py   column bias cell: masters, replicas, VRST and start-up
 # ==========================================================================
 
 from ..sizes import SizesError
@@ -7,9 +7,18 @@ from ..spice import mim, mos, number, table
 
 NAME = "bias"
 PMOS_LINES = ("VBN", "VBP", "VBPU")
+PRECHARGED = ("VFB", "VBR")
 
 # Reference currents: drawn out of VBN, VBP and VBPU, fed into the others
 PORTS = ("VBN", "VBP", "VBPU", "VCAS", "VREP", "VFB", "VBR", "VRST", "AVDD", "VSS")
+
+
+def copies(bias, total, each):
+    """Number of equal devices that share a reference current."""
+    count = number(bias, total, "bias") / number(bias, each, "bias")
+    if round(count) < 1 or abs(count - round(count)) > 1e-9:
+        raise SizesError(f"bias.{total} is not a whole number of bias.{each}")
+    return round(count)
 
 
 def netlist(sizes):
@@ -25,42 +34,68 @@ def netlist(sizes):
         return {"w": round(entry["w"] * number(bias, ratio, "bias") / 0.005) * 0.005,
                 "l": entry.get("l")}
 
+    def sized(prefix):
+        return {"w": bias.get(f"{prefix}_w"), "l": bias.get(f"{prefix}_l")}
+
+    replica = scaled(feedback, "feedback_ratio", "csa.feedback")
+    starve = {"w": selector.get("starve_w"), "l": selector.get("starve_l")}
+
     lines = [f".subckt {NAME} {' '.join(PORTS)}"]
 
     # PMOS masters
     lines.append(mos("MBN", "p", "VBN", "VBN", "AVDD", "AVDD", comp.get("tail"), "comp.tail"))
     lines.append(mos("MBP", "p", "VBP", "VBP", "AVDD", "AVDD", csa.get("load"), "csa.load"))
-    lines.append(mos("MBPU", "p", "VBPU", "VBPU", "AVDD", "AVDD",
-                     {"w": bias.get("pullup_w"), "l": bias.get("pullup_l")}, "bias.pullup"))
+    lines.append(mos("MBPU", "p", "VBPU", "VBPU", "AVDD", "AVDD", sized("pullup"), "bias.pullup"))
 
     # cascode bias: diode over a triode copy of the input device
     lines.append(mos("MCAS1", "n", "VCAS", "VCAS", "cas", "VSS", csa.get("cascode"), "csa.cascode"))
-    lines.append(mos("MCAS2", "n", "cas", "VCAS", "VSS", "VSS",
-                     {"w": bias.get("cascode_w"), "l": bias.get("cascode_l")}, "bias.cascode"))
+    lines.append(mos("MCAS2", "n", "cas", "VCAS", "VSS", "VSS", sized("cascode"), "bias.cascode"))
 
     # replica of the input device sets the baseline VREP
     lines.append(mos("MREP", "n", "VREP", "VREP", "VSS", "VSS",
                      scaled(csa.get("input"), "replica_ratio", "csa.input"), "csa.input"))
 
-    # Mf replica above the baseline gives VFB
-    lines.append(mos("MFREP", "n", "VFB", "VFB", "VREP", "VSS",
-                     scaled(feedback, "feedback_ratio", "csa.feedback"), "csa.feedback"))
+    # Every Mf replica carries replica_na, so the wide replicas keep the
+    # current density of Mf. One wide device reads up to 15 mV higher than
+    # the same width split into 30 um devices.
+    for index in range(copies(bias, "feedback_na", "replica_na")):
+        lines.append(mos(f"MFREP{index + 1}", "n", "VFB", "VFB", "VREP", "VSS",
+                         replica, "csa.feedback"))
 
-    # release master: starve device over its own Mf replica
-    lines.append(mos("MREL", "n", "VBR", "VBR", "rel", "VSS",
-                     {"w": selector.get("starve_w"), "l": selector.get("starve_l")}, "selector"))
-    lines.append(mos("MRELREP", "n", "rel", "rel", "VREP", "VSS",
-                     scaled(feedback, "release_ratio", "csa.feedback"), "csa.feedback"))
+    # release master: copies of the starve device over their own Mf replicas
+    for index in range(copies(bias, "release_na", "starve_na")):
+        lines.append(mos(f"MREL{index + 1}", "n", "VBR", "VBR", "rel", "VSS",
+                         starve, "selector.starve"))
+    for index in range(copies(bias, "release_na", "replica_na")):
+        lines.append(mos(f"MRELREP{index + 1}", "n", "rel", "rel", "VREP", "VSS",
+                         replica, "csa.feedback"))
 
     # VRST from three stacked diodes
-    stack = {"w": bias.get("vrst_w"), "l": bias.get("vrst_l")}
+    stack = sized("vrst")
     for index, (top, bottom) in enumerate((("VRST", "rst1"), ("rst1", "rst2"), ("rst2", "VSS"))):
         lines.append(mos(f"MRST{index}", "n", top, top, bottom, "VSS", stack, "bias.vrst"))
 
-    # decoupling of the bias lines at the bus end
-    for line in ("VBN", "VBP", "VBPU", "VCAS", "VFB", "VBR"):
+    # Decoupling of the bias lines at the bus end. VFB and VBR have none,
+    # because the column line holds them and a MIM would slow their start-up.
+    for line in ("VBN", "VBP", "VBPU", "VCAS"):
         lines.append(mim(f"CD{line}", line, "AVDD" if line in PMOS_LINES else "VSS",
                          number(bias, "decoupling_um", "bias"), "bias.decoupling_um"))
+
+    # Start-up timer: a long VBPU copy charges a MIM, two inverters square
+    # it up. VBPU has no column load, so it follows its reference at once.
+    lines.append(mos("MTIMER", "p", "timer", "VBPU", "AVDD", "AVDD", sized("timer"), "bias.timer"))
+    lines.append(mim("CTIMER", "timer", "VSS", number(bias, "timer_um", "bias"), "bias.timer_um"))
+    for name, kind, rail in (("MSTARTN", "n", "VSS"), ("MSTARTP", "p", "AVDD")):
+        lines.append(mos(name, kind, "starting", "timer", rail, rail, sized("sense"), "bias.sense"))
+    for name, kind, rail in (("MRUNN", "n", "VSS"), ("MRUNP", "p", "AVDD")):
+        lines.append(mos(name, kind, "running", "starting", rail, rail, sized("drive"),
+                         "bias.drive"))
+
+    # Until the timer ends, VFB and VBR are held above their values, so that
+    # they settle from above, where the diode current grows exponentially.
+    for line in PRECHARGED:
+        lines.append(mos(f"MPRE{line}", "p", line, "running", "AVDD", "AVDD", sized("precharge"),
+                         "bias.precharge"))
 
     lines.append(f".ends {NAME}")
     return "\n".join(lines) + "\n"
