@@ -1,9 +1,10 @@
 * ==========================================================================
-* bias.inc   column bias cell and its reference currents
+* bias.inc   column bias cell with DC reference currents
 * ==========================================================================
 
 * A chip takes these currents from its bias DAC, so the benches use ideal
-* sources. Their values follow the sizes file.
+* sources. Their values follow the sizes file. Benches that start from
+* power-up take bias_ramped.inc instead.
 .include ../build/spice/references.inc
 
 xbias vbn vbp vbpu vcas vrep vfb vbr vrst avdd 0 bias

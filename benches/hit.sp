@@ -10,7 +10,7 @@ pixel single hit, reset pedestal and start-up testbench
 * supplies ramp up with MASK low
 vavdd avdd 0 pwl(0 0 {tramp} {vdd})
 vdvdd dvdd 0 pwl(0 0 {tramp} {vdd})
-.include bias.inc
+.include bias_ramped.inc
 .include pixel.inc
 
 * detector capacitance to the bench ground, not to the pixel VSS
@@ -112,8 +112,18 @@ let off = (offset gt 0.01) * early
 let last_off = vecmax(time * off)
 let late_off = last_off - 2u
 let startup_us = abs((late_off gt 0) * late_off) * 1e6
+
+* OUT sits at its baseline while the bias cell still holds the Mf gate
+* high, so the gate is timed as well: last time it was 10 mV or more off
+* its value before MASK.
+meas tran gate avg v(xpixel.g) from=31u to=32u
+let gate_offset = abs(v(xpixel.g) - gate)
+let gate_off = (gate_offset gt 0.01) * early
+let gate_last = vecmax(time * gate_off)
+let gate_late = gate_last - 2u
+let gate_us = abs((gate_late gt 0) * gate_late) * 1e6
 let vth_mv = $level * 1e3
-print count pedestal_fc startup_us vth_mv
+print count pedestal_fc startup_us gate_us vth_mv
 .endc
 
 .end

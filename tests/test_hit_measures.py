@@ -14,6 +14,7 @@ DECK = ROOT / "benches" / "hit.sp"
 
 BASELINE = 0.6
 RESPONSE = 0.2   # V per fC
+GATE     = 1.0
 
 
 def measures():
@@ -32,7 +33,7 @@ def pulses(starts):
     return " ".join(points)
 
 
-def run(tmp_path, col_rst="pwl(0 0)", out="pwl(0 0.6)"):
+def run(tmp_path, col_rst="pwl(0 0)", out="pwl(0 0.6)", gate=f"pwl(0 {GATE})"):
     deck = "\n".join([
         "hit measures on made-up waveforms",
         f"vcol col_rst 0 {col_rst}" if col_rst else "rcol spare 0 1k",
@@ -41,6 +42,8 @@ def run(tmp_path, col_rst="pwl(0 0)", out="pwl(0 0.6)"):
         ".subckt fake anchor",
         f"vout out 0 {out}",
         "rout out anchor 1meg",
+        f"vg g 0 {gate}" if gate else "rg spare anchor 1k",
+        "rg g anchor 1meg" if gate else "",
         ".ends fake",
         ".control",
         "tran 10n 40u",
@@ -79,6 +82,28 @@ def test_startup_just_past_and_inside_10_mv(tmp_path, offset, startup):
     out = f"pwl(0 {BASELINE + offset} 5u {BASELINE + offset} 5.01u {BASELINE})"
     log = run(tmp_path, out=out)
     assert figure(log, "startup_us") == pytest.approx(startup, abs=0.02)
+
+
+@pytest.mark.parametrize("offset, ready", [(0.011, 6.0), (-0.011, 6.0), (0.009, 0.0)])
+def test_gate_just_past_and_inside_10_mv(tmp_path, offset, ready):
+    gate = f"pwl(0 {GATE + offset} 8u {GATE + offset} 8.01u {GATE})"
+    log = run(tmp_path, gate=gate)
+    assert figure(log, "gate_us") == pytest.approx(ready, abs=0.02)
+    assert figure(log, "startup_us") == 0
+
+
+def test_gate_settles_after_out(tmp_path):
+    out = f"pwl(0 {BASELINE + 0.02} 5u {BASELINE + 0.02} 5.01u {BASELINE})"
+    gate = f"pwl(0 {GATE + 0.02} 12u {GATE + 0.02} 12.01u {GATE})"
+    log = run(tmp_path, out=out, gate=gate)
+    assert figure(log, "startup_us") == pytest.approx(3.0, abs=0.02)
+    assert figure(log, "gate_us") == pytest.approx(10.0, abs=0.02)
+
+
+def test_missing_gate_fails(tmp_path):
+    log = run(tmp_path, gate=None)
+    assert re.search(r"error", log, re.I)
+    assert not re.search(r"^gate_us = ", log, re.M)
 
 
 def test_missing_reset_line_fails(tmp_path):
