@@ -55,9 +55,9 @@ def netlist(sizes):
     lines.append(mos("MREP", "n", "VREP", "VREP", "VSS", "VSS",
                      scaled(csa.get("input"), "replica_ratio", "csa.input"), "csa.input"))
 
-    # Every Mf replica carries replica_na, so the wide replicas keep the
-    # current density of Mf. One wide device reads up to 15 mV higher than
-    # the same width split into 30 um devices.
+    # Every Mf replica carries replica_na at the current density of Mf. A
+    # single wide device would read higher than its 30 um pieces (9 mV for
+    # 60 um, 20 mV for 270 um), so each replica is a device of its own.
     for index in range(copies(bias, "feedback_na", "replica_na")):
         lines.append(mos(f"MFREP{index + 1}", "n", "VFB", "VFB", "VREP", "VSS",
                          replica, "csa.feedback"))
