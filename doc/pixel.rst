@@ -110,27 +110,264 @@ are listed below.
      - diode equal to M1, the replica of the baseline
      - 1.27 uA in
    * - VFB
-     - Mf replica of 100 times its width above VREP
-     - 1 nA in
+     - five Mf replicas above VREP, each of 100 times the width of Mf
+     - 5 nA in
    * - VBR
-     - starve device over its own Mf replica of 200 times the width
-     - 2 nA in
+     - five copies of the starve device over ten Mf replicas of their own
+     - 10 nA in
    * - VRST
      - three stacked NMOS diodes (4 / 0.45 um)
      - 0.2 uA in
 
-Every line carries a 10 um by 10 um cap_cmim for decoupling. VFB and VBR
-follow the baseline through the replicas, so the feedback time constant and
-the release current track process and temperature.
+Every Mf replica carries 1 nA and every copy of the starve device 2 nA, the
+current of the starve device in the pixel, so the replicas run at the
+current density of the pixel devices. VFB and VBR follow the baseline
+through the replicas, so the feedback time constant and the release current
+track process and temperature. VBN, VBP, VBPU and VCAS carry a 10 um by
+10 um cap_cmim for decoupling. VFB and VBR have none, because the column
+line (0.3 pF to 0.5 pF) holds them and a MIM would slow their start-up.
+
+
+1.1 Start-up of the bias lines
+------------------------------
+
+The references ramp up with the supplies. A line fed from a nanoampere
+reference would charge its capacitance from below, which took 0.6 ms to
+0.7 ms for VFB and VBR with 0.5 pF of column line, and the CSA has no
+feedback until VFB and VBR have arrived. The bias cell therefore holds VFB
+and VBR at AVDD through two PMOS switches until a power-on timer ends. The
+lines then fall from above, where the current of their diode-connected
+replicas grows exponentially with the excess voltage.
+
+The start-up path is listed below. Every device is a 3.3 V device of the
+kit, and the sizes are those of the sizes file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 14 40
+
+   * - Device
+     - Kind
+     - W / L (um)
+     - Role
+   * - MTIMER
+     - sg13_hv_pmos
+     - 0.3 / 24
+     - gate on VBPU, charges the timer MIM with about 60 nA
+   * - CTIMER
+     - cap_cmim
+     - 10 / 10
+     - timer capacitor, node timer to VSS
+   * - MSTARTN, MSTARTP
+     - sg13_hv_nmos, sg13_hv_pmos
+     - 0.3 / 2
+     - first inverter, long against the slow timer edge
+   * - MRUNN, MRUNP
+     - sg13_hv_nmos, sg13_hv_pmos
+     - 0.3 / 0.45
+     - second inverter, output running, low during start-up
+   * - MPREVFB, MPREVBR
+     - sg13_hv_pmos
+     - 0.3 / 0.45
+     - switches from AVDD to VFB and VBR, gates on running
+
+The timer takes its current from VBPU, because VBPU carries no column load
+and follows its reference at once, while VBN carries the comparators of 64
+rows and arrives up to 2.7 us after the ramp. With the reference ramping
+linearly over the ramp time t_ramp, the timer ends at about
+
+   t_release = t_ramp / 2 + C_timer V_trip / I_timer,
+
+where I_timer = I_VBPU (W/L)_timer / (W/L)_master = 20 uA x 0.0125 / 4 =
+62.5 nA, C_timer is 154 fF with the inverter gates, and V_trip is the
+threshold of the first inverter (1.21 V to 1.39 V). This gives 4.2 us at tt
+for t_ramp = 2 us, and the benches give 3.71 us (ff_cold), 4.06 us (tt) and
+4.26 us (ss_hot). The timer ends after the references are final as long as
+they ramp in less than 2 C_timer V_trip / I_timer, 5.4 us at ff_cold. A bias
+DAC that comes up more slowly needs a longer timer.
+Once the timer has ended, its node sits at AVDD, the inverters and switches
+are static, and the start-up path draws only leakage.
+
+A line of capacitance C above its final value by dV discharges through its
+diode-connected replica as C d(dV)/dt = -I (exp(dV / V_s) - 1), where I is
+the reference current and V_s = I / g sets the small-signal conductance g
+of the replica. From far above, the line comes within dV of its final value
+at a time after the end of the ramp of
+
+   t = t_release - t_ramp + tau ln(1 / (1 - exp(-dV / V_s))),   tau = C V_s / I.
+
+For VFB, V_s is the inverse of gm/ID of an Mf replica (33.5 mV at tt,
+40.2 mV at ss_hot and 26.2 mV at ff_cold in the device tables), and C is
+the 0.5 pF of line plus 0.16 pF of replica gates. For VBR, the starve device
+and its own replica are in series, so V_s = V_starve + n V_replica, where
+V_starve is the inverse of gm/ID of the starve device (32.6 mV at tt) and
+n (about 1.4) takes its body effect. This is about 80 mV at tt, so VBR
+settles later than VFB although its current is twice as large. Without the
+precharge, the reference would first have to charge the line by its whole
+value, C V / I or 0.13 ms for VFB at 5 nA. Time and width trade one for the other,
+because tau falls with the current and the replicas grow with it by 30 um
+per nA. The factor of five over the old references gives 450 um of
+replica in all.
+
+The hand equation is set against the biaslines bench in the table below,
+with dV = 10 mV. The timer ends were taken from copies of the bench with
+a measure on the node running, run by hand with ngspice on the netlists of
+commit 33bae56. The bench figures are those of Section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 14 10 10 10
+
+   * - Line, corner
+     - V_s (mV)
+     - tau (us)
+     - t_release after the ramp (us)
+     - Hand (us)
+     - Bench (us)
+     - Error
+   * - VFB, tt
+     - 33.5
+     - 4.4
+     - 2.06
+     - 8.05
+     - 8.06
+     - 0 %
+   * - VFB, ss_hot
+     - 40.2
+     - 5.3
+     - 2.26
+     - 10.29
+     - 10.29
+     - 0 %
+   * - VFB, ff_cold
+     - 26.2
+     - 3.5
+     - 1.71
+     - 5.68
+     - 5.70
+     - 0 %
+   * - VBR, tt
+     - 79.5
+     - 4.1
+     - 2.06
+     - 10.72
+     - 10.29
+     - +4 %
+   * - VBR, ss_hot
+     - 95.2
+     - 4.9
+     - 2.26
+     - 13.45
+     - 13.02
+     - +3 %
+   * - VBR, ff_cold
+     - 62.4
+     - 3.2
+     - 1.71
+     - 7.79
+     - 7.37
+     - +6 %
+
+The settled values and settling times of the lines in the biaslines bench
+are listed below, from the run of Section 3. VBPU and VCAS follow their
+references during the ramp. VBN and VBP carry the gate loads of 64 rows,
+VREP is disturbed by the precharge current, and VRST charges its 0.5 pF
+from its 0.2 uA reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 12 12 12 12 12
+
+   * - Line
+     - tt (V)
+     - ss_hot (V)
+     - ff_cold (V)
+     - tt (us)
+     - ss_hot (us)
+     - ff_cold (us)
+   * - VBN
+     - 2.501
+     - 2.205
+     - 2.802
+     - 2.05
+     - 2.67
+     - 1.39
+   * - VBP
+     - 1.874
+     - 1.485
+     - 2.270
+     - 6.11
+     - 7.31
+     - 4.90
+   * - VBPU
+     - 2.085
+     - 1.723
+     - 2.451
+     - 0
+     - 0
+     - 0
+   * - VCAS
+     - 0.986
+     - 1.054
+     - 0.909
+     - 0.01
+     - 0.08
+     - 0
+   * - VREP
+     - 0.575
+     - 0.592
+     - 0.556
+     - 2.29
+     - 2.59
+     - 1.86
+   * - VFB
+     - 1.010
+     - 1.006
+     - 1.017
+     - 8.06
+     - 10.29
+     - 5.70
+   * - VBR
+     - 1.686
+     - 1.696
+     - 1.681
+     - 10.29
+     - 13.02
+     - 7.37
+   * - VRST
+     - 1.947
+     - 2.022
+     - 1.868
+     - 4.66
+     - 5.08
+     - 4.23
+
+VFB keeps its old values within 0.6 mV, the shift of VREP under the larger
+replica currents. VBR is 10 mV lower than in the old cell, whose single
+60 um release replica sat 9 mV above VFB. The starve device of the pixel
+now passes the 2 nA of its copies in the bias cell, about a quarter less
+than before, and the release is slower by as much.
+
+The old cell, with 1 nA and 2 nA and MIMs on VFB and VBR, settled within
+10 mV after 683 us to 729 us (VFB) and 588 us to 650 us (VBR) in copies of
+the biaslines bench run to 800 us on the netlists of commit b1e64c9. The
+references of VFB and VBR now take 15 nA instead of 3 nA, so the bias
+cell's supply current at full supply rose from 24.513 uA to 24.525 uA with
+every reference counted. What it draws beyond its references is 0.2 pA to
+1.8 pA at the three corners and 49 pA at the ff_hot_low crossing
+(excess_na), all leakage.
 
 
 2 Testbenches
 =============
 
-The benches are plain ngspice decks. Each instantiates one pixel of row 0
-and the bias cell, with 100 fF of detector capacitance from IN to the bench
-ground. The pixel has supply pins of its own, so its current excludes the
-bias cell. The benches are listed below.
+The benches are plain ngspice decks. Each pixel bench instantiates one pixel
+of row 0 and the bias cell, with 100 fF of detector capacitance from IN to
+the bench ground. The pixel has supply pins of its own, so its current
+excludes the bias cell. Benches that start from an operating point take DC
+references (``bias.inc``), and benches that start from power-up ramp the
+references with the supplies (``bias_ramped.inc``). The benches are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -151,9 +388,13 @@ bias cell. The benches are listed below.
        around VTH
      - delay_ns, offset_mv, hysteresis_mv, supply_ua
    * - hit
-     - supplies ramped in 2 us with MASK low, MASK raised at 30 us, 1 fC at
-       32 us, a readout unit model answering
-     - count, pedestal_fc, startup_us
+     - supplies and references ramped in 2 us with MASK low, MASK raised at
+       30 us, 1 fC at 32 us, a readout unit model answering
+     - count, pedestal_fc, startup_us, gate_us
+   * - biaslines
+     - the bias cell alone with the line loads of a 64-row column, supplies
+       and references ramped in 2 us, then an operating point at full supply
+     - line values, settling time of each line, supply_ua, excess_na
 
 The hit bench runs twice. The first run, with MASK held low, measures the
 baseline and the response to 1 fC. The second sets VTH to the baseline plus
@@ -163,6 +404,26 @@ drives COL_RST for its minimum width of 240 ns. FREEZE drops 40 ns after
 COL_RST. The model is held in reset until 1 us after the supply ramp, as a
 chip's unit is. The count is the number of COL_RST pulses, and the pedestal
 is OUT 6 us after the charge minus the baseline, divided by the response.
+
+The startup figure is the time from the end of the supply ramp to the last
+time OUT is 10 mV or more off its baseline before MASK rises. While the bias
+cell holds VFB high, Mf is on and keeps OUT at the baseline without any
+gain, so the bench also gives gate_us, the same time for the Mf gate
+against its value before MASK.
+
+The biaslines bench loads each line as a column would. VBN carries 2.6 pF
+of comparator gates (tail, second-stage source and hysteresis device of 64
+rows), VBP 3.4 pF of CSA loads and VBPU 0.1 pF of pull-ups, all to AVDD.
+VBN, VBP, VCAS and VRST carry 0.5 pF of wiring to VSS, and VFB and VBR the
+0.5 pF of the column line. The final value of a line is its value in a
+separate operating point at full supply, in which the timer node settles
+at AVDD and the start-up path is off. The post script ``biaslines.py``
+gives the time from the end of the supply ramp to the last time the line
+is more than 10 mV from that value, interpolated between samples, and fails
+when a line is still outside at the end of the 60 us run. settle_us is the
+worst line. The deck prints each line as the quantity that its row bounds:
+AVDD - V for the PMOS lines, the drain X of the input device for VCAS (the
+cas node of the bias cell), and VFB - VREP, VBR - VFB and VRST - VREP.
 
 The minimum COL_RST width must cover the reset and the comparator's fall at
 the lowest threshold, or else CSA_RST ends while HIT is still high and the Mf
@@ -176,9 +437,9 @@ this width.
 3 Figures on the schematic
 ==========================
 
-The figures below were printed by ``signoff run signoff/column.toml -v`` on
-the schematic netlists of commit be6b6d3 on 2026-12-20. Rows of the
-specification are binding unless marked stretch.
+The figures below were printed by ``signoff run signoff/column.toml --only
+spec -j 3`` on the schematic netlists of commit 33bae56 on 2026-12-20. Rows
+of the specification are binding unless marked stretch.
 
 .. list-table::
    :header-rows: 1
@@ -199,13 +460,13 @@ specification are binding unless marked stretch.
    * - csa_rise (csa.rise_ns)
      - at most 50
      - 32.1
-     - 37.3
+     - 37.2
      - 26.7
      - ns
    * - enc (csa.enc_e)
      - at most 100
      - 68.5
-     - 77.0
+     - 77.1
      - 58.6
      - e-
    * - enc_bare, stretch (csa.enc_e, cdet = 0)
@@ -216,9 +477,9 @@ specification are binding unless marked stretch.
      - e-
    * - feedback_tau, stretch (csa.tauf_us)
      - none
-     - 190.5
-     - 178.1
-     - 227.6
+     - 188.4
+     - 176.0
+     - 225.4
      - us
    * - pixel_current (current.pixel_ua)
      - at most 5
@@ -234,15 +495,21 @@ specification are binding unless marked stretch.
      -
    * - reset_pedestal (hit.pedestal_fc)
      - at most 0.1
-     - 0.0094
-     - 0.0104
-     - 0.0078
+     - 0.0089
+     - 0.0095
+     - 0.0076
      - fC
    * - startup, stretch (hit.startup_us)
      - none
      - 0
      - 0
      - 0
+     - us
+   * - pixel_gate_ready, stretch (hit.gate_us)
+     - at most 20
+     - 3.45
+     - 4.14
+     - 2.65
      - us
    * - comp_delay, stretch (comp.delay_ns)
      - at most 20
@@ -257,21 +524,96 @@ specification are binding unless marked stretch.
      - 3.25
      - mV
 
-Under mismatch at tt, charge_gain_mc ranged from 190.1 to 193.8 mV/fC over
-10 samples and pixel_current_mc from 1.736 uA to 1.792 uA over 10 samples.
-The spread of the baseline (baseline_sigma) was 2.98 mV and that of the
-comparator offset (comp_offset_sigma) 4.40 mV, each over 20 samples.
+The rows of the bias lines, from the same run, are given below. They are
+rows of the project, printed as stretch rows until the bias cell is drawn,
+and their reasons stand beside them in ``signoff/column.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 10 10 10 8
+
+   * - Row (figure)
+     - Range
+     - tt
+     - ss_hot
+     - ff_cold
+     - Unit
+   * - bias_startup (biaslines.settle_us)
+     - at most 20
+     - 10.29
+     - 13.02
+     - 7.37
+     - us
+   * - vbn_range (biaslines.vbn_sg_v)
+     - 0.5 to 2.1
+     - 0.799
+     - 0.795
+     - 0.798
+     - V
+   * - vbp_range (biaslines.vbp_sg_v)
+     - 1.0 to 1.6
+     - 1.426
+     - 1.515
+     - 1.330
+     - V
+   * - vbpu_range (biaslines.vbpu_sg_v)
+     - 0.5 to 1.7
+     - 1.215
+     - 1.277
+     - 1.149
+     - V
+   * - vcas_range (biaslines.x_v)
+     - 0.12 to 0.25
+     - 0.186
+     - 0.195
+     - 0.174
+     - V
+   * - vrep_range (biaslines.vrep_v)
+     - 0.45 to 0.75
+     - 0.575
+     - 0.592
+     - 0.556
+     - V
+   * - vfb_range (biaslines.vfb_gate_v)
+     - 0.1 to 0.8
+     - 0.435
+     - 0.414
+     - 0.460
+     - V
+   * - vbr_range (biaslines.vbr_gate_v)
+     - 0.3 to 1.0
+     - 0.676
+     - 0.690
+     - 0.665
+     - V
+   * - vrst_range (biaslines.vrst_gate_v)
+     - 0.9 to 2.2
+     - 1.371
+     - 1.430
+     - 1.312
+     - V
+
+Under mismatch at tt, charge_gain_mc ranged from 190.9 to 193.1 mV/fC over
+10 samples and pixel_current_mc from 1.741 uA to 1.809 uA over 10 samples.
+The spread of the baseline (baseline_sigma) was 3.13 mV and that of the
+comparator offset (comp_offset_sigma) 3.54 mV, each over 20 samples. These
+differ from the run at commit be6b6d3 (2.98 mV and 4.40 mV), because the
+bias cell now holds more devices and each sample draws its mismatch in
+netlist order.
 
 The injection capacitance reads about -0.001 fF on the schematic, because
 the coupling between the ring and the electrode exists only in the layout.
 The pixel current is taken with COMP low, when the comparator's second stage
 is off. The comparator delay misses its stretch row as the design review of
 the plan expected (finding 10), because a faster comparator would need about
-3.5 uA. The startup figure is 0 us, which means that OUT is within 10 mV of
-its baseline by the end of the 2 us supply ramp. The feedback time constant
-lies above the 5 us to 50 us of the plan at a reference current of 1 nA on
-VFB. It falls in proportion to that current, which a chip sets with its bias
-DAC.
+3.5 uA. The startup figure is 0 us at every corner, because the precharged
+VFB holds Mf on and OUT at its baseline from the end of the supply ramp.
+The Mf gate reaches its value 2.65 us to 4.14 us after the ramp (gate_us).
+The bias cell in the pixel benches drives no column line, so its lines
+settle sooner there than in the biaslines bench. The feedback time constant
+lies above the 5 us to 50 us of the plan at a current density of 1 nA per
+30 um of Mf replica. It falls in proportion to the VFB reference, which a
+chip sets with its bias DAC.
 
 
 4 Sizing

@@ -59,6 +59,11 @@ The sub-commands of `kospixelsizer` are listed below.
 `make` runs `size --check` but never `size`, so the sizes change only when `kospixelsizer size` is
 run by hand and its output committed. `compare --schematic` is run outside CI.
 
+The corner crossings of `designs/crossings.toml` are run outside CI through `signoff/crossings.toml`,
+which adds them to the column configuration, one bench and at most three corners at a time:
+
+    signoff sim signoff/crossings.toml biaslines --schematic --corner ss_cold,ff_hot_low,ss_bcs -j 3
+
 The plan names gdstk and the kit's KLayout PCells for the layouts. The priority cell is drawn by the
 gdstk generator alone, because its series stacks share diffusion, which the kit's single-device
 PCells do not draw. Every package that the plan names (numpy, scipy, gdstk, klayout) is served by
