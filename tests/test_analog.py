@@ -142,7 +142,8 @@ def test_exit_of_an_unrouted_net_is_refused():
                           "AVDD", "VSS", exits={"VFB": 1.0})
 
 
-def test_too_many_nets_for_the_tracks():
+def test_too_many_nets_for_the_tracks(monkeypatch):
+    monkeypatch.setattr(analog, "ROUTE_STEPS", 300)
     # every gate of a long chain also drives one shared node, so each net spans the row
     chain = [f"XM{index} n{index + 1} n{index} VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1"
              for index in range(60)]

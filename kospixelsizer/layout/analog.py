@@ -32,11 +32,12 @@ WIDE_SPACE   = 0.60    # Metal5 space beside a plate wider than 10 um
 TM1_SPACE    = 1.64
 M4_PITCH     = 0.50    # candidate spacing of the Metal4 drops
 LANDING_SLIDE = 3.00   # room to move a TopVia1 landing off an exit
-TRACK_STEPS  = 5000
+TRACK_STEPS  = 400     # search steps for one placement before the next is tried
+ROUTE_STEPS  = 6000    # search steps for the whole cell
 VIA_SPACE    = 0.22
-WIDEST_GAP   = 12      # tracks added at most to the gate gap
+WIDEST_GAP   = 8       # tracks added at most to the gate gap
 PMOS_SLIDE   = 1.00    # PMOS band offsets tried against the NMOS band
-SLIDE_STEP   = 0.05
+SLIDE_STEP   = 0.10
 
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
@@ -44,6 +45,14 @@ MIM_MODEL = "cap_cmim"
 
 LINE = re.compile(r"^X(?P<name>\S+)\s+(?P<nets>(?:\S+\s+)+?)(?P<model>sg13_hv_nmos|sg13_hv_pmos|"
                   r"cap_cmim)\s+w=(?P<w>[0-9.eE+-]+)u\s+l=(?P<l>[0-9.eE+-]+)u\b")
+
+
+class Unrouted(RouteError):
+    pass
+
+
+class Exhausted(Exception):
+    pass
 
 
 @dataclass(frozen=True)
@@ -132,6 +141,23 @@ def fingers(device, most):
     raise RouteError(f"{device.name}: W {device.w} um splits into no fingers on the grid")
 
 
+def parallel_groups(transistors):
+    """Runs of neighbouring equal devices on the same nets, drawn as one strip.
+
+    Each device keeps its own finger width, so a bank of narrow replicas stays
+    narrow, and the fingers share their diffusion columns.
+    """
+    groups = []
+    for device in transistors:
+        key = (device.kind, device.drain, device.gate, device.source, device.body,
+               device.w, device.l)
+        if groups and groups[-1][0] == key:
+            groups[-1][1].append(device)
+        else:
+            groups.append((key, [device]))
+    return [devices for _, devices in groups]
+
+
 def gate_offset(l):
     return CONT / 2 + GATE_CONT + l / 2
 
@@ -189,6 +215,7 @@ class AnalogCell:
             raise RouteError(f"{name}: floorplan names no device {', '.join(unknown)}")
         # A row that does not route is tried with the PMOS band slid against the
         # NMOS band, and then opened up at the gate gap one track at a time.
+        self.steps = 0
         attempts = [(extra, slide) for extra in range(WIDEST_GAP + 1)
                     for slide in range(int(PMOS_SLIDE / SLIDE_STEP) + 1)]
         for extra, slide in attempts:
@@ -201,7 +228,7 @@ class AnalogCell:
             try:
                 self._assign_tracks()
                 break
-            except RouteError:
+            except Unrouted:
                 if (extra, slide) == attempts[-1]:
                     raise
 
@@ -214,8 +241,10 @@ class AnalogCell:
     def _place_strips(self, finger, largest, flipped, slide):
         self.strips = {"n": [], "p": []}
         cursors = {"n": 0.0, "p": slide}
-        for device in self.transistors:
+        for group in parallel_groups(self.transistors):
+            device = group[0]
             count, width = fingers(device, largest.get(device.name, finger))
+            count *= len(group)
             strip = Strip(device, count, width, flipped=device.name in flipped)
             offset = gate_offset(device.l)
             x = snap(cursors[device.kind] + CONT_EDGE)
@@ -399,20 +428,24 @@ class AnalogCell:
                       or (other != net and overlap(spans[net], spans[other]))]
                 for net in nets}
         self.track_of = {}
-        steps = [0]
 
         def options(net):
             return [track for track in sorted(self.tracks, key=lambda y: (abs(y - natural[net]), y))
                     if not any(clash(net, track, other, self.track_of[other])
                                for other in near[net] if other in self.track_of)]
 
+        steps = [0]
+
         def place():
             left = [net for net in nets if net not in self.track_of]
             if not left:
                 return True
+            self.steps += 1
+            if self.steps > ROUTE_STEPS:
+                raise RouteError(f"{self.name}: no track assignment within {ROUTE_STEPS} steps")
             steps[0] += 1
             if steps[0] > TRACK_STEPS:
-                raise RouteError(f"{self.name}: no track assignment within {TRACK_STEPS} steps")
+                raise Exhausted()
             choices = {net: options(net) for net in left}
             net = min(left, key=lambda name: (len(choices[name]), -len(self.pins[name]), name))
             for track in choices[net]:
@@ -422,9 +455,13 @@ class AnalogCell:
                 del self.track_of[net]
             return False
 
-        if not place():
-            raise RouteError(f"{self.name}: {len(nets)} nets do not fit on "
-                             f"{len(self.tracks)} tracks")
+        try:
+            routed = place()
+        except Exhausted:
+            routed = False
+        if not routed:
+            raise Unrouted(f"{self.name}: {len(nets)} nets do not fit on "
+                           f"{len(self.tracks)} tracks")
 
     # ----------------------------------------------------------------------
     # Drawing
