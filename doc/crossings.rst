@@ -74,13 +74,14 @@ which ``kospixelsizer tables --crossings`` and the configuration
 ============
 
 The biaslines bench runs the bias cell alone with the line loads of a
-64-row column and ramps the supplies and references over 2 us (pixel front
-end datasheet, Section 2). The figures below were printed on the schematic
-netlists of commit 33bae56 on 2026-12-20 by the two commands
+64-row column and ramps the supplies and references over 2 us (bias cell
+datasheet, Section 3). The figures below were printed on the extracted bias
+cell at commit 60fe13d on 2026-12-20 by the commands below.
 
-   signoff sim signoff/crossings.toml biaslines --schematic --corner ss_cold,ff_hot_low,ss_bcs -j 3
+.. code-block:: text
 
-   signoff sim signoff/crossings.toml biaslines --schematic --corner ff_wcs,sf,fs -j 3
+   signoff sim signoff/crossings.toml biaslines --corner ss_cold,ff_hot_low,ss_bcs -j 3
+   signoff sim signoff/crossings.toml biaslines --corner ff_wcs,sf,fs -j 3
 
 Settling times run from the end of the supply ramp to the last time a line
 is more than 10 mV off its operating point at full supply. The ranges are
@@ -99,36 +100,36 @@ those of the rows of the project in ``signoff/column.toml``.
      - fs
      - Unit
    * - VFB settling
-     - 5.77
-     - 9.93
-     - 7.72
-     - 8.44
-     - 8.16
-     - 7.99
+     - 5.91
+     - 9.91
+     - 7.81
+     - 8.57
+     - 8.27
+     - 8.10
      - us
    * - VBR settling
-     - 7.40
-     - 12.89
-     - 9.90
-     - 10.72
-     - 10.36
+     - 7.87
+     - 13.09
      - 10.24
+     - 10.96
+     - 10.64
+     - 10.48
      - us
    * - settle_us, worst line (at most 20)
-     - 7.40
-     - 12.89
-     - 9.90
-     - 10.72
-     - 10.36
+     - 7.87
+     - 13.09
      - 10.24
+     - 10.96
+     - 10.64
+     - 10.48
      - us
    * - AVDD - VBN (0.5 to 2.1)
-     - 0.908
-     - 0.689
-     - 0.853
-     - 0.745
-     - 0.772
-     - 0.826
+     - 1.070
+     - 0.893
+     - 1.042
+     - 0.926
+     - 0.954
+     - 1.013
      - V
    * - AVDD - VBP (1.0 to 1.6)
      - 1.462
@@ -144,7 +145,7 @@ those of the rows of the project in ``signoff/column.toml``.
      - 1.282
      - 1.150
      - 1.183
-     - 1.249
+     - 1.248
      - V
    * - X set by VCAS (0.12 to 0.25)
      - 0.146
@@ -163,20 +164,20 @@ those of the rows of the project in ``signoff/column.toml``.
      - 0.541
      - V
    * - VFB - VREP (0.1 to 0.8)
-     - 0.624
-     - 0.245
-     - 0.517
-     - 0.352
-     - 0.476
-     - 0.393
+     - 0.619
+     - 0.240
+     - 0.512
+     - 0.346
+     - 0.471
+     - 0.388
      - V
    * - VBR - VFB (0.3 to 1.0)
      - 0.866
      - 0.478
-     - 0.779
-     - 0.573
+     - 0.778
+     - 0.572
      - 0.727
-     - 0.625
+     - 0.624
      - V
    * - VRST - VREP (0.9 to 2.2)
      - 1.664
@@ -187,27 +188,101 @@ those of the rows of the project in ``signoff/column.toml``.
      - 1.282
      - V
    * - Current beyond the references
-     - 0.01
-     - 49
-     - 0.04
-     - 2.2
-     - 0.5
-     - 0.2
+     - 0.00
+     - 48.24
+     - 0.08
+     - 1.62
+     - 0.35
+     - 0.25
      - pA
 
 Every line stays inside its range at every crossing, and the worst line
-settles within 12.89 us (ff_hot_low), against 13.02 us at ss_hot. The
-closest figures are at ff_hot_low, where VREP lies 4 mV above its 0.45 V
+settles within 13.09 us (ff_hot_low), against 13.26 us at ss_hot. The
+closest figures are at ff_hot_low, where VREP lies 3.7 mV above its 0.45 V
 floor and leaves the cascode 0.236 V between the baseline and X. The
 replicas move VFB by 0.62 V and VBR by 1.01 V over the crossings, which is
 how they keep the Mf current density and the release current. The cell
-draws at most 49 pA beyond its references once the start-up path is off.
+draws at most 48 pA beyond its references once the start-up path is off.
+The same bench on the schematic at commit 33bae56, with the comparator tail
+reference at 0.5 uA, gave the same ranges within 5 mV apart from AVDD - VBN,
+which follows that reference, and a worst settling time of 12.89 us.
 
 
-3 Not run yet
+3 Comparator
+============
+
+The comp bench runs the extracted comparator alone with its threshold at
+0.75 V (comparator datasheet). The figures below were printed at commit
+60fe13d on 2026-12-20 by the commands below, without mismatch samples.
+
+.. code-block:: text
+
+   signoff sim signoff/crossings.toml comp --corner ss_cold,ff_hot_low,ss_bcs --samples 0 -j 3
+   signoff sim signoff/crossings.toml comp --corner ff_wcs,sf,fs --samples 0 -j 3
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 11 10 10 10 10 10 10
+
+   * - Figure (range)
+     - ss_cold
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+     - sf
+     - fs
+     - Unit
+   * - delay_ns (stretch, at most 20)
+     - 19.7
+     - 18.6
+     - 21.8
+     - 17.7
+     - 20.4
+     - 19.4
+     - ns
+   * - hysteresis_mv
+     - 4.84
+     - 5.04
+     - 5.04
+     - 4.79
+     - 4.88
+     - 4.99
+     - mV
+   * - offset_mv, no mismatch
+     - -4.15
+     - -6.45
+     - -4.80
+     - -5.52
+     - -4.88
+     - -5.37
+     - mV
+   * - supply_ua (stretch, at most 1.2)
+     - 2.066
+     - 2.059
+     - 2.063
+     - 2.064
+     - 2.064
+     - 2.063
+     - uA
+   * - supply_high_ua (stretch, at most 2.7)
+     - 2.510
+     - 2.530
+     - 2.544
+     - 2.555
+     - 2.553
+     - 2.547
+     - uA
+
+The comparator works at every crossing with a hysteresis of 4.8 mV to
+5.0 mV. Its delay misses the stretch row comp_delay at ss_bcs (21.8 ns) and
+sf (20.4 ns), as it does at ss_hot (23.1 ns), and its current misses the
+stretch row comp_current everywhere, as the comparator datasheet explains.
+
+
+4 Not run yet
 =============
 
-Only the biaslines bench has been run at the crossings. The csa, current,
-comp and hit benches of the pixel, which Design review of the plan names in
-findings 1 and 3, are still to be run, and the item stays on the pending
-list of the project (planned:study:crossings).
+The csa, current and hit benches of the pixel, which Design review of the
+plan names in findings 1 and 3, have not been run at the crossings, and the
+item stays on the pending list of the project (planned:study:crossings).
+They wait for the drawn pixel, whose extracted netlist they must run on.
