@@ -23,13 +23,23 @@ OUT       = Path("build/tables")
 # Sweep points, V and um
 # --------------------------------------------------------------------------
 
-LENGTHS = {"nmos": (0.45, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0),
-           "pmos": (0.4, 0.45, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0)}
-WIDTH   = 10.0
-VGS     = tuple(round(0.025 * step, 3) for step in range(145))
-VDS     = (0.05, 0.1, 0.2, 0.4, 0.7, 1.0, 1.5, 2.0, 2.5, 3.0, 3.6)
-VSB     = (0.0, 0.5, 1.0, 1.5, 2.2)
+LENGTHS = {"nmos": (0.45, 0.475, 0.5, 0.55, 0.6, 0.6676, 0.7, 0.7772, 0.9, 1.0, 1.5, 2.0, 3.0,
+                    5.0, 7.0, 10.0),
+           "pmos": (0.4, 0.45, 0.4772, 0.525, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0, 7.0, 10.0)}
+WIDTH    = 10.0
+VGS_STEP = 0.025
+VGS      = tuple(round(VGS_STEP * step, 3) for step in range(145))
+VDS      = (0.05, 0.075, 0.1, 0.125, 0.15, 0.175, 0.2, 0.225, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5,
+            0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.65, 1.8, 2.0,
+            2.2, 2.4, 2.6, 2.8, 3.0, 3.2, 3.4, 3.6)
+VSB      = (0.0, 0.5, 1.0, 1.5, 2.2)
 FLICKER_HZ = 1e3
+
+# The PSP cards have a slope step in L at these lengths, found by a fine scan
+# in L at every corner of the limits file. Each is a sweep point, and the
+# lookup never lets a cubic span one, which would spread the step into both
+# neighbouring intervals.
+LENGTH_BREAKS = {"nmos": (0.6676, 0.7772), "pmos": (0.4772,)}
 
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 
@@ -117,13 +127,17 @@ def deck(device, corner):
         lines.append(f"xm{index} d g s b {MODELS[device]} w={WIDTH:g}u l={length:g}u ng=1")
     saved = " ".join(f"@n.xm{index}.n{MODELS[device]}[{name}]"
                      for index in range(len(LENGTHS[device])) for name in SAVED)
-    lines += [".control", f"save {saved}", "set wr_singlescale", "set wr_vecnames"]
+
+    # A bare write puts the whole plot, which holds only the saved vectors, in
+    # binary. Text from wrdata, or a write that lists the vectors (ngspice then
+    # parses every name again at each write), made a table take up to 60 % longer.
+    lines += [".control", f"save {saved}", "set filetype=binary"]
     for bulk_index, vsb in enumerate(VSB):
         lines.append(f"alter vb dc = {-sign * vsb:g}")
         for drain_index, vds in enumerate(VDS):
             lines.append(f"alter vd dc = {sign * vds:g}")
-            lines.append(f"dc vg 0 {sign * VGS[-1]:g} {sign * 0.025:g}")
-            lines.append(f"wrdata sweep_{bulk_index}_{drain_index}.txt {saved}")
+            lines.append(f"dc vg 0 {sign * VGS[-1]:g} {sign * VGS_STEP:g}")
+            lines.append(f"write sweep_{bulk_index}_{drain_index}.raw")
             lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -165,10 +179,43 @@ def sweep(device, corner, folder):
                          f"see {folder / 'ngspice.log'}")
     values = read_sweeps(device, folder)
 
-    # The raw sweeps are ten times the table, and every fault run copies build/
-    for path in folder.glob("sweep_*.txt"):
+    # The raw sweeps are larger than the table, and every fault run copies build/
+    for path in folder.glob("sweep_*.raw"):
         path.unlink()
     return values
+
+
+def read_raw(path):
+    """Vector names and an array of points by vectors from a binary ngspice rawfile."""
+    path = Path(path)
+    try:
+        content = path.read_bytes()
+    except OSError as error:
+        raise TableError(f"{path}: cannot read the sweep ({error.strerror})") from None
+    marker = content.find(b"Binary:\n")
+    if marker < 0:
+        raise TableError(f"{path}: not a binary rawfile")
+    header = content[:marker].decode("ascii", errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in header if ":" in line)
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        first = header.index("Variables:") + 1
+    except (KeyError, ValueError):
+        raise TableError(f"{path}: rawfile header lacks the variable or point count") from None
+    if fields.get("Flags", "").strip() != "real":
+        raise TableError(f"{path}: expected real data, found flags {fields.get('Flags', '')!r}")
+    lines = header[first:first + count]
+    if len(lines) != count or any(len(line.split()) < 2 for line in lines):
+        raise TableError(f"{path}: rawfile lists fewer than {count} variables")
+
+    # ngspice wraps the vectors that it takes for voltages or currents in v(...) or i(...)
+    names = [re.sub(r"^[vi]\((.*)\)$", r"\1", line.split()[1]) for line in lines]
+    data = content[marker + len(b"Binary:\n"):]
+    if len(data) != 8 * count * points:
+        raise TableError(f"{path}: {len(data)} bytes of data, expected {points} points "
+                         f"of {count} vectors")
+    return names, np.frombuffer(data, dtype="<f8").reshape(points, count)
 
 
 def read_sweeps(device, folder):
@@ -177,17 +224,11 @@ def read_sweeps(device, folder):
     raw = {name: np.empty(shape) for name in SAVED}
     for bulk_index in range(len(VSB)):
         for drain_index in range(len(VDS)):
-            path = Path(folder) / f"sweep_{bulk_index}_{drain_index}.txt"
-            try:
-                with open(path) as handle:
-                    header = handle.readline().split()
-                    data = np.loadtxt(handle, ndmin=2)
-            except (OSError, ValueError) as error:
-                raise TableError(f"{path}: cannot read the sweep ({error})") from None
-            if data.shape != (len(VGS), len(header)):
-                raise TableError(f"{path}: {data.shape} values, expected {len(VGS)} rows "
-                                 f"of {len(header)}")
-            columns = {name: index for index, name in enumerate(header)}
+            path = Path(folder) / f"sweep_{bulk_index}_{drain_index}.raw"
+            names, data = read_raw(path)
+            if len(data) != len(VGS) or not np.allclose(np.abs(data[:, 0]), VGS, atol=1e-9):
+                raise TableError(f"{path}: the sweep does not run over the {len(VGS)} VGS points")
+            columns = {name: index for index, name in enumerate(names)}
             for length_index in range(len(lengths)):
                 for name in SAVED:
                     key = f"@n.xm{length_index}.n{MODELS[device]}[{name}]"
@@ -228,9 +269,18 @@ def build_one(device, corner, out, version):
     np.savez_compressed(
         path, device=device, corner=corner.name, process=corner.process, temp=corner.temp,
         ngspice=version, models=np.array([f"{file} sha256:{file_digest(file)}" for file in files]),
-        width_um=WIDTH, length_um=np.array(LENGTHS[device]), vgs=np.array(VGS),
+        width_um=WIDTH, length_um=np.array(LENGTHS[device]),
+        length_breaks_um=np.array(LENGTH_BREAKS[device]), vgs=np.array(VGS),
         vds=np.array(VDS), vsb=np.array(VSB), flicker_hz=FLICKER_HZ, **values)
     return path, time.monotonic() - started
+
+
+def cores():
+    """Cores this process may run on, fewer than the machine's under a cpuset or taskset."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
 
 
 def build(devices=("nmos", "pmos"), chosen=None, out=OUT, jobs=None, crossings=False,
@@ -238,7 +288,7 @@ def build(devices=("nmos", "pmos"), chosen=None, out=OUT, jobs=None, crossings=F
     chosen = chosen or corners(crossings)
     version = ngspice_version()
     Path(out).mkdir(parents=True, exist_ok=True)
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or cores()
     work = [(device, corner) for corner in chosen for device in devices]
     written = []
 

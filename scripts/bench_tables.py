@@ -41,12 +41,12 @@ def same_tables(first, second):
 def main():
     # The corners are read from signoff/, relative to the working folder.
     os.chdir(ROOT)
-    cores = os.cpu_count() or 1
+    cores = tables.cores()
     counts = sorted({1, 2, cores})
 
     # Machine
     print(f"machine  {platform.node()}, {platform.platform()}")
-    print(f"cpu      {cpu_model()}, os.cpu_count() = {cores}")
+    print(f"cpu      {cpu_model()}, os.cpu_count() = {os.cpu_count()}, {cores} for this process")
     print(f"load     {' '.join(f'{value:.2f}' for value in os.getloadavg())} (1, 5, 15 min)")
     print(f"ngspice  ngspice-{tables.ngspice_version()}")
     print(f"corners  {', '.join(corner.name for corner in tables.corners())}")

@@ -3,6 +3,7 @@
 # ==========================================================================
 
 import functools
+import math
 import os
 import re
 import struct
@@ -15,7 +16,8 @@ import numpy as np
 import pytest
 
 from kospixelsizer import tables
-from kospixelsizer.lookup import EXTENSIVE, RangeError, Table, worst
+from kospixelsizer.lookup import (EXTENSIVE, RangeError, Table, cubic, cubic_root, hermite,
+                                  weighted, worst)
 from kospixelsizer.tables import TableError
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -25,7 +27,7 @@ CROSSINGS = ROOT / "designs" / "crossings.toml"
 
 DEVICES = ("nmos", "pmos")
 
-# Bias of the checks against fresh ngspice runs, off the VGS and VDS grids
+# Bias of the checks against fresh ngspice runs, off the VGS grid
 GM_ID  = 12.0
 LENGTH = 1.0
 VDS    = 1.2
@@ -37,6 +39,32 @@ GRID_VDS = 1.5
 GRID_VSB = 0.5
 
 JUST = 1e-3
+
+# Points between grid nodes (W 10 um, VSB 0) where the multilinear lookup was
+# 2.0 % and 2.3 % low in fT, with device, corner, L (um), VGS and VDS (V)
+OFF_GRID = [
+    ("pmos", "tt",      0.7217, 1.2196, 1.1667),
+    ("nmos", "ff_cold", 5.1644, 2.1087, 0.7249),
+    ("pmos", "tt",      0.7076, 1.4621, 0.7856),
+]
+OFF_GRID_LIMIT = 0.01
+
+# PSP outputs printed by the fresh runs, and the figures compared with them
+FRESH    = ("ids", "gm", "cgg", "cgsol", "cgdol", "fug")
+COMPARED = ("gm_id", "id", "cgg", "ft", "fug")
+
+# Random points of the score, drawn again identically on every run
+SCORE_SEED   = 20261220
+SCORE_POINTS = 20
+SCORE_VGS    = (0.4, 3.6)
+
+# Steps of the fine scans in L across each break
+BREAK_STEP  = 0.005
+BREAK_SPAN  = 5
+BREAK_RATIO = 5.0
+
+# Uneven axis of the stencil checks
+AXIS = [0.0, 0.5, 1.5, 2.0, 4.0, 4.5]
 
 NAMES = {"nmos": {"length": "L (um)", "vgs": "VGS (V)", "vds": "VDS (V)", "vsb": "VSB (V)"},
          "pmos": {"length": "L (um)", "vgs": "VSG (V)", "vds": "VSD (V)", "vsb": "VBS (V)"}}
@@ -70,8 +98,8 @@ def table(folder):
 # Fresh ngspice runs
 # ==========================================================================
 
-def bench(device, vgs, vds, vsb, control):
-    corner = tables.corner_by_name("tt", LIMITS, CROSSINGS)
+def bench(device, vgs, vds, vsb, control, corner="tt", length=LENGTH):
+    corner = tables.corner_by_name(corner, LIMITS, CROSSINGS)
     models, _ = tables.kit_models()
     sign = 1 if device == "nmos" else -1
     lines = [f"{device} at {corner.name} against its table",
@@ -84,7 +112,7 @@ def bench(device, vgs, vds, vsb, control):
              f"vb b 0 {-sign * vsb:.9g}",
              "vsense d drain 0",
              "hsense out 0 vsense 1",
-             f"xm0 drain g s b {tables.MODELS[device]} w={tables.WIDTH:g}u l={LENGTH:g}u ng=1",
+             f"xm0 drain g s b {tables.MODELS[device]} w={tables.WIDTH:g}u l={length:.9g}u ng=1",
              ".control",
              "set numdgt=10",
              *control,
@@ -149,6 +177,123 @@ def test_nmos_drain_noise_matches_noise_analysis(table, tmp_path):
     print(f"\nnmos noise at 1 kHz: {point['sth'] + point['sfl']:.4g} against {density:.4g} A2/Hz per um")
 
     assert deviation(point["sth"] + point["sfl"], density) == pytest.approx(0, abs=0.05)
+
+
+def saved_in(device, index, name):
+    return f"@n.xm{index}.n{tables.MODELS[device]}[{name}]"
+
+
+def fresh_point(values, device, index=0):
+    """gm/ID, ID/W, cgg per um, fT and fug of one 10 um device from printed PSP values."""
+    def value(name):
+        return values[saved_in(device, index, name)]
+    cgg = (value("cgg") + value("cgsol") + value("cgdol")) / tables.WIDTH
+    gm = value("gm") / tables.WIDTH
+    return {"gm_id": value("gm") / value("ids"), "id": abs(value("ids")) / tables.WIDTH,
+            "cgg": cgg, "ft": gm / (2 * math.pi * cgg), "fug": value("fug")}
+
+
+@pytest.mark.parametrize("device, corner, length, vgs, vds", OFF_GRID)
+def test_off_grid_point_matches_fresh_op(device, corner, length, vgs, vds, table, tmp_path):
+    point = table(device, corner).at_vgs(length, vgs, vds, 0.0)
+    names = [saved(device, name) for name in FRESH]
+    log = ngspice(tmp_path, bench(device, vgs, vds, 0.0, ["op", "print " + " ".join(names)],
+                                  corner, length))
+    fresh = fresh_point(printed(log, names), device)
+    found = {name: deviation(point[name], fresh[name]) for name in COMPARED}
+    print(f"\n{device} {corner} L {length} VGS {vgs} VDS {vds}: "
+          + ", ".join(f"{name} {100 * value:+.4f} %" for name, value in found.items()))
+
+    for name, value in found.items():
+        assert abs(value) < OFF_GRID_LIMIT, name
+
+
+def score_deck(device, points):
+    corner = tables.corner_by_name("tt", LIMITS, CROSSINGS)
+    models, _ = tables.kit_models()
+    sign = 1 if device == "nmos" else -1
+    lines = [f"{device} at {corner.name}, random points against the table",
+             f".lib {models / 'cornerMOShv.lib'} mos_{corner.process}",
+             f".temp {corner.temp:g}",
+             ".option num_threads=1"]
+    for index, (length, vgs, vds) in enumerate(points):
+        lines += [f"vd{index} d{index} 0 {sign * vds:.9g}",
+                  f"vg{index} g{index} 0 {sign * vgs:.9g}",
+                  f"xm{index} d{index} g{index} 0 0 {tables.MODELS[device]} "
+                  f"w={tables.WIDTH:g}u l={length:.9g}u ng=1"]
+    names = [saved_in(device, index, name) for index in range(len(points)) for name in FRESH]
+    lines += [".control", "set numdgt=10", "op", "print " + " ".join(names), ".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+# A score, not a gate: it prints the worst deviation of random points and fails
+# only if ngspice does not give a value for each of them.
+@pytest.mark.parametrize("device", DEVICES)
+def test_random_off_grid_score(device, table, tmp_path):
+    lookup = table(device)
+    random = np.random.default_rng(SCORE_SEED)
+    lengths = np.exp(random.uniform(math.log(lookup.lengths[0]), math.log(lookup.lengths[-1]),
+                                    SCORE_POINTS))
+    points = list(zip(lengths, random.uniform(*SCORE_VGS, SCORE_POINTS),
+                      random.uniform(lookup.vds[0], lookup.vds[-1], SCORE_POINTS)))
+    deck, names = score_deck(device, points)
+    values = printed(ngspice(tmp_path, deck), names)
+
+    worst_found = {name: (0.0, points[0]) for name in COMPARED}
+    for index, (length, vgs, vds) in enumerate(points):
+        point = lookup.at_vgs(length, vgs, vds, 0.0)
+        fresh = fresh_point(values, device, index)
+        for name in COMPARED:
+            found = deviation(point[name], fresh[name])
+            assert math.isfinite(found), (name, length, vgs, vds)
+            if abs(found) > abs(worst_found[name][0]):
+                worst_found[name] = (found, (length, vgs, vds))
+    print(f"\n{device} at tt, {SCORE_POINTS} random points, seed {SCORE_SEED}:")
+    for name, (found, (length, vgs, vds)) in worst_found.items():
+        print(f"  worst {name:5s} {100 * found:+.4f} % at L {length:.4f} um, "
+              f"VGS {vgs:.4f} V, VDS {vds:.4f} V")
+
+
+def break_deck(device, lengths):
+    corner = tables.corner_by_name("tt", LIMITS, CROSSINGS)
+    models, _ = tables.kit_models()
+    sign = 1 if device == "nmos" else -1
+    lines = [f"{device} at {corner.name}, fine scan in L",
+             f".lib {models / 'cornerMOShv.lib'} mos_{corner.process}",
+             f".temp {corner.temp:g}",
+             ".option num_threads=1",
+             f"vd d 0 {sign * GRID_VDS:g}", f"vg g 0 {sign * GRID_VGS:g}"]
+    for index, length in enumerate(lengths):
+        lines.append(f"xm{index} d g 0 0 {tables.MODELS[device]} w={tables.WIDTH:g}u "
+                     f"l={length:.9g}u ng=1")
+    names = [saved_in(device, index, name) for index in range(len(lengths))
+             for name in ("ids", "cgg")]
+    lines += [".control", "set numdgt=10", "op", "print " + " ".join(names), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# The lookup keeps its cubics off the far side of each break, which only pays
+# if the model really has a slope step there. The step shows as a spike in the
+# second difference of log ID or log cgg next to the break.
+@pytest.mark.parametrize("device, length, name", [
+    ("nmos", 0.6676, "ids"),
+    ("nmos", 0.7772, "cgg"),
+    ("pmos", 0.4772, "cgg"),
+])
+def test_length_breaks_are_slope_steps(device, length, name, tmp_path):
+    assert length in tables.LENGTH_BREAKS[device]
+    scan = [length + BREAK_STEP * step for step in range(-BREAK_SPAN, BREAK_SPAN + 1)]
+    log = ngspice(tmp_path, break_deck(device, scan))
+    values = printed(log, [saved_in(device, index, name) for index in range(len(scan))])
+    curve = np.log(np.abs(list(values.values())))
+    second = np.diff(curve, 2)
+    residual = np.abs(second - np.median(second))
+
+    # Differences centred on the two scan points either side of the break
+    near = residual[BREAK_SPAN - 1:BREAK_SPAN + 1].max()
+    far = np.delete(residual, [BREAK_SPAN - 2, BREAK_SPAN - 1, BREAK_SPAN]).max()
+    print(f"\n{device} {name} at L {length} um: step {near:.3g} against {far:.3g} elsewhere")
+    assert near > BREAK_RATIO * far
 
 
 # ==========================================================================
@@ -329,6 +474,98 @@ def test_bad_corner_files(name, reason):
         tables.read_corners(CASES / name)
 
 
+def test_break_off_the_swept_lengths(folder, tmp_path):
+    with np.load(folder / "nmos_tt.npz") as data:
+        content = {key: data[key] for key in data.files}
+    content["length_breaks_um"] = np.array([0.66])
+    np.savez(tmp_path / "nmos_tt.npz", **content)
+    with pytest.raises(TableError, match="break L = 0.66 um is not a swept length"):
+        Table(tmp_path / "nmos_tt.npz")
+
+
+def write_raw(path, names, rows, flags="real", marker="Binary:"):
+    header = ["Title: sweep written by the test", "Date: none",
+              "Plotname: DC transfer characteristic", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    content = ("\n".join(header) + f"\n{marker}\n").encode()
+    path.write_bytes(content + np.asarray(rows, dtype="<f8").tobytes())
+    return path
+
+
+def test_raw_sweep_is_read(tmp_path):
+    names = ["v(v-sweep)", "i(@n.xm0.nsg13_hv_nmos[ids])", "@n.xm0.nsg13_hv_nmos[gm]"]
+    rows = [[0.0, 1e-12, 4e-11], [0.025, 2e-12, 8e-11]]
+    found, data = tables.read_raw(write_raw(tmp_path / "sweep.raw", names, rows))
+    assert found == ["v-sweep", "@n.xm0.nsg13_hv_nmos[ids]", "@n.xm0.nsg13_hv_nmos[gm]"]
+    assert data.tolist() == rows
+
+
+def test_missing_raw_sweep(tmp_path):
+    with pytest.raises(TableError, match="cannot read the sweep"):
+        tables.read_raw(tmp_path / "sweep.raw")
+
+
+@pytest.mark.parametrize("change, reason", [
+    ("truncated", "bytes of data"),
+    ("ascii",     "not a binary rawfile"),
+    ("complex",   "expected real data"),
+    ("no count",  "lacks the variable or point count"),
+    ("few names", "lists fewer than 3 variables"),
+])
+def test_garbled_raw_sweep(change, reason, tmp_path):
+    path = write_raw(tmp_path / "sweep.raw", ["v(v-sweep)", "x"], [[0.0, 1.0], [0.025, 2.0]],
+                     flags="complex" if change == "complex" else "real",
+                     marker="Values:" if change == "ascii" else "Binary:")
+    content = path.read_bytes()
+    if change == "truncated":
+        content = content[:-4]
+    if change == "no count":
+        content = content.replace(b"No. Points: 2", b"No. Points: two")
+    if change == "few names":
+        content = content.replace(b"No. Variables: 2", b"No. Variables: 3")
+    path.write_bytes(content)
+    with pytest.raises(TableError, match=reason):
+        tables.read_raw(path)
+
+
+@pytest.fixture
+def tiny_grid(monkeypatch):
+    monkeypatch.setattr(tables, "LENGTHS", {"nmos": (1.0,)})
+    monkeypatch.setattr(tables, "VGS", (0.0, 0.025, 0.05))
+    monkeypatch.setattr(tables, "VDS", (0.1,))
+    monkeypatch.setattr(tables, "VSB", (0.0,))
+
+
+def tiny_sweep(folder, sweep=(0.0, 0.025, 0.05), leave_out=None):
+    names = ["v(v-sweep)"] + [saved("nmos", name) for name in tables.SAVED if name != leave_out]
+    rows = [[vgs] + [float(index + 1)] * (len(names) - 1) for index, vgs in enumerate(sweep)]
+    write_raw(folder / "sweep_0_0.raw", names, rows)
+
+
+def test_tiny_sweep_is_read(tiny_grid, tmp_path):
+    tiny_sweep(tmp_path)
+    values = tables.read_sweeps("nmos", tmp_path)
+    assert values["id"].shape == (1, 1, 1, 3)
+    assert values["cgg"][0, 0, 0].tolist() == [3.0, 6.0, 9.0]
+
+
+def test_sweep_over_other_gate_voltages(tiny_grid, tmp_path):
+    tiny_sweep(tmp_path, sweep=(0.0, 0.05, 0.1))
+    with pytest.raises(TableError, match="does not run over the 3 VGS points"):
+        tables.read_sweeps("nmos", tmp_path)
+
+
+def test_sweep_lacking_a_vector(tiny_grid, tmp_path):
+    tiny_sweep(tmp_path, leave_out="cdd")
+    with pytest.raises(TableError, match=r"no column @n.xm0.nsg13_hv_nmos\[cdd\]"):
+        tables.read_sweeps("nmos", tmp_path)
+
+
+def test_default_jobs_follow_the_cores_of_the_process():
+    assert 1 <= tables.cores() <= (os.cpu_count() or 1)
+
+
 # ==========================================================================
 # Interpolation
 # ==========================================================================
@@ -360,6 +597,73 @@ def test_length_between_neighbours(device, table):
     shorter, longer = (lookup.at_vgs(length, GRID_VGS, GRID_VDS, VSB)["id"] for length in (1.0, 1.5))
     middle = lookup.at_vgs(1.2, GRID_VGS, GRID_VDS, VSB)["id"]
     assert min(shorter, longer) < middle < max(shorter, longer)
+
+
+def parabola(value):
+    return 2 * value * value - 3 * value + 1
+
+
+def through(nodes, weights, function):
+    return sum(weight * function(AXIS[node]) for node, weight in zip(nodes, weights))
+
+
+@pytest.mark.parametrize("value", [0.0, 0.2, 0.9, 1.7, 3.1, 4.4, 4.5])
+def test_cubic_is_exact_for_a_parabola(value):
+    nodes, weights = weighted(AXIS, value)
+    assert through(nodes, weights, parabola) == pytest.approx(parabola(value), abs=1e-12)
+    assert sum(weights) == pytest.approx(1, abs=1e-12)
+
+
+@pytest.mark.parametrize("node", range(len(AXIS)))
+def test_cubic_at_a_node_is_that_node(node):
+    nodes, weights = weighted(AXIS, AXIS[node])
+    assert {found: weight for found, weight in zip(nodes, weights) if weight} == {node: 1.0}
+
+
+# Break at node 2 (1.5): each side keeps to its own nodes and stays exact
+@pytest.mark.parametrize("value, far", [(1.0, 3), (1.75, 1)])
+def test_cubic_keeps_to_its_side_of_a_break(value, far):
+    nodes, weights = weighted(AXIS, value, breaks=(2,))
+    assert dict(zip(nodes, weights)).get(far, 0.0) == 0.0
+    assert through(nodes, weights, parabola) == pytest.approx(parabola(value), abs=1e-12)
+
+    nodes, weights = weighted(AXIS, value)
+    assert dict(zip(nodes, weights))[far] != 0.0
+
+
+def test_linear_stencil():
+    assert weighted(AXIS, 1.0, smooth=False) == ((1, 2), [0.5, 0.5])
+
+
+@pytest.mark.parametrize("slope", [1, -1])
+def test_cubic_root_meets_the_target(slope):
+    stencil = cubic(AXIS, 2)
+    line = np.array([[slope * value ** 3 for value in AXIS[1:5]]])
+    target = slope * 5.0
+    share = cubic_root(line, np.array([stencil[1]]), np.array([stencil[2]]), slope, target)[0]
+    assert 0 < share < 1
+    assert float(np.dot(hermite(stencil, share), line[0])) == pytest.approx(target, rel=1e-12)
+
+
+# An outer node of the cubic in L that peaks below the request leaves the
+# search to the two nodes either side, which still reach it.
+def test_gm_id_near_the_peak_falls_back_to_the_nodes_either_side(table):
+    nmos = table("nmos")
+    peaks = nmos.gm_id[:, 0, tables.VDS.index(GRID_VDS)].max(axis=1)
+    for lower in range(1, len(peaks) - 2):
+        inner = min(peaks[lower], peaks[lower + 1])
+        outer = min(peaks[lower - 1], peaks[lower + 2])
+        clear = lower not in nmos.breaks and lower + 1 not in nmos.breaks
+        if clear and inner > outer * (1 + JUST):
+            break
+    else:
+        pytest.fail("no interval in L whose outer nodes peak below its own")
+    length = math.sqrt(nmos.lengths[lower] * nmos.lengths[lower + 1])
+
+    request = (inner + outer) / 2
+    assert nmos.at_gm_id(request, length, GRID_VDS)["gm_id"] == pytest.approx(request, rel=1e-9)
+    with pytest.raises(RangeError):
+        nmos.at_gm_id(inner * (1 + JUST), length, GRID_VDS)
 
 
 # ==========================================================================
