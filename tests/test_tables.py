@@ -16,8 +16,8 @@ import numpy as np
 import pytest
 
 from kospixelsizer import tables
-from kospixelsizer.lookup import (EXTENSIVE, RangeError, Table, cubic, cubic_root, hermite,
-                                  weighted, worst)
+from kospixelsizer.lookup import (EXTENSIVE, FLOOR, RangeError, Table, cubic, cubic_root,
+                                  hermite, weighted, worst)
 from kospixelsizer.tables import TableError
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -52,11 +52,14 @@ OFF_GRID_LIMIT = 0.01
 # PSP outputs printed by the fresh runs, and the figures compared with them
 FRESH    = ("ids", "gm", "cgg", "cgsol", "cgdol", "fug")
 COMPARED = ("gm_id", "id", "cgg", "ft", "fug")
+SEARCHED = ("vgs_mv", "gm_id_at_id", "cgg_at_id")
 
-# Random points of the score, drawn again identically on every run
+# Random points of the score, drawn again identically on every run, at VSB 0
+# and with VSB drawn as well
 SCORE_SEED   = 20261220
 SCORE_POINTS = 20
 SCORE_VGS    = (0.4, 3.6)
+SCORE_VSB    = {"VSB 0": (0.0, 0.0), "VSB between nodes": (0.0, 2.2)}
 
 # Steps of the fine scans in L across each break
 BREAK_STEP  = 0.005
@@ -216,10 +219,11 @@ def score_deck(device, points):
              f".lib {models / 'cornerMOShv.lib'} mos_{corner.process}",
              f".temp {corner.temp:g}",
              ".option num_threads=1"]
-    for index, (length, vgs, vds) in enumerate(points):
+    for index, (length, vgs, vds, vsb) in enumerate(points):
         lines += [f"vd{index} d{index} 0 {sign * vds:.9g}",
                   f"vg{index} g{index} 0 {sign * vgs:.9g}",
-                  f"xm{index} d{index} g{index} 0 0 {tables.MODELS[device]} "
+                  f"vb{index} b{index} 0 {-sign * vsb:.9g}",
+                  f"xm{index} d{index} g{index} 0 b{index} {tables.MODELS[device]} "
                   f"w={tables.WIDTH:g}u l={length:.9g}u ng=1"]
     names = [saved_in(device, index, name) for index in range(len(points)) for name in FRESH]
     lines += [".control", "set numdgt=10", "op", "print " + " ".join(names), ".endc", ".end"]
@@ -227,31 +231,51 @@ def score_deck(device, points):
 
 
 # A score, not a gate: it prints the worst deviation of random points and fails
-# only if ngspice does not give a value for each of them.
+# only if ngspice does not give a value for each of them. Points below the
+# leakage floor of the lookup, where gm/ID means nothing, are left out.
+@pytest.mark.parametrize("bulk", SCORE_VSB)
 @pytest.mark.parametrize("device", DEVICES)
-def test_random_off_grid_score(device, table, tmp_path):
+def test_random_off_grid_score(device, bulk, table, tmp_path):
     lookup = table(device)
     random = np.random.default_rng(SCORE_SEED)
     lengths = np.exp(random.uniform(math.log(lookup.lengths[0]), math.log(lookup.lengths[-1]),
                                     SCORE_POINTS))
     points = list(zip(lengths, random.uniform(*SCORE_VGS, SCORE_POINTS),
-                      random.uniform(lookup.vds[0], lookup.vds[-1], SCORE_POINTS)))
+                      random.uniform(lookup.vds[0], lookup.vds[-1], SCORE_POINTS),
+                      random.uniform(*SCORE_VSB[bulk], SCORE_POINTS)))
     deck, names = score_deck(device, points)
     values = printed(ngspice(tmp_path, deck), names)
 
-    worst_found = {name: (0.0, points[0]) for name in COMPARED}
-    for index, (length, vgs, vds) in enumerate(points):
-        point = lookup.at_vgs(length, vgs, vds, 0.0)
+    worst_found = {name: (0.0, points[0]) for name in COMPARED + SEARCHED}
+    leaking = outside = 0
+    for index, (length, vgs, vds, vsb) in enumerate(points):
         fresh = fresh_point(values, device, index)
-        for name in COMPARED:
-            found = deviation(point[name], fresh[name])
-            assert math.isfinite(found), (name, length, vgs, vds)
-            if abs(found) > abs(worst_found[name][0]):
-                worst_found[name] = (found, (length, vgs, vds))
-    print(f"\n{device} at tt, {SCORE_POINTS} random points, seed {SCORE_SEED}:")
-    for name, (found, (length, vgs, vds)) in worst_found.items():
-        print(f"  worst {name:5s} {100 * found:+.4f} % at L {length:.4f} um, "
-              f"VGS {vgs:.4f} V, VDS {vds:.4f} V")
+        if fresh["id"] < FLOOR:
+            leaking += 1
+            continue
+        point = lookup.at_vgs(length, vgs, vds, vsb)
+        found = {name: deviation(point[name], fresh[name]) for name in COMPARED}
+
+        # The same bias sought by its current, as the optimiser does
+        try:
+            sought = lookup.at_id(fresh["id"], length, vds, vsb)
+        except RangeError:
+            outside += 1
+        else:
+            found |= {"vgs_mv": 1000 * (sought["vgs"] - vgs),
+                      "gm_id_at_id": deviation(sought["gm_id"], fresh["gm_id"]),
+                      "cgg_at_id": deviation(sought["cgg"], fresh["cgg"])}
+        for name, value in found.items():
+            assert math.isfinite(value), (name, length, vgs, vds, vsb)
+            if abs(value) > abs(worst_found[name][0]):
+                worst_found[name] = (value, (length, vgs, vds, vsb))
+
+    print(f"\n{device} at tt, {bulk}, {SCORE_POINTS} random points, seed {SCORE_SEED}, "
+          f"{leaking} below {FLOOR:g} A/um left out, {outside} outside the ID range of at_id:")
+    for name, (value, (length, vgs, vds, vsb)) in worst_found.items():
+        shown = f"{value:+.3f} mV" if name == "vgs_mv" else f"{100 * value:+.4f} %"
+        print(f"  worst {name:11s} {shown:>11s} at L {length:.4f} um, VGS {vgs:.4f} V, "
+              f"VDS {vds:.4f} V, VSB {vsb:.4f} V")
 
 
 def break_deck(device, lengths):
