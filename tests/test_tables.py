@@ -278,8 +278,8 @@ def test_random_off_grid_score(device, bulk, table, tmp_path):
               f"VDS {vds:.4f} V, VSB {vsb:.4f} V")
 
 
-def break_deck(device, lengths):
-    corner = tables.corner_by_name("tt", LIMITS, CROSSINGS)
+def break_deck(device, corner, lengths):
+    corner = tables.corner_by_name(corner, LIMITS, CROSSINGS)
     models, _ = tables.kit_models()
     sign = 1 if device == "nmos" else -1
     lines = [f"{device} at {corner.name}, fine scan in L",
@@ -299,15 +299,16 @@ def break_deck(device, lengths):
 # The lookup keeps its cubics off the far side of each break, which only pays
 # if the model really has a slope step there. The step shows as a spike in the
 # second difference of log ID or log cgg next to the break.
+@pytest.mark.parametrize("corner", [corner.name for corner in tables.corners(limits=LIMITS)])
 @pytest.mark.parametrize("device, length, name", [
     ("nmos", 0.6676, "ids"),
     ("nmos", 0.7772, "cgg"),
     ("pmos", 0.4772, "cgg"),
 ])
-def test_length_breaks_are_slope_steps(device, length, name, tmp_path):
+def test_length_breaks_are_slope_steps(device, length, name, corner, tmp_path):
     assert length in tables.LENGTH_BREAKS[device]
     scan = [length + BREAK_STEP * step for step in range(-BREAK_SPAN, BREAK_SPAN + 1)]
-    log = ngspice(tmp_path, break_deck(device, scan))
+    log = ngspice(tmp_path, break_deck(device, corner, scan))
     values = printed(log, [saved_in(device, index, name) for index in range(len(scan))])
     curve = np.log(np.abs(list(values.values())))
     second = np.diff(curve, 2)
@@ -316,7 +317,8 @@ def test_length_breaks_are_slope_steps(device, length, name, tmp_path):
     # Differences centred on the two scan points either side of the break
     near = residual[BREAK_SPAN - 1:BREAK_SPAN + 1].max()
     far = np.delete(residual, [BREAK_SPAN - 2, BREAK_SPAN - 1, BREAK_SPAN]).max()
-    print(f"\n{device} {name} at L {length} um: step {near:.3g} against {far:.3g} elsewhere")
+    print(f"\n{device} {name} at L {length} um, {corner}: step {near:.3g} against {far:.3g} "
+          f"elsewhere")
     assert near > BREAK_RATIO * far
 
 
