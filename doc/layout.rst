@@ -90,9 +90,10 @@ kit's ``libs.tech/klayout/python``. The MIMs are placed on a grid over the row.
 The bottom plate (Metal5) reaches its net through a Metal4 drop anywhere
 under the plate. The top plate (TopMetal1) is strapped to a TopVia1 on a
 Metal5 landing beside the plate, 0.6 um from it, and drops from there on
-Metal4. The bias cell connects the supply to the top plate of each decoupling
-MIM, so that the three MIMs on AVDD and the three on VSS each share one
-TopMetal1 sheet and one landing, and the lines stay on Metal5.
+Metal4. Neighbouring MIMs of one grid row whose top plates share a net share
+one TopMetal1 sheet and one landing. The bias cell connects the supply to
+the top plate of each decoupling MIM, so that its MIMs on AVDD share their
+landings, and the lines stay on Metal5.
 
 
 4 Ports and column lines
