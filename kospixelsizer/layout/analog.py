@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 import gdstk
 
 from . import layers, pcell
-from .row import (CONT, CONT_ACTIV, CONT_EDGE, CONT_PITCH, ENDCAP, GAP, M1_HALF, M1_LENGTH,
+from .row import (CONT, CONT_EDGE, CONT_PITCH, ENDCAP, GAP, M1_HALF, M1_LENGTH,
                   M2_HALF, M2_LENGTH, M3_HALF, M3_LENGTH, METAL_SPACE, N_FROM_TAP, P_TO_TAP,
                   PAD_HALF, POLY_CONT_ACTIV, PSD_GATE, PSD_OVER, RAIL_HALF, STRIP_GAP, TAP_HALF,
                   TGO_OVER, TRACK_PITCH, VIA_END, VIA_HALF, WELL_OVER, RouteError, contact_range,
@@ -19,25 +19,30 @@ from .row import (CONT, CONT_ACTIV, CONT_EDGE, CONT_PITCH, ENDCAP, GAP, M1_HALF,
 # Drawing rules, um
 # --------------------------------------------------------------------------
 
-GATE_CONT    = 0.12    # gate edge to the contact column edge, Cnt.f with 10 nm to spare
-M1_PAD_HALF  = 0.105   # Metal1 over a poly contact, narrow so that it clears the columns
+GATE_CONT     = 0.12   # gate edge to the contact column edge, Cnt.f with 10 nm to spare
+M1_PAD_HALF   = 0.105  # Metal1 over a poly contact, narrow so that it clears the columns
 M1_PAD_LENGTH = 0.43
-RAIL_TRACK   = 0.60    # rail centre to the nearest Metal3 track
-M4_HALF      = 0.15
-TM1_HALF     = 0.82    # TopMetal1 strap, 1.64 um wide (TM1.a)
-TOPVIA_HALF  = 0.21
-M5_ISLAND    = 0.50    # half side of the Metal5 landing under a TopVia1
-MIM_M5       = 0.60    # Metal5 of a PCell MIM past its MIM layer
-WIDE_SPACE   = 0.60    # Metal5 space beside a plate wider than 10 um
-TM1_SPACE    = 1.64
-M4_PITCH     = 0.50    # candidate spacing of the Metal4 drops
+RAIL_TRACK    = 0.60   # rail centre to the nearest Metal3 track
+VIA_SPACE     = 0.22
+M4_HALF       = 0.15
+TM1_HALF      = 0.82   # TopMetal1 strap, 1.64 um wide (TM1.a)
+TM1_SPACE     = 1.64
+TOPVIA_HALF   = 0.21
+M5_ISLAND     = 0.50   # half side of the Metal5 landing under a TopVia1
+MIM_M5        = 0.60   # Metal5 of a PCell MIM past its MIM layer
+WIDE_SPACE    = 0.60   # Metal5 space beside a plate wider than 10 um
+
+# --------------------------------------------------------------------------
+# Placement and routing effort
+# --------------------------------------------------------------------------
+
+M4_PITCH      = 0.50   # candidate spacing of the Metal4 drops
 LANDING_SLIDE = 3.00   # room to move a TopVia1 landing off an exit
-TRACK_STEPS  = 400     # search steps for one placement before the next is tried
-ROUTE_STEPS  = 6000    # search steps for the whole cell
-VIA_SPACE    = 0.22
-WIDEST_GAP   = 8       # tracks added at most to the gate gap
-PMOS_SLIDE   = 1.00    # PMOS band offsets tried against the NMOS band
-SLIDE_STEP   = 0.10
+PMOS_SLIDE    = 1.00   # PMOS band offsets tried against the NMOS band
+SLIDE_STEP    = 0.10
+WIDEST_GAP    = 8      # tracks added at most to the gate gap
+TRACK_STEPS   = 400    # search steps for one placement before the next is tried
+ROUTE_STEPS   = 6000   # search steps for the whole cell
 
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
