@@ -151,12 +151,14 @@ same case.
      - The comparator at the current left by the pixel budget is far slower
        than comp_delay allows. Meeting it would break the 5 uA budget.
      - moderate
-     - None in the design. The stretch row comp_delay is measured and
-       expected to be missed, with the reason in the datasheet.
-     - The comp bench at every corner. On the schematic the delay is 46 ns
-       to 66 ns at 1.0 uA (sign-off run at commit be6b6d3).
-     - the comp bench (in place on the schematic), with the comparator
-       layout
+     - One attempt within a pixel of 4 uA with COMP high: a 2.0 uA tail, a
+       mirror of half the length and a hysteresis current steered by COMP
+       (comparator datasheet, Section 3). comp_current is missed by the
+       larger tail.
+     - The comp bench at every corner. The schematic gives 11.4 ns to
+       15.8 ns (commit 2cb0103), the extracted comparator 16.3 ns to
+       23.1 ns, missing the row at ss_hot (sign-off run at commit 60fe13d).
+     - the comp bench on the drawn comparator (in place)
      - 2.3
    * - 11
      - Rows 5 and 58 hit together and both pull the bus until PFO ripples
@@ -265,6 +267,79 @@ hit waits for the next readout instead of being reset.
      - PFI or ADDREN
    * - CSA_RST
      - ADDREN and COL_RST
+
+
+3 Findings of the review before layout
+=====================================
+
+The table below holds the four findings of Review of the landed design before
+layout. Finding 12 is closed by the bias cell of this release, and the others
+by the parts named in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 22 16 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Part that brings the test
+     - Plan
+   * - 12
+     - With the references ramped with the supplies, VFB and VBR charge their
+       lines from 1 nA and 2 nA and settle within 10 mV only after 0.6 ms to
+       0.7 ms with 0.5 pF of column line (biaslines bench on the netlists of
+       commit b1e64c9). The CSA gave 0.2 mV/fC at 30 us in the hit bench, and
+       a bench starting from an operating point read a start-up of 0 us.
+     - serious
+     - VFB and VBR references and replicas five times larger at the same
+       current density. A start-up path holds VFB and VBR at AVDD through two
+       PMOS switches until a timer (a 0.3 / 24 um copy of VBPU into a 10 um
+       MIM, then two inverters) ends, and the lines then fall from above.
+       Afterwards it draws only leakage (at most 48 pA at the crossings).
+       VFB and VBR have no MIM of their own. Every bench that starts from
+       power-up ramps the references (``bias_ramped.inc``), and the hit
+       bench also prints gate_us.
+     - The biaslines bench with the row bias_startup (at most 20 us) and a
+       range row per line, on the extracted bias cell. Worst settling
+       10.55 us (tt), 13.26 us (ss_hot) and 7.68 us (ff_cold) in the sign-off
+       run at commit 60fe13d, and at most 13.09 us at the crossings. The hit
+       bench gives gate_us of 2.63 us to 4.07 us (pixel_gate_ready).
+     - the bias cell and the biaslines bench (in place), the pixel layout
+       for gate_us, the busread bench for the column
+     - 2.2, 2.8
+   * - 13
+     - trnoise puts a breakpoint at every noise sample, so 1,500 pulses with
+       the feedback time constant between them need hours or more.
+     - serious
+     - Each pulse a short transient from the operating point, the band below
+       one pulse taken from .noise.
+     - The scurve bench within its 8 minute budget, and 50 runs outside CI.
+     - the scurve bench, with the pixel layout
+     - 4.3
+   * - 14
+     - The bus pull-downs and the CSA share VSS. A ground rise of 2 mV under an
+       unhit pixel is already the threshold, and a 30 Ohm rail gave three
+       readouts for one hit at ff_cold.
+     - serious
+     - Logic and pull-downs on DVSS, a rail of their own to the bus end. The
+       analog VSS under 4 Ohm end to end.
+     - A busread case with the hit in a middle row counts one readout, and
+       bus_disturb prints the largest unhit excursion.
+     - the pixel and column layouts, and the busread bench
+     - 2.1, 2.6
+   * - 15
+     - A kit-minimum pull-down gives the address after 17.7 ns at ss_hot with
+       wcs wiring and a 30 Ohm ground, outside the 15 % margin of the sizing
+       targets.
+     - moderate
+     - The pull-down width an optimiser variable again. The narrowed fault
+       halves the width and doubles the length.
+     - The bus bench at every corner, and the fault run alone once.
+     - the bus bench, with the column layout
+     - 2.5, 4.4
 
 
 3 Status
