@@ -207,3 +207,16 @@ def test_sizes_edit_reaches_the_comparator(sizes):
     edited = {**sizes, "comp": {**sizes["comp"], "pair": {"w": 8.0, "l": 1.0}}}
     after = comp_layout.build(edited).bounding_box()
     assert after != before
+
+
+def test_nets_kept_apart_are_not_neighbours(sizes):
+    cell = analog.AnalogCell(comp.NAME, comp.netlist(sizes), comp.PORTS, "AVDD", "VSS",
+                             order=comp_layout.ORDER, finger=4.0, fingers=comp_layout.FINGERS,
+                             apart=(("b", "COMP"),))
+    assert abs(cell.track_of["b"] - cell.track_of["COMP"]) >= 2 * analog.TRACK_PITCH - 1e-9
+
+
+def test_net_kept_apart_must_be_routed():
+    with pytest.raises(RouteError, match="kept apart are not routed: VFB"):
+        analog.AnalogCell("pair", netlist(NMOS, PMOS), ("OUT", "IN", "AVDD", "VSS"),
+                          "AVDD", "VSS", apart=(("OUT", "VFB"),))

@@ -198,12 +198,14 @@ class AnalogCell:
     """
 
     def __init__(self, name, netlist, ports, supply, ground, order=None, finger=10.0,
-                 mim_columns=3, mim_origin=(0.0, 0.0), exits=None, fingers=None, flipped=()):
+                 mim_columns=3, mim_origin=(0.0, 0.0), exits=None, fingers=None, flipped=(),
+                 apart=()):
         self.name = name
         self.ports = tuple(ports)
         self.supply = supply
         self.ground = ground
         self.exits = dict(exits or {})
+        self.apart = {frozenset(pair) for pair in apart}
         found = devices(netlist, name)
         self.transistors = [device for device in found if isinstance(device, Transistor)]
         self.capacitors = [device for device in found if isinstance(device, Capacitor)]
@@ -410,6 +412,10 @@ class AnalogCell:
 
     def _assign_tracks(self):
         nets = sorted(self.pins)
+        strangers = sorted(set().union(*self.apart) - set(nets)) if self.apart else []
+        if strangers:
+            raise RouteError(f"{self.name}: nets kept apart are not routed: "
+                             f"{', '.join(strangers)}")
         natural = {net: sum((low + high) / 2 for _, _, low, high in self.pins[net])
                    / len(self.pins[net]) for net in nets}
         spans = {net: self.track_span(net) for net in nets}
@@ -417,6 +423,9 @@ class AnalogCell:
 
         def clash(net, track, other, other_track):
             if other_track == track and overlap(spans[net], spans[other]):
+                return True
+            if (frozenset((net, other)) in self.apart and overlap(spans[net], spans[other])
+                    and abs(track - other_track) < 2 * TRACK_PITCH - 1e-9):
                 return True
             for left, right, low, high in stubs[net, track]:
                 for other_left, other_right, other_low, other_high in stubs[other, other_track]:
