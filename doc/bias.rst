@@ -330,7 +330,7 @@ met at every corner.
      - 7.68
      - us
    * - vbn_range (biaslines.vbn_sg_v)
-     - 0.5 to 2.1
+     - 0.5 to 1.55
      - 0.983
      - 1.009
      - 0.953

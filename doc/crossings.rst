@@ -123,7 +123,7 @@ those of the rows of the project in ``signoff/column.toml``.
      - 10.64
      - 10.48
      - us
-   * - AVDD - VBN (0.5 to 2.1)
+   * - AVDD - VBN (0.5 to 1.55)
      - 1.070
      - 0.893
      - 1.042
