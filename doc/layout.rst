@@ -102,8 +102,11 @@ landings, and the lines stay on Metal5.
 Every port is labelled in the top cell with a pin shape and a text on the same
 metal: the supplies on their Metal1 rails, a port inside the cell on its
 Metal3 track, and a column line on Metal4 at the top edge. The column lines
-run vertically at a 1 um pitch from the left edge of the pixel and of the bias
-cell, in the order of the table below, which the pixel must keep.
+run vertically at a 1 um pitch, in the order of the table below, which the
+pixel must keep. Their x is measured from the origin of the cell, which is
+the left edge of the pixel pitch. The first device strip of a generated cell
+starts at that origin, so its NWell, pSD and ThickGateOx reach 0.62 um past
+it on the left.
 
 .. list-table::
    :header-rows: 1
@@ -135,3 +138,16 @@ cell, in the order of the table below, which the pixel must keep.
      - none, it feeds the bus pull-ups between row 63 and the bias cell
 
 The lines are 0.3 um wide on Metal4.
+
+VFB and VBR are high-impedance lines, about 6.7 MOhm and 7.9 MOhm at their
+nanoampere references on 0.5 pF of column line. By hand, each millivolt on them
+allows only about 0.15 fF of coupling to a line that swings the full supply,
+and a full-swing neighbour over the 3.2 mm of the column would move them by
+about 0.5 V. Their neighbours in the table are therefore quiet lines (VCAS,
+VBR, VRST), and no switching line may run beside VFB or VBR in the pixel or
+the column. The coupling from every switching net to them is to be checked
+in the extraction of the column.
+
+The supplies of a generated cell are its two Metal1 rails. How the vertical
+supply lines of the column reach them is set by the column floorplan, which
+is not drawn yet.
