@@ -140,10 +140,10 @@ it on the left.
 The lines are 0.3 um wide on Metal4.
 
 VFB and VBR are high-impedance lines, about 6.7 MOhm and 7.9 MOhm at their
-nanoampere references on 0.5 pF of column line. By hand, each millivolt on them
-allows only about 0.15 fF of coupling to a line that swings the full supply,
-and a full-swing neighbour over the 3.2 mm of the column would move them by
-about 0.5 V. Their neighbours in the table are therefore quiet lines (VCAS,
+nanoampere references on 0.5 pF of column line. By hand, each millivolt on
+them allows only about 0.15 fF of coupling to a line that swings the full
+supply, and a full-swing neighbour over the 3.2 mm of the column would move
+them by about 0.5 V. Their neighbours in the table are therefore quiet lines (VCAS,
 VBR, VRST), and no switching line may run beside VFB or VBR in the pixel or
 the column. The coupling from every switching net to them is to be checked
 in the extraction of the column.
