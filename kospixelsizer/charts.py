@@ -47,8 +47,11 @@ def curves(table):
     drain = index_of(table, "vds", DRAIN_V)
     bulk = index_of(table, "vsb", BULK_V)
     width = float(table["width_um"])
+
+    # The sweep runs past the top of the lookup's VGS range, which the charts keep to
+    top = int(np.searchsorted(table["vgs"], float(table["vgs_top"]) + 1e-6))
     for length_index, length in enumerate(table["length_um"]):
-        node = (length_index, bulk, drain)
+        node = (length_index, bulk, drain, slice(0, top))
         current = table["id"][node] / width
         gm = table["gm"][node] / width
 

@@ -7,6 +7,7 @@ import functools
 import math
 import zipfile
 import zlib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -22,14 +23,21 @@ LOG_PER_ID  = ("gds",)
 PER_WIDTH   = ("cgg", "cgs", "cgd", "cdb", "cdd")
 EXTENSIVE   = LOGARITHMIC + PER_ID + LOG_PER_ID + PER_WIDTH
 
-# fug falls about as 1/L^2, so a chord in log L overshoots it unless it is a logarithm too
-FREQUENCIES = ("fug",)
+# The stored fug is not looked up. PSP gives a PMOS a fug of zero or below at
+# cut-off, whose logarithm spoils every cubic that reaches it, and the fT of
+# the lookup, gm / (2 pi cgg), is the same figure.
+LOOKED_UP = tuple(name for name in QUANTITIES if name != "fug")
+
+# The threshold rises about as sqrt(BODY_V + VSB), so the VSB axis is
+# interpolated in that coordinate, along which it is nearly straight.
+BODY_V = 0.7
 
 TINY   = 1e-40
 EDGE   = 1e-9
 FLOOR  = 1e-12                                # A/um, below which gm/ID is leakage noise
 SCAN   = np.linspace(0.0, 1.0, 33)[:, None]   # shares that bracket a VGS search in its interval
 NEWTON = 3
+CACHED = 256                                  # (L, VDS, VSB) curves kept per table
 
 
 class RangeError(TableError):
@@ -47,8 +55,8 @@ def read_table(path, device=None, corner=None):
                          f"with --crossings for a crossing") from None
     except (OSError, ValueError, EOFError, zipfile.BadZipFile, zlib.error) as error:
         raise TableError(f"{path}: unreadable or truncated table ({error})") from None
-    needed = (("device", "corner", "length_um", "length_breaks_um", "vgs", "vds", "vsb",
-               "width_um") + QUANTITIES)
+    needed = (("device", "corner", "length_um", "length_breaks_um", "vgs", "vgs_top", "vds",
+               "vsb", "width_um") + QUANTITIES)
     missing = [key for key in needed if key not in content]
     if missing:
         raise TableError(f"{path}: table lacks {', '.join(missing)}")
@@ -110,14 +118,16 @@ def cubic(axis, lower, breaks=()):
 
 def hermite(stencil, share):
     """Weights on the four nodes of a cubic stencil at a share across its interval. The stencil
-    may also be arrays of several (intervals by nodes), with shares as a column."""
+    may also be arrays of several (any leading shape, then nodes), with shares of that shape."""
     _, at_lower, at_upper = stencil
+    if isinstance(at_lower, np.ndarray):
+        share = np.asarray(share)[..., None]
     square, cube = share * share, share * share * share
     lower, upper = cube - 2 * square + share, cube - square
     if isinstance(at_lower, np.ndarray):
         weights = lower * at_lower + upper * at_upper
-        weights[:, 1:2] += 2 * cube - 3 * square + 1
-        weights[:, 2:3] += 3 * square - 2 * cube
+        weights[..., 1:2] += 2 * cube - 3 * square + 1
+        weights[..., 2:3] += 3 * square - 2 * cube
         return weights
     weights = [lower * first + upper * second for first, second in zip(at_lower, at_upper)]
     weights[1] += 2 * cube - 3 * square + 1
@@ -125,13 +135,11 @@ def hermite(stencil, share):
     return weights
 
 
-def weighted(axis, value, breaks=(), smooth=True):
-    """Four nodes around value and their weights, by cubic Hermite or, if not smooth, linear."""
+def weighted(axis, value, breaks=()):
+    """Four nodes around value and their cubic Hermite weights."""
     lower, share = locate(axis, value)
-    if smooth:
-        stencil = cubic(axis, lower, breaks)
-        return stencil[0], hermite(stencil, share)
-    return (lower, lower + 1), [1 - share, share]
+    stencil = cubic(axis, lower, breaks)
+    return stencil[0], hermite(stencil, share)
 
 
 def cubic_root(line, at_lower, at_upper, slope, target):
@@ -168,14 +176,14 @@ def cubic_root(line, at_lower, at_upper, slope, target):
 # Tables
 # --------------------------------------------------------------------------
 
-def segments(curves, start, keep):
-    """Start and stop of the part of each curve that begins at start and lasts while keep
-    holds between neighbours."""
-    count = curves.shape[-1]
-    steps = np.arange(count - 1)
-    ends = ~keep(curves[..., :-1], curves[..., 1:]) & (steps >= start[..., None])
-    stop = np.where(ends.any(axis=-1), np.argmax(ends, axis=-1) + 1, count)
-    return start, stop
+@dataclass
+class Curves:
+    """Every quantity against VGS at one L and VDS, on the VSB nodes around the asked VSB
+    (quantities by nodes by VGS) with their weights. line holds log ID and gm/ID combined
+    at the asked VSB, once a search has needed them."""
+    weights: np.ndarray
+    nodes: np.ndarray
+    line: np.ndarray = None
 
 
 class Table:
@@ -192,7 +200,7 @@ class Table:
         self.vsb = content["vsb"].astype(float)
         self.width = float(content["width_um"])
         self.axes = {"length": self.lengths.tolist(), "log_length": np.log(self.lengths).tolist(),
-                     "vgs": self.vgs.tolist(), "vds": self.vds.tolist(), "vsb": self.vsb.tolist()}
+                     "vds": self.vds.tolist(), "vsb": np.sqrt(BODY_V + self.vsb).tolist()}
         self.breaks = []
         for length in content["length_breaks_um"].astype(float):
             found = np.flatnonzero(np.isclose(self.lengths, length, rtol=0, atol=1e-6))
@@ -200,50 +208,45 @@ class Table:
                 raise TableError(f"{self.path}: break L = {length:g} um is not a swept length")
             self.breaks.append(int(found[0]))
 
-        # The optimiser asks for the same lengths and drain voltages again and again
-        self._weighted = functools.lru_cache(maxsize=4096)(self._weighted_once)
+        # The sweep runs past the top of the VGS range, so that a VSB node can be
+        # read at the gate voltage that matches the asked threshold there.
+        top = float(content["vgs_top"])
+        found = np.flatnonzero(np.isclose(self.vgs, top, rtol=0, atol=1e-6))
+        if not len(found):
+            raise TableError(f"{self.path}: top VGS {top:g} V is not a swept point")
+        self.top = int(found[0])
+        self.gate_range = (float(self.vgs[0]), top)
 
-        raw = {name: content[name].astype(float) for name in QUANTITIES}
+        # The optimiser asks for the same lengths and drain voltages again and again
+        self._curves = functools.lru_cache(maxsize=CACHED)(self._curves_once)
+
+        raw = {name: content[name].astype(float) for name in LOOKED_UP}
         current = np.maximum(raw["id"], TINY)
-        self.grid = {}
+        grid = {}
         for name, values in raw.items():
             if name in LOGARITHMIC:
                 values = np.log(np.maximum(values, TINY) / self.width)
-            elif name in FREQUENCIES:
-                values = np.log(np.maximum(values, TINY))
             elif name in PER_ID:
                 values = values / current
             elif name in LOG_PER_ID:
                 values = np.log(np.maximum(values, TINY) / current)
             elif name in PER_WIDTH:
                 values = values / self.width
-            self.grid[name] = values
-        self.stack = np.stack([self.grid[name] for name in QUANTITIES])
+            grid[name] = values
+        self.stack = np.stack([grid[name] for name in LOOKED_UP])
+        self.row = {name: index for index, name in enumerate(LOOKED_UP)}
 
         # Capacitances grow about linearly with L, so they are interpolated in L, the rest in log L
-        self.in_length = np.array([name in PER_WIDTH for name in QUANTITIES])
+        self.in_length = np.array([name in PER_WIDTH for name in LOOKED_UP])
 
         # ID grows as VDS at the bottom of the VDS range, which log ID follows
         # poorly, so the interpolation across VDS nodes is of log(ID / VDS).
-        self.current_row = QUANTITIES.index("id")
         self.log_vds = np.log(self.vds)
 
-        # Every VGS interval's cubic, for the searches along VGS
-        stencils = [cubic(self.axes["vgs"], lower) for lower in range(len(self.vgs) - 1)]
+        # Every VGS interval's cubic
+        stencils = [cubic(self.vgs.tolist(), lower) for lower in range(len(self.vgs) - 1)]
         self.gate_nodes, self.gate_lower, self.gate_upper = (
             np.array([stencil[part] for stencil in stencils]) for part in range(3))
-
-        # PSP gives a PMOS a small negative gm at cut-off, so the gm/ID curve
-        # is only read where the current is above leakage.
-        self.gm_id = np.where(raw["id"] / self.width >= FLOOR, self.grid["gm"], -np.inf)
-
-        # gm/ID is sought from its weak-inversion peak while it falls, ID from
-        # the leakage floor while it rises
-        self.falling = segments(self.gm_id, np.argmax(self.gm_id, axis=-1),
-                                lambda before, after: after < before)
-        usable = self.grid["id"] >= math.log(FLOOR)
-        first = np.where(usable.any(axis=-1), np.argmax(usable, axis=-1), len(self.vgs) - 1)
-        self.rising = segments(self.grid["id"], first, lambda before, after: after > before)
 
     @classmethod
     def load(cls, device, corner, folder=OUT):
@@ -251,7 +254,7 @@ class Table:
         return cls(Path(folder) / f"{device}_{corner}.npz", device, corner)
 
     # ----------------------------------------------------------------------
-    # Stencils
+    # Curves at one L, VDS and VSB
     # ----------------------------------------------------------------------
 
     def _outside(self, quantity, value, low, high):
@@ -269,37 +272,57 @@ class Table:
             return {"VGS": "VSG (V)", "VDS": "VSD (V)", "VSB": "VBS (V)"}[voltage]
         return f"{voltage} (V)"
 
-    def _weighted_once(self, axis, value, smooth):
-        breaks = self.breaks if axis in ("length", "log_length") else ()
-        return weighted(self.axes[axis], value, breaks, smooth)
-
-    def _nodes(self, length, vds, vsb, smooth=True):
-        """(L, VSB, VDS) nodes around a bias, leaving out nodes of no weight, with their
-        weights for the quantities interpolated in log L and for those in L, and what each
-        node's log VDS lacks of the bias's."""
+    def _found(self, length, vds, vsb):
         length = self._inside(self.lengths, length, "L (um)")
         vsb = self._inside(self.vsb, vsb, self._name("VSB"))
         vds = self._inside(self.vds, vds, self._name("VDS"))
-        l_nodes, by_log = self._weighted("log_length", math.log(length), smooth)
-        _, by_length = self._weighted("length", length, smooth)
-        b_nodes, b_weights = self._weighted("vsb", vsb, smooth)
-        d_nodes, d_weights = self._weighted("vds", vds, smooth)
-        nodes, logs, linears = [], [], []
-        for l_node, log_weight, length_weight in zip(l_nodes, by_log, by_length):
-            for b_node, b_weight in zip(b_nodes, b_weights):
-                for d_node, d_weight in zip(d_nodes, d_weights):
-                    if b_weight * d_weight and (log_weight or length_weight):
-                        nodes.append((l_node, b_node, d_node))
-                        logs.append(log_weight * b_weight * d_weight)
-                        linears.append(length_weight * b_weight * d_weight)
-        nodes = np.array(nodes)
-        return nodes, np.array(logs), np.array(linears), math.log(vds) - self.log_vds[nodes[:, 2]]
+        return self._curves(length, vds, vsb)
 
-    def _combine(self, per_node, found):
-        """Quantities from their values at each node (quantities by nodes)."""
-        _, by_log, by_length, drain = found
-        per_node[self.current_row] += drain
-        return np.where(self.in_length, per_node @ by_length, per_node @ by_log)
+    def _curves_once(self, length, vds, vsb):
+        l_nodes, by_log = weighted(self.axes["log_length"], math.log(length), self.breaks)
+        _, by_length = weighted(self.axes["length"], length, self.breaks)
+        d_nodes, d_weights = weighted(self.axes["vds"], vds)
+        b_nodes, b_weights = weighted(self.axes["vsb"], math.sqrt(BODY_V + vsb))
+        used = [index for index, weight in enumerate(b_weights) if weight]
+        b_nodes = np.array(b_nodes)[used]
+        b_weights = np.array(b_weights)[used]
+        l_nodes, d_nodes, d_weights = np.array(l_nodes), np.array(d_nodes), np.array(d_weights)
+
+        # L and VDS first, so that each VSB node holds one curve at the asked L and VDS
+        block = self.stack[:, l_nodes[:, None, None], b_nodes[None, :, None],
+                           d_nodes[None, None, :]]
+        by_row = np.where(self.in_length[:, None], np.array(by_length), np.array(by_log))
+        nodes = np.einsum("qlbdg,ql,d->qbg", block, by_row, d_weights)
+        nodes[self.row["id"]] += math.log(vds) - d_weights @ self.log_vds[d_nodes]
+
+        return Curves(b_weights, nodes)
+
+    def _along_gate(self, nodes, gates):
+        """Each quantity of each VSB node's curve at that node's gate voltages (nodes by
+        points), by the cubic in VGS."""
+        gates = np.clip(gates, self.vgs[0], self.vgs[-1])
+        lower = np.clip(np.searchsorted(self.vgs, gates, side="right") - 1, 0, len(self.vgs) - 2)
+        share = (gates - self.vgs[lower]) / (self.vgs[lower + 1] - self.vgs[lower])
+        weights = hermite((None, self.gate_lower[lower], self.gate_upper[lower]), share)
+        bulk = np.arange(nodes.shape[1])[:, None, None]
+        return (nodes[:, bulk, self.gate_nodes[lower]] * weights).sum(axis=-1)
+
+    def _aligned(self, found, gates, rows=slice(None)):
+        """Quantities at the asked VSB for a row of gate voltages (quantities by gates).
+
+        The threshold moves by 0.1 V to 0.2 V from one VSB node to the next, so at
+        equal VGS the nodes lie in different regions of operation. Each node is read
+        at the asked VGS shifted by what its threshold exceeds the interpolated one,
+        which puts them all at the same overdrive."""
+        count = len(found.weights)
+        gates = np.broadcast_to(np.asarray(gates, dtype=float), (count, len(gates)))
+        if count == 1:
+            return self._along_gate(found.nodes[rows], gates)[:, 0]
+        vth = self.row["vth"]
+        thresholds = self._along_gate(found.nodes[vth:vth + 1], gates)[0]
+        shifted = gates + thresholds - found.weights @ thresholds
+        return np.einsum("qbk,b->qk", self._along_gate(found.nodes[rows], shifted),
+                         found.weights)
 
     # ----------------------------------------------------------------------
     # Requests
@@ -307,79 +330,65 @@ class Table:
 
     def at_vgs(self, length, vgs, vds, vsb=0.0):
         """Quantities per um of width at one bias; voltages are magnitudes."""
-        found = self._nodes(length, vds, vsb)
-        nodes = found[0]
-        vgs = self._inside(self.vgs, vgs, self._name("VGS"))
-        gate, weights = weighted(self.axes["vgs"], vgs)
-        block = self.stack[:, nodes[:, 0, None], nodes[:, 1, None], nodes[:, 2, None],
-                           np.array(gate)]
-        values = self._combine(block @ np.array(weights), found)
-        return self._point(dict(zip(QUANTITIES, values)), vgs)
+        found = self._found(length, vds, vsb)
+        vgs = self._inside(self.gate_range, vgs, self._name("VGS"))
+        return self._point(self._aligned(found, [vgs])[:, 0], vgs)
 
     def at_gm_id(self, gm_id, length, vds, vsb=0.0):
         """Quantities per um of width where gm/ID takes the asked value."""
-        return self._search("gm", self.gm_id, self.falling, -1, gm_id, gm_id, "gm/ID (1/V)",
-                            length, vds, vsb)
+        return self._search("gm", -1, gm_id, gm_id, "gm/ID (1/V)", self._found(length, vds, vsb))
 
     def at_id(self, id_per_um, length, vds, vsb=0.0):
         """Quantities per um of width at a drain current density in A/um."""
         if not id_per_um > 0:
             raise self._outside("ID/W (A/um)", id_per_um, 0, math.inf)
-        return self._search("id", self.grid["id"], self.rising, 1, math.log(id_per_um),
-                            id_per_um, "ID/W (A/um)", length, vds, vsb)
+        return self._search("id", 1, math.log(id_per_um), id_per_um, "ID/W (A/um)",
+                            self._found(length, vds, vsb))
 
-    def _search(self, name, curves, parts, slope, target, asked, quantity, length, vds, vsb):
-        try:
-            return self._search_at(name, curves, parts, slope, target, asked, quantity,
-                                   self._nodes(length, vds, vsb))
-        except RangeError:
-            # Near the ends of its range an outer node of a cubic may miss a
-            # request that the two nodes either side still reach.
-            return self._search_at(name, curves, parts, slope, target, asked, quantity,
-                                   self._nodes(length, vds, vsb, smooth=False))
+    def _search(self, name, slope, target, asked, quantity, found):
+        """The VGS where the curve of name at the asked bias meets target, and the
+        quantities there. slope is +1 for ID, sought from the leakage floor while it
+        rises, and -1 for gm/ID, sought from its weak-inversion peak while it falls."""
+        if found.line is None:
+            rows = [self.row["id"], self.row["gm"]]
+            if len(found.weights) == 1:
+                found.line = found.nodes[rows, 0]
+            else:
+                found.line = self._aligned(found, self.vgs, rows)
+        line = dict(zip(("id", "gm"), found.line))
+        above = line["id"][:self.top + 1] >= math.log(FLOOR)
+        if slope > 0:
+            curve = line["id"][:self.top + 1]
+            start = int(np.argmax(above)) if above.any() else self.top
 
-    def _search_at(self, name, curves, parts, slope, target, asked, quantity, found):
-        """VGS at each node where the curve of name meets target, and the quantities there.
-        slope is +1 for a rising curve and -1 for a falling one."""
-        nodes, by_log = found[:2]
-        index = (nodes[:, 0], nodes[:, 1], nodes[:, 2])
-        start, stop = parts[0][index], parts[1][index]
-        curve = curves[index]
-        every = np.arange(len(nodes))
-        first, last = curve[every, start], curve[every, stop - 1]
-        lows, highs = np.minimum(first, last), np.maximum(first, last)
-        missed = (stop - start < 2) | (target < lows - EDGE) | (target > highs + EDGE)
-        if missed.any():
-            node = int(np.argmax(missed))
-            low, high = float(lows[node]), float(highs[node])
+        # PSP gives a PMOS a small negative gm at cut-off, so the gm/ID curve
+        # is only read where the current is above leakage.
+        else:
+            curve = np.where(above, line["gm"][:self.top + 1], -np.inf)
+            start = int(np.argmax(curve)) if above.any() else self.top
+        ends = np.flatnonzero(slope * np.diff(curve[start:]) <= 0)
+        stop = start + (int(ends[0]) + 1 if len(ends) else len(curve) - start)
+        low, high = sorted((float(curve[start]), float(curve[stop - 1])))
+        if stop - start < 2 or not low - EDGE <= target <= high + EDGE:
             if name == "id":
                 low, high = math.exp(low), math.exp(high)
             raise self._outside(quantity, asked, low, high)
 
-        # Each curve's interval is the last one whose lower node has not passed target
-        steps = np.arange(len(self.vgs))
-        inside = (steps >= start[:, None]) & (steps < stop[:, None])
-        before = inside & (slope * (target - curve) >= 0)
-        lowers = np.minimum(np.maximum(start + before.sum(axis=1) - 1, start), stop - 2)
-        gates, at_lower, at_upper = (self.gate_nodes[lowers], self.gate_lower[lowers],
-                                     self.gate_upper[lowers])
-
-        line = self.grid[name][index[0][:, None], index[1][:, None], index[2][:, None], gates]
-        shares = cubic_root(line, at_lower, at_upper, slope, target)
-
-        weights = hermite((gates, at_lower, at_upper), shares[:, None])
-        block = self.stack[:, index[0][:, None], index[1][:, None], index[2][:, None], gates]
-        values = self._combine((block * weights).sum(axis=2), found)
-        if name == "id":
-            values[self.current_row] = target
-        gate = self.vgs[lowers] + shares * (self.vgs[lowers + 1] - self.vgs[lowers])
-        return self._point(dict(zip(QUANTITIES, values)), float(gate @ by_log))
+        # The interval is the last one whose lower node has not passed target
+        passed = np.flatnonzero(slope * (target - curve[start:stop - 1]) >= 0)
+        lower = start + (int(passed[-1]) if len(passed) else 0)
+        nodes = self.gate_nodes[lower]
+        at_lower, at_upper = self.gate_lower[lower:lower + 1], self.gate_upper[lower:lower + 1]
+        share = cubic_root(line[name][nodes][None], at_lower, at_upper, slope, target)[0]
+        weights = hermite((nodes, at_lower[0], at_upper[0]), share)
+        values = self._aligned(found, self.vgs[nodes]) @ weights
+        values[self.row[name]] = target
+        vgs = self.vgs[lower] + share * (self.vgs[lower + 1] - self.vgs[lower])
+        return self._point(values, float(vgs))
 
     def _point(self, values, vgs):
-        point = {name: float(value) for name, value in values.items()}
-        for name in LOGARITHMIC + FREQUENCIES:
-            point[name] = math.exp(point[name])
-        for name in LOG_PER_ID:
+        point = {name: float(value) for name, value in zip(LOOKED_UP, values)}
+        for name in LOGARITHMIC + LOG_PER_ID:
             point[name] = math.exp(point[name])
         for name in PER_ID + LOG_PER_ID:
             point[name] *= point["id"]

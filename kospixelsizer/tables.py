@@ -9,6 +9,8 @@ import shutil
 import subprocess
 import time
 import tomllib
+import zipfile
+import zlib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
@@ -25,15 +27,21 @@ OUT       = Path("build/tables")
 
 LENGTHS = {"nmos": (0.45, 0.475, 0.5, 0.55, 0.6, 0.6676, 0.7, 0.7772, 0.9, 1.0, 1.5, 2.0, 3.0,
                     5.0, 7.0, 10.0),
-           "pmos": (0.4, 0.45, 0.4772, 0.525, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0, 7.0, 10.0)}
+           "pmos": (0.4, 0.425, 0.45, 0.4772, 0.525, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0, 7.0,
+                    10.0)}
 WIDTH    = 10.0
 VGS_STEP = 0.025
-VGS      = tuple(round(VGS_STEP * step, 3) for step in range(145))
+VGS_TOP  = 3.6
+VGS      = tuple(round(VGS_STEP * step, 3) for step in range(161))
 VDS      = (0.05, 0.075, 0.1, 0.125, 0.15, 0.175, 0.2, 0.225, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5,
             0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.65, 1.8, 2.0,
             2.2, 2.4, 2.6, 2.8, 3.0, 3.2, 3.4, 3.6)
-VSB      = (0.0, 0.5, 1.0, 1.5, 2.2)
+VSB      = (0.0, 0.25, 0.5, 1.0, 1.5, 2.2)
 FLICKER_HZ = 1e3
+
+# A lookup between VSB nodes reads each node at the gate voltage that matches
+# its threshold to the asked one, up to 0.4 V above the asked VGS for a PMOS.
+# The sweep therefore runs from VGS_TOP, the top of the lookup's range, to 4 V.
 
 # The PSP cards have a slope step in L at these lengths, found by a fine scan
 # in L at every corner of the limits file. Each is a sweep point, and the
@@ -259,20 +267,53 @@ def file_digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
 
 
-def build_one(device, corner, out, version):
-    started = time.monotonic()
-    values = sweep(device, corner, Path(out) / "run" / f"{device}_{corner.name}")
+def metadata(device, corner, version):
+    """Everything that decides the content of a table, as it is stored in it."""
     models, osdi = kit_models()
     files = [models / "cornerMOShv.lib", models / "sg13g2_moshv_mod.lib",
              models / "sg13g2_moshv_parm.lib", osdi / "psp103.osdi"]
+    return {
+        "device":           device,
+        "corner":           corner.name,
+        "process":          corner.process,
+        "temp":             corner.temp,
+        "ngspice":          version,
+        "models":           np.array([f"{file} sha256:{file_digest(file)}" for file in files]),
+        "source":           f"kospixelsizer/tables.py sha256:{file_digest(__file__)}",
+        "width_um":         WIDTH,
+        "length_um":        np.array(LENGTHS[device]),
+        "length_breaks_um": np.array(LENGTH_BREAKS[device]),
+        "vgs":              np.array(VGS),
+        "vgs_top":          VGS_TOP,
+        "vds":              np.array(VDS),
+        "vsb":              np.array(VSB),
+        "flicker_hz":       FLICKER_HZ,
+    }
+
+
+def build_one(device, corner, out, version):
+    started = time.monotonic()
+    values = sweep(device, corner, Path(out) / "run" / f"{device}_{corner.name}")
     path = Path(out) / f"{device}_{corner.name}.npz"
-    np.savez_compressed(
-        path, device=device, corner=corner.name, process=corner.process, temp=corner.temp,
-        ngspice=version, models=np.array([f"{file} sha256:{file_digest(file)}" for file in files]),
-        width_um=WIDTH, length_um=np.array(LENGTHS[device]),
-        length_breaks_um=np.array(LENGTH_BREAKS[device]), vgs=np.array(VGS),
-        vds=np.array(VDS), vsb=np.array(VSB), flicker_hz=FLICKER_HZ, **values)
+    np.savez_compressed(path, **metadata(device, corner, version), **values)
     return path, time.monotonic() - started
+
+
+def up_to_date(folder, chosen, devices=("nmos", "pmos")):
+    """Whether folder holds a table of every device and corner with the metadata that a
+    build would give it now: the same grid, ngspice, model files and this file."""
+    version = ngspice_version()
+    for corner in chosen:
+        for device in devices:
+            path = Path(folder) / f"{device}_{corner.name}.npz"
+            try:
+                with np.load(path, allow_pickle=False) as data:
+                    for key, value in metadata(device, corner, version).items():
+                        if key not in data.files or not np.array_equal(data[key], value):
+                            return False
+            except (OSError, ValueError, EOFError, zipfile.BadZipFile, zlib.error):
+                return False
+    return True
 
 
 def cores():

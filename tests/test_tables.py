@@ -8,6 +8,7 @@ import os
 import re
 import struct
 import subprocess
+import time
 import tomllib
 from pathlib import Path
 from types import SimpleNamespace
@@ -16,8 +17,8 @@ import numpy as np
 import pytest
 
 from kospixelsizer import tables
-from kospixelsizer.lookup import (EXTENSIVE, FLOOR, RangeError, Table, cubic, cubic_root,
-                                  hermite, weighted, worst)
+from kospixelsizer.lookup import (BODY_V, EXTENSIVE, FLOOR, LOOKED_UP, RangeError, Table, cubic,
+                                  cubic_root, hermite, weighted, worst)
 from kospixelsizer.tables import TableError
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -47,19 +48,44 @@ OFF_GRID = [
     ("nmos", "ff_cold", 5.1644, 2.1087, 0.7249),
     ("pmos", "tt",      0.7076, 1.4621, 0.7856),
 ]
-OFF_GRID_LIMIT = 0.01
+LIMIT = 0.01
+
+# Biases where the lookup of commit 25e393d was off, with device, corner, L (um),
+# VGS, VDS and VSB (V) and what it gave
+FOUND_OFF = [
+    ("nmos", "tt", 4.0,    2.5,    0.3,    0.0,    "at_id 174 mV off"),
+    ("pmos", "tt", 4.0,    2.5,    0.3,    0.0,    "at_id 105 mV off, gm/ID +6.1 %"),
+    ("nmos", "tt", 3.851,  2.959,  3.316,  0.5,    "at_id 27.7 mV off, gds +17 %"),
+    ("nmos", "tt", 3.096,  2.373,  0.1856, 0.0,    "at_id refused"),
+    ("pmos", "tt", 7.3985, 0.9074, 0.1751, 0.6541, "at_vgs cgd -121 %"),
+    ("pmos", "tt", 5.2037, 0.41,   3.3444, 0.1471, "at_vgs gm/ID +800 %"),
+]
+
+# Requests next to the weak-inversion peak of gm/ID, where the lookup of
+# commit 25e393d fell back to linear stencils, with device, corner, L (um), VDS,
+# VSB (V) and gm/ID (1/V)
+NEAR_PEAK = [
+    ("nmos", "tt", 0.45,   0.35, 0.25, 28.0),
+    ("nmos", "tt", 0.4625, 0.35, 0.25, 28.3),
+    ("nmos", "tt", 0.4625, 0.35, 0.3,  28.3),
+]
 
 # PSP outputs printed by the fresh runs, and the figures compared with them
-FRESH    = ("ids", "gm", "cgg", "cgsol", "cgdol", "fug")
-COMPARED = ("gm_id", "id", "cgg", "ft", "fug")
-SEARCHED = ("vgs_mv", "gm_id_at_id", "cgg_at_id")
+FRESH    = ("ids", "gm", "gds", "cgg", "cgd", "cgsol", "cgdol")
+COMPARED = ("gm_id", "id", "cgg", "ft")
+SHOWN    = ("gds", "cgd")
 
-# Random points of the score, drawn again identically on every run, at VSB 0
-# and with VSB drawn as well
-SCORE_SEED   = 20261220
-SCORE_POINTS = 20
-SCORE_VGS    = (0.4, 3.6)
-SCORE_VSB    = {"VSB 0": (0.0, 0.0), "VSB between nodes": (0.0, 2.2)}
+# Random points of the scores, drawn again identically on every run at every
+# corner, each with its count, its ranges of VGS, VDS and VSB (V, None for the
+# swept range) and the least ID/W (A/um) of a judged point
+SCORE_SEED  = 20261220
+SCORE_LEAST = 100
+SAVED       = 40   # vectors per save command of a probe deck
+SCORES = {
+    "VSB 0":     (110, (0.4, 3.6), None,        (0.0, 0.0), FLOOR),
+    "VSB drawn": (150, (0.4, 3.6), None,        (0.0, 2.2), 1e-9),
+    "triode":    (100, (1.0, 3.6), (0.05, 0.4), (0.0, 0.0), FLOOR),
+}
 
 # Steps of the fine scans in L across each break
 BREAK_STEP  = 0.005
@@ -82,10 +108,15 @@ def at_root(monkeypatch):
     monkeypatch.chdir(ROOT)
 
 
+# The tables of `make tables` serve when a build now would give them the same
+# metadata; the session builds its own otherwise.
 @pytest.fixture(scope="session")
 def folder(tmp_path_factory):
+    chosen = tables.corners(limits=LIMITS)
+    if tables.up_to_date(ROOT / tables.OUT, chosen):
+        return ROOT / tables.OUT
     out = tmp_path_factory.mktemp("tables")
-    tables.build(chosen=tables.corners(limits=LIMITS), out=out, progress=lambda line: None)
+    tables.build(chosen=chosen, out=out, progress=lambda line: None)
     return out
 
 
@@ -186,14 +217,66 @@ def saved_in(device, index, name):
     return f"@n.xm{index}.n{tables.MODELS[device]}[{name}]"
 
 
-def fresh_point(values, device, index=0):
-    """gm/ID, ID/W, cgg per um, fT and fug of one 10 um device from printed PSP values."""
+def probed(device, index, name):
+    return f"@n.x{device[0]}{index}.n{tables.MODELS[device]}[{name}]"
+
+
+def fresh_point(values, device, index=0, name_of=saved_in):
+    """gm/ID, ID/W, cgg per um, fT, gds and cgd per um of one 10 um device from PSP values."""
     def value(name):
-        return values[saved_in(device, index, name)]
+        return values[name_of(device, index, name)]
     cgg = (value("cgg") + value("cgsol") + value("cgdol")) / tables.WIDTH
     gm = value("gm") / tables.WIDTH
     return {"gm_id": value("gm") / value("ids"), "id": abs(value("ids")) / tables.WIDTH,
-            "cgg": cgg, "ft": gm / (2 * math.pi * cgg), "fug": value("fug")}
+            "cgg": cgg, "ft": gm / (2 * math.pi * cgg), "gds": value("gds") / tables.WIDTH,
+            "cgd": (value("cgd") + value("cgdol")) / tables.WIDTH}
+
+
+def probe(folder, corner, draws):
+    """Fresh operating points of a 10 um device at each bias of draws (device to list of L,
+    VGS, VDS and VSB), all in one deck at one corner, written as a binary rawfile."""
+    corner = tables.corner_by_name(corner, LIMITS, CROSSINGS)
+    models, _ = tables.kit_models()
+    lines = [f"random points at {corner.name} against the tables",
+             f".lib {models / 'cornerMOShv.lib'} mos_{corner.process}",
+             f".temp {corner.temp:g}",
+             ".option num_threads=1"]
+    names = []
+    for device, points in draws.items():
+        sign = 1 if device == "nmos" else -1
+        for index, (length, vgs, vds, vsb) in enumerate(points):
+            node = f"{device[0]}{index}"
+            lines += [f"vd{node} d{node} 0 {sign * vds:.9g}",
+                      f"vg{node} g{node} 0 {sign * vgs:.9g}",
+                      f"vb{node} b{node} 0 {-sign * vsb:.9g}",
+                      f"x{node} d{node} g{node} 0 b{node} {tables.MODELS[device]} "
+                      f"w={tables.WIDTH:g}u l={length:.9g}u ng=1"]
+            names += [probed(device, index, name) for name in FRESH]
+
+    # A long print or save line is slow or cut short, so the vectors are
+    # saved in groups and written in binary.
+    lines.append(".control")
+    lines += ["save " + " ".join(names[first:first + SAVED])
+              for first in range(0, len(names), SAVED)]
+    lines += ["set filetype=binary", "op", "write probe.raw", ".endc", ".end"]
+    started = time.monotonic()
+    ngspice(folder, "\n".join(lines) + "\n")
+    seconds = time.monotonic() - started
+    found, data = tables.read_raw(folder / "probe.raw")
+    values = dict(zip(found, data[0]))
+    missing = [name for name in names if name not in values]
+    assert not missing, f"the probe wrote no {missing[0]}"
+    return {device: [fresh_point(values, device, index, probed) for index in range(len(points))]
+            for device, points in draws.items()}, seconds
+
+
+def sought_deviations(sought, fresh, vgs):
+    """Deviations of a lookup by current: the VGS found, as the share of ID that it
+    stands for, and the quantities there."""
+    found = {"vgs_as_id": (sought["vgs"] - vgs) * fresh["gm_id"]}
+    found |= {f"{name} at ID": deviation(sought[name], fresh[name])
+              for name in COMPARED if name != "id"}
+    return found
 
 
 @pytest.mark.parametrize("device, corner, length, vgs, vds", OFF_GRID)
@@ -208,74 +291,87 @@ def test_off_grid_point_matches_fresh_op(device, corner, length, vgs, vds, table
           + ", ".join(f"{name} {100 * value:+.4f} %" for name, value in found.items()))
 
     for name, value in found.items():
-        assert abs(value) < OFF_GRID_LIMIT, name
+        assert abs(value) < LIMIT, name
 
 
-def score_deck(device, points):
-    corner = tables.corner_by_name("tt", LIMITS, CROSSINGS)
-    models, _ = tables.kit_models()
-    sign = 1 if device == "nmos" else -1
-    lines = [f"{device} at {corner.name}, random points against the table",
-             f".lib {models / 'cornerMOShv.lib'} mos_{corner.process}",
-             f".temp {corner.temp:g}",
-             ".option num_threads=1"]
-    for index, (length, vgs, vds, vsb) in enumerate(points):
-        lines += [f"vd{index} d{index} 0 {sign * vds:.9g}",
-                  f"vg{index} g{index} 0 {sign * vgs:.9g}",
-                  f"vb{index} b{index} 0 {-sign * vsb:.9g}",
-                  f"xm{index} d{index} g{index} 0 b{index} {tables.MODELS[device]} "
-                  f"w={tables.WIDTH:g}u l={length:.9g}u ng=1"]
-    names = [saved_in(device, index, name) for index in range(len(points)) for name in FRESH]
-    lines += [".control", "set numdgt=10", "op", "print " + " ".join(names), ".endc", ".end"]
-    return "\n".join(lines) + "\n", names
+@pytest.mark.parametrize("device, corner, length, vgs, vds, vsb, before", FOUND_OFF)
+def test_biases_found_off_match_fresh_op(device, corner, length, vgs, vds, vsb, before, table,
+                                         tmp_path):
+    fresh = probe(tmp_path, corner, {device: [(length, vgs, vds, vsb)]})[0][device][0]
+    lookup = table(device, corner)
+    point = lookup.at_vgs(length, vgs, vds, vsb)
+    found = {name: deviation(point[name], fresh[name]) for name in COMPARED + SHOWN}
+    sought = lookup.at_id(fresh["id"], length, vds, vsb)
+    found |= sought_deviations(sought, fresh, vgs)
+    found |= {f"{name} at ID": deviation(sought[name], fresh[name]) for name in SHOWN}
+    print(f"\n{device} {corner} L {length} VGS {vgs} VDS {vds} VSB {vsb} ({before}): VGS found "
+          f"{1000 * (sought['vgs'] - vgs):+.3f} mV, "
+          + ", ".join(f"{name} {100 * value:+.3f} %" for name, value in found.items()))
+
+    for name, value in found.items():
+        assert abs(value) < LIMIT, name
 
 
-# A score, not a gate: it prints the worst deviation of random points and fails
-# only if ngspice does not give a value for each of them. Points below the
-# leakage floor of the lookup, where gm/ID means nothing, are left out.
-@pytest.mark.parametrize("bulk", SCORE_VSB)
-@pytest.mark.parametrize("device", DEVICES)
-def test_random_off_grid_score(device, bulk, table, tmp_path):
-    lookup = table(device)
+@pytest.mark.parametrize("device, corner, length, vds, vsb, gm_id", NEAR_PEAK)
+def test_gm_id_near_the_peak_matches_fresh_op(device, corner, length, vds, vsb, gm_id, table,
+                                              tmp_path):
+    point = table(device, corner).at_gm_id(gm_id, length, vds, vsb)
+    fresh = probe(tmp_path, corner, {device: [(length, point["vgs"], vds, vsb)]})[0][device][0]
+    found = {"gm_id": deviation(gm_id, fresh["gm_id"]), "id": deviation(point["id"], fresh["id"])}
+    print(f"\n{device} {corner} L {length} VDS {vds} VSB {vsb} gm/ID {gm_id}: VGS "
+          f"{point['vgs']:.4f} V, " + ", ".join(f"{name} {100 * value:+.3f} %"
+                                               for name, value in found.items()))
+
+    for name, value in found.items():
+        assert abs(value) < LIMIT, name
+
+
+def draw(lookup, score):
+    count, vgs, vds, vsb, _ = SCORES[score]
     random = np.random.default_rng(SCORE_SEED)
     lengths = np.exp(random.uniform(math.log(lookup.lengths[0]), math.log(lookup.lengths[-1]),
-                                    SCORE_POINTS))
-    points = list(zip(lengths, random.uniform(*SCORE_VGS, SCORE_POINTS),
-                      random.uniform(lookup.vds[0], lookup.vds[-1], SCORE_POINTS),
-                      random.uniform(*SCORE_VSB[bulk], SCORE_POINTS)))
-    deck, names = score_deck(device, points)
-    values = printed(ngspice(tmp_path, deck), names)
+                                    count))
+    return list(zip(lengths, random.uniform(*vgs, count),
+                    random.uniform(*(vds or (lookup.vds[0], lookup.vds[-1])), count),
+                    random.uniform(*vsb, count)))
 
-    worst_found = {name: (0.0, points[0]) for name in COMPARED + SEARCHED}
-    leaking = outside = 0
-    for index, (length, vgs, vds, vsb) in enumerate(points):
-        fresh = fresh_point(values, device, index)
-        if fresh["id"] < FLOOR:
-            leaking += 1
-            continue
-        point = lookup.at_vgs(length, vgs, vds, vsb)
-        found = {name: deviation(point[name], fresh[name]) for name in COMPARED}
 
-        # The same bias sought by its current, as the optimiser does
-        try:
-            sought = lookup.at_id(fresh["id"], length, vds, vsb)
-        except RangeError:
-            outside += 1
-        else:
-            found |= {"vgs_mv": 1000 * (sought["vgs"] - vgs),
-                      "gm_id_at_id": deviation(sought["gm_id"], fresh["gm_id"]),
-                      "cgg_at_id": deviation(sought["cgg"], fresh["cgg"])}
-        for name, value in found.items():
-            assert math.isfinite(value), (name, length, vgs, vds, vsb)
-            if abs(value) > abs(worst_found[name][0]):
-                worst_found[name] = (value, (length, vgs, vds, vsb))
+# Every random point above the least ID/W of its score is looked up at its VGS
+# and sought by its current, as the optimiser does, and both must stay within 1 %.
+@pytest.mark.parametrize("corner", [corner.name for corner in tables.corners(limits=LIMITS)])
+@pytest.mark.parametrize("score", SCORES)
+def test_random_off_grid_score(score, corner, table, tmp_path):
+    draws = {device: draw(table(device, corner), score) for device in DEVICES}
+    fresh, seconds = probe(tmp_path, corner, draws)
+    print(f"\n{score} at {corner}, seed {SCORE_SEED}, ngspice {seconds:.2f} s")
 
-    print(f"\n{device} at tt, {bulk}, {SCORE_POINTS} random points, seed {SCORE_SEED}, "
-          f"{leaking} below {FLOOR:g} A/um left out, {outside} outside the ID range of at_id:")
-    for name, (value, (length, vgs, vds, vsb)) in worst_found.items():
-        shown = f"{value:+.3f} mV" if name == "vgs_mv" else f"{100 * value:+.4f} %"
-        print(f"  worst {name:11s} {shown:>11s} at L {length:.4f} um, VGS {vgs:.4f} V, "
-              f"VDS {vds:.4f} V, VSB {vsb:.4f} V")
+    missed = []
+    for device, points in draws.items():
+        lookup = table(device, corner)
+        worst_found = {}
+        judged = 0
+        for (length, vgs, vds, vsb), measured in zip(points, fresh[device]):
+            if measured["id"] < SCORES[score][4]:
+                continue
+            judged += 1
+            point = lookup.at_vgs(length, vgs, vds, vsb)
+            found = {name: deviation(point[name], measured[name]) for name in COMPARED + SHOWN}
+            sought = lookup.at_id(measured["id"], length, vds, vsb)
+            found |= sought_deviations(sought, measured, vgs)
+            for name, value in found.items():
+                if abs(value) >= abs(worst_found.get(name, (0.0,))[0]):
+                    worst_found[name] = (value, (length, vgs, vds, vsb))
+
+        print(f"{device}, {judged} of {len(points)} points judged:")
+        for name, (value, (length, vgs, vds, vsb)) in worst_found.items():
+            print(f"  worst {name:12s} {100 * value:+8.3f} % at L {length:.4f} um, "
+                  f"VGS {vgs:.4f} V, VDS {vds:.4f} V, VSB {vsb:.4f} V")
+        if judged < SCORE_LEAST:
+            missed.append((device, "judged", judged))
+        missed += [(device, name, value, bias) for name, (value, bias) in worst_found.items()
+                   if name not in SHOWN and abs(value) >= LIMIT]
+
+    assert not missed
 
 
 def break_deck(device, corner, lengths):
@@ -340,7 +436,7 @@ def test_pmos_top_of_vsg_at_ff_cold(table):
 @pytest.mark.parametrize("axis", ["length", "vgs", "vds", "vsb"])
 @pytest.mark.parametrize("end", ["low", "high"])
 def test_at_vgs_edges(device, axis, end, table):
-    grid = {"length": tables.LENGTHS[device], "vgs": tables.VGS,
+    grid = {"length": tables.LENGTHS[device], "vgs": (tables.VGS[0], tables.VGS_TOP),
             "vds": tables.VDS, "vsb": tables.VSB}[axis]
     edge, outward = (grid[0], -1) if end == "low" else (grid[-1], 1)
     bias = {"length": LENGTH, "vgs": GRID_VGS, "vds": VDS, "vsb": VSB}
@@ -356,17 +452,26 @@ def test_at_vgs_edges(device, axis, end, table):
     assert f"{grid[0]:g} to {grid[-1]:g}" in message
 
 
+def gm_id_curve(lookup, length, vds, vsb):
+    """gm/ID at every swept VGS up to the top of the range, where ID is above the floor."""
+    points = [lookup.at_vgs(length, vgs, vds, vsb)
+              for vgs in tables.VGS if vgs <= tables.VGS_TOP]
+    return np.array([point["gm_id"] for point in points if point["id"] >= FLOOR])
+
+
+# At L = 1 um on a node, and at 1.2 um and VSB 0.7 V, between nodes
+@pytest.mark.parametrize("length, vsb", [(LENGTH, VSB), (1.2, 0.7)])
 @pytest.mark.parametrize("end", ["peak", "top of VGS"])
-def test_nmos_gm_id_edges(end, table):
+def test_nmos_gm_id_edges(end, length, vsb, table):
     nmos = table("nmos")
-    node = (nmos.lengths.tolist().index(LENGTH), 0, tables.VDS.index(GRID_VDS))
-    curve = nmos.gm_id[node]
+    curve = gm_id_curve(nmos, length, GRID_VDS, vsb)
     edge, outward = (curve.max(), 1) if end == "peak" else (curve[-1], -1)
 
-    nmos.at_gm_id(edge * (1 - outward * JUST), LENGTH, GRID_VDS)
+    inside = edge * (1 - outward * JUST)
+    assert nmos.at_gm_id(inside, length, GRID_VDS, vsb)["gm_id"] == pytest.approx(inside)
 
     with pytest.raises(RangeError) as caught:
-        nmos.at_gm_id(edge * (1 + outward * JUST), LENGTH, GRID_VDS)
+        nmos.at_gm_id(edge * (1 + outward * JUST), length, GRID_VDS, vsb)
     assert "nmos at tt: gm/ID" in str(caught.value)
 
 
@@ -381,6 +486,42 @@ def test_pmos_gm_id_at_high_vsd_is_above_leakage(table):
 def test_pmos_gm_id_above_real_peak_raises(table):
     with pytest.raises(RangeError):
         table("pmos").at_gm_id(30.0, LENGTH, 3.6)
+
+
+# PSP gives a PMOS a negative gm and fug at cut-off. Every cubic in VGS that
+# reaches a point above the leakage floor must keep to nodes of positive gm, and
+# fug is not looked up at all.
+@pytest.mark.parametrize("device", DEVICES)
+def test_cubics_above_the_floor_keep_to_positive_gm(device, folder, table):
+    for corner in tables.corners(limits=LIMITS):
+        with np.load(folder / f"{device}_{corner.name}.npz") as data:
+            above = data["id"] / tables.WIDTH >= FLOOR
+            gm = data["gm"]
+
+        # Node j is in the cubics of the intervals j - 2 to j + 1
+        reached = above.copy()
+        reached[..., 1:] |= above[..., :-1]
+        for step in (1, 2):
+            reached[..., :-step] |= above[..., step:]
+        assert (gm[reached] > 0).all(), corner.name
+
+    assert "fug" not in table(device).at_vgs(LENGTH, GRID_VGS, VDS)
+
+
+# Between VSB nodes, each node of the cubic is read at the asked VGS plus its
+# threshold less the asked one, so the sweep must reach that far above the top
+# of the VGS range.
+@pytest.mark.parametrize("device", DEVICES)
+def test_sweep_reaches_every_threshold_shift(device, folder):
+    axis = [math.sqrt(BODY_V + vsb) for vsb in tables.VSB]
+    top = tables.VGS.index(tables.VGS_TOP)
+    for corner in tables.corners(limits=LIMITS):
+        with np.load(folder / f"{device}_{corner.name}.npz") as data:
+            vth = data["vth"][..., top]
+        shifts = [(vth[:, list(cubic(axis, lower)[0])].max(axis=1) - vth[:, lower]).max()
+                  for lower in range(len(axis) - 1)]
+        print(f"\n{device} at {corner.name}: largest shift {max(shifts):.3f} V")
+        assert tables.VGS_TOP + max(shifts) <= tables.VGS[-1]
 
 
 # ==========================================================================
@@ -603,7 +744,7 @@ def test_grid_point_is_stored_value(device, folder, table):
     with np.load(folder / f"{device}_tt.npz") as data:
         index = (tables.LENGTHS[device].index(LENGTH), tables.VSB.index(GRID_VSB),
                  tables.VDS.index(GRID_VDS), tables.VGS.index(GRID_VGS))
-        for name in tables.QUANTITIES:
+        for name in LOOKED_UP:
             stored = float(data[name][index])
             if name in EXTENSIVE:
                 stored /= tables.WIDTH
@@ -657,10 +798,6 @@ def test_cubic_keeps_to_its_side_of_a_break(value, far):
     assert dict(zip(nodes, weights))[far] != 0.0
 
 
-def test_linear_stencil():
-    assert weighted(AXIS, 1.0, smooth=False) == ((1, 2), [0.5, 0.5])
-
-
 @pytest.mark.parametrize("slope", [1, -1])
 def test_cubic_root_meets_the_target(slope):
     stencil = cubic(AXIS, 2)
@@ -669,27 +806,6 @@ def test_cubic_root_meets_the_target(slope):
     share = cubic_root(line, np.array([stencil[1]]), np.array([stencil[2]]), slope, target)[0]
     assert 0 < share < 1
     assert float(np.dot(hermite(stencil, share), line[0])) == pytest.approx(target, rel=1e-12)
-
-
-# An outer node of the cubic in L that peaks below the request leaves the
-# search to the two nodes either side, which still reach it.
-def test_gm_id_near_the_peak_falls_back_to_the_nodes_either_side(table):
-    nmos = table("nmos")
-    peaks = nmos.gm_id[:, 0, tables.VDS.index(GRID_VDS)].max(axis=1)
-    for lower in range(1, len(peaks) - 2):
-        inner = min(peaks[lower], peaks[lower + 1])
-        outer = min(peaks[lower - 1], peaks[lower + 2])
-        clear = lower not in nmos.breaks and lower + 1 not in nmos.breaks
-        if clear and inner > outer * (1 + JUST):
-            break
-    else:
-        pytest.fail("no interval in L whose outer nodes peak below its own")
-    length = math.sqrt(nmos.lengths[lower] * nmos.lengths[lower + 1])
-
-    request = (inner + outer) / 2
-    assert nmos.at_gm_id(request, length, GRID_VDS)["gm_id"] == pytest.approx(request, rel=1e-9)
-    with pytest.raises(RangeError):
-        nmos.at_gm_id(inner * (1 + JUST), length, GRID_VDS)
 
 
 # ==========================================================================
@@ -725,3 +841,64 @@ def test_current_density_round_trip(device, table):
 def test_current_density_out_of_range(density, table):
     with pytest.raises(RangeError, match="ID/W"):
         table("nmos").at_id(density, LENGTH, VDS, VSB)
+
+
+# Between VSB nodes the three requests read the same curve
+@pytest.mark.parametrize("device", DEVICES)
+def test_requests_agree_between_vsb_nodes(device, table):
+    lookup = table(device)
+    point = lookup.at_vgs(1.3, GRID_VGS + 0.01, 1.1, 0.7)
+    for found in (lookup.at_id(point["id"], 1.3, 1.1, 0.7),
+                  lookup.at_gm_id(point["gm_id"], 1.3, 1.1, 0.7)):
+        assert found["vgs"] == pytest.approx(point["vgs"], abs=1e-4)
+        assert found["cgg"] == pytest.approx(point["cgg"], rel=1e-4)
+
+
+# ==========================================================================
+# Reuse of built tables
+# ==========================================================================
+
+STALE = {
+    "source":  lambda content: content | {"source": "kospixelsizer/tables.py sha256:0"},
+    "ngspice": lambda content: content | {"ngspice": "44"},
+    "models":  lambda content: content | {"models": content["models"][:-1]},
+    "grid":    lambda content: content | {"vsb": content["vsb"][1:]},
+    "no key":  lambda content: {key: value for key, value in content.items()
+                                if key != "source"},
+}
+
+
+def stamp(folder, chosen, change=None):
+    """Table files that hold only the metadata, one of them changed."""
+    version = tables.ngspice_version()
+    for corner in chosen:
+        for device in DEVICES:
+            content = tables.metadata(device, corner, version)
+            if change and (device, corner) == ("pmos", chosen[-1]):
+                content = STALE[change](content)
+            np.savez(folder / f"{device}_{corner.name}.npz", **content)
+
+
+def test_tables_alike_are_reused(tmp_path):
+    chosen = tables.corners(limits=LIMITS)
+    stamp(tmp_path, chosen)
+    assert tables.up_to_date(tmp_path, chosen)
+
+
+@pytest.mark.parametrize("change", STALE)
+def test_stale_tables_are_rebuilt(change, tmp_path):
+    chosen = tables.corners(limits=LIMITS)
+    stamp(tmp_path, chosen, change)
+    assert not tables.up_to_date(tmp_path, chosen)
+
+
+@pytest.mark.parametrize("fault", ["missing", "garbled"])
+def test_unreadable_tables_are_rebuilt(fault, tmp_path):
+    chosen = tables.corners(limits=LIMITS)
+    stamp(tmp_path, chosen)
+    path = tmp_path / f"nmos_{chosen[0].name}.npz"
+    if fault == "missing":
+        path.unlink()
+    else:
+        path.write_bytes(path.read_bytes()[:100])
+    assert not tables.up_to_date(tmp_path, chosen)
