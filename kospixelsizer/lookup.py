@@ -7,7 +7,7 @@ import functools
 import math
 import zipfile
 import zlib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +28,10 @@ EXTENSIVE   = LOGARITHMIC + PER_ID + LOG_PER_ID + PER_WIDTH
 # the lookup, gm / (2 pi cgg), is the same figure.
 LOOKED_UP = tuple(name for name in QUANTITIES if name != "fug")
 
+# Interpolated over the whole VGS sweep at each VSB node of a lookup, for the
+# searches and the threshold shifts; the rest only at the VGS nodes in use
+SEARCHED = ("id", "gm", "vth")
+
 # The threshold rises about as sqrt(BODY_V + VSB), so the VSB axis is
 # interpolated in that coordinate, along which it is nearly straight.
 BODY_V = 0.7
@@ -35,7 +39,7 @@ BODY_V = 0.7
 TINY   = 1e-40
 EDGE   = 1e-9
 FLOOR  = 1e-12                                # A/um, below which gm/ID is leakage noise
-SCAN   = np.linspace(0.0, 1.0, 33)[:, None]   # shares that bracket a VGS search in its interval
+SCAN   = 32                                  # steps that bracket a VGS search in its interval
 NEWTON = 3
 CACHED = 256                                  # (L, VDS, VSB) curves kept per table
 
@@ -142,34 +146,34 @@ def weighted(axis, value, breaks=()):
     return stencil[0], hermite(stencil, share)
 
 
-def cubic_root(line, at_lower, at_upper, slope, target):
-    """Share across each interval where its cubic meets target, given the values on the
-    four nodes of each (intervals by nodes) and the slope weights of cubic. The cubic must
-    start on the near side of target (below it for slope +1, above it for slope -1) and end
-    on or past it."""
-    y1, y2 = line[:, 1], line[:, 2]
-    m1, m2 = (at_lower * line).sum(axis=1), (at_upper * line).sum(axis=1)
+def cubic_root(values, at_lower, at_upper, slope, target):
+    """Share across an interval where its cubic meets target, given the values on its four
+    nodes and the slope weights of cubic. The cubic must start on the near side of target
+    (below it for slope +1, above it for slope -1) and end on or past it. One interval at a
+    time is faster in plain floats than in numpy."""
+    values = [float(value) for value in values]
+    y1, y2 = values[1], values[2]
+    m1 = sum(float(weight) * value for weight, value in zip(at_lower, values))
+    m2 = sum(float(weight) * value for weight, value in zip(at_upper, values))
     square, cube = 3 * (y2 - y1) - 2 * m1 - m2, 2 * (y1 - y2) + m1 + m2
 
     def value(share):
         return y1 + share * (m1 + share * (square + share * cube))
 
     # A scan brackets the first crossing, and Newton steps from the chord polish it
-    scan = value(SCAN)
-    passed = slope * (scan - target) >= 0
-    after = np.where(passed.any(axis=0), np.argmax(passed, axis=0), len(SCAN) - 1)
-    after = np.maximum(after, 1)
-    low, high = SCAN[after - 1, 0], SCAN[after, 0]
-    every = np.arange(len(line))
-    below, above = scan[after - 1, every], scan[after, every]
-    with np.errstate(divide="ignore", invalid="ignore"):
-        shares = np.where(above != below,
-                          low + (target - below) / (above - below) * (high - low), low)
-        for _ in range(NEWTON):
-            change = (value(shares) - target) / (m1 + shares * (2 * square + 3 * shares * cube))
-            shares = np.where(np.isfinite(change), shares - change, shares)
-            shares = np.minimum(np.maximum(shares, low), high)
-    return np.minimum(np.maximum(shares, low), high)
+    low, below = 0.0, y1
+    for step in range(1, SCAN + 1):
+        high, above = step / SCAN, value(step / SCAN)
+        if slope * (above - target) >= 0:
+            break
+        low, below = high, above
+    share = low + (target - below) / (above - below) * (high - low) if above != below else low
+    for _ in range(NEWTON):
+        slope_here = m1 + share * (2 * square + 3 * share * cube)
+        if not slope_here:
+            break
+        share = min(max(share - (value(share) - target) / slope_here, low), high)
+    return min(max(share, low), high)
 
 
 # --------------------------------------------------------------------------
@@ -178,12 +182,21 @@ def cubic_root(line, at_lower, at_upper, slope, target):
 
 @dataclass
 class Curves:
-    """Every quantity against VGS at one L and VDS, on the VSB nodes around the asked VSB
-    (quantities by nodes by VGS) with their weights. line holds log ID and gm/ID combined
-    at the asked VSB, once a search has needed them."""
-    weights: np.ndarray
-    nodes: np.ndarray
+    """The L and VDS nodes around one L and VDS with their weights (by_row holds the L
+    weights of each quantity), the VSB nodes around one VSB with theirs, and log ID, gm/ID
+    and vth against the whole VGS sweep at each VSB node. line holds log ID and gm/ID
+    combined at the asked VSB, and parts the searched stretch of each, once a search has
+    needed them."""
+    lengths: np.ndarray
+    by_row: np.ndarray
+    drains: np.ndarray
+    by_drain: np.ndarray
+    drain_shift: float
+    bulks: np.ndarray
+    by_bulk: np.ndarray
+    search: np.ndarray
     line: np.ndarray = None
+    parts: dict = field(default_factory=dict)
 
 
 class Table:
@@ -235,6 +248,8 @@ class Table:
             grid[name] = values
         self.stack = np.stack([grid[name] for name in LOOKED_UP])
         self.row = {name: index for index, name in enumerate(LOOKED_UP)}
+        self.search_rows = [self.row[name] for name in SEARCHED]
+        self.searched = self.stack[self.search_rows]
 
         # Capacitances grow about linearly with L, so they are interpolated in L, the rest in log L
         self.in_length = np.array([name in PER_WIDTH for name in LOOKED_UP])
@@ -284,45 +299,69 @@ class Table:
         d_nodes, d_weights = weighted(self.axes["vds"], vds)
         b_nodes, b_weights = weighted(self.axes["vsb"], math.sqrt(BODY_V + vsb))
         used = [index for index, weight in enumerate(b_weights) if weight]
-        b_nodes = np.array(b_nodes)[used]
-        b_weights = np.array(b_weights)[used]
-        l_nodes, d_nodes, d_weights = np.array(l_nodes), np.array(d_nodes), np.array(d_weights)
+        l_nodes = np.array(l_nodes)
+        b_nodes, b_weights = np.array(b_nodes)[used], np.array(b_weights)[used]
+        d_nodes, d_weights = np.array(d_nodes), np.array(d_weights)
+        by_row = np.where(self.in_length[:, None], np.array(by_length), np.array(by_log))
+        drain_shift = math.log(vds) - float(d_weights @ self.log_vds[d_nodes])
 
         # L and VDS first, so that each VSB node holds one curve at the asked L and VDS
-        block = self.stack[:, l_nodes[:, None, None], b_nodes[None, :, None],
-                           d_nodes[None, None, :]]
-        by_row = np.where(self.in_length[:, None], np.array(by_length), np.array(by_log))
-        nodes = np.einsum("qlbdg,ql,d->qbg", block, by_row, d_weights)
-        nodes[self.row["id"]] += math.log(vds) - d_weights @ self.log_vds[d_nodes]
+        block = self.searched[:, l_nodes[:, None, None], b_nodes[None, :, None],
+                              d_nodes[None, None, :]]
+        search = np.einsum("qlbdg,ql,d->qbg", block, by_row[self.search_rows], d_weights)
+        search[SEARCHED.index("id")] += drain_shift
+        return Curves(l_nodes, by_row, d_nodes, d_weights, drain_shift, b_nodes, b_weights,
+                      search)
 
-        return Curves(b_weights, nodes)
-
-    def _along_gate(self, nodes, gates):
-        """Each quantity of each VSB node's curve at that node's gate voltages (nodes by
-        points), by the cubic in VGS."""
+    def _gate_stencils(self, gates):
+        """VGS nodes and cubic weights of each gate voltage (any shape, then nodes)."""
         gates = np.clip(gates, self.vgs[0], self.vgs[-1])
         lower = np.clip(np.searchsorted(self.vgs, gates, side="right") - 1, 0, len(self.vgs) - 2)
         share = (gates - self.vgs[lower]) / (self.vgs[lower + 1] - self.vgs[lower])
-        weights = hermite((None, self.gate_lower[lower], self.gate_upper[lower]), share)
-        bulk = np.arange(nodes.shape[1])[:, None, None]
-        return (nodes[:, bulk, self.gate_nodes[lower]] * weights).sum(axis=-1)
+        return self.gate_nodes[lower], hermite((None, self.gate_lower[lower],
+                                                 self.gate_upper[lower]), share)
 
-    def _aligned(self, found, gates, rows=slice(None)):
-        """Quantities at the asked VSB for a row of gate voltages (quantities by gates).
+    def _searched(self, found, gates):
+        """log ID, gm/ID and vth of each VSB node at that node's gate voltages (quantities by
+        nodes by points)."""
+        nodes, weights = self._gate_stencils(gates)
+        bulk = np.arange(len(found.bulks))[:, None, None]
+        return (found.search[:, bulk, nodes] * weights).sum(axis=-1)
+
+    def _shifted(self, found, gates):
+        """Gate voltages at each VSB node (nodes by points) for a row of asked ones, or for
+        the whole VGS sweep if gates is None.
 
         The threshold moves by 0.1 V to 0.2 V from one VSB node to the next, so at
         equal VGS the nodes lie in different regions of operation. Each node is read
         at the asked VGS shifted by what its threshold exceeds the interpolated one,
         which puts them all at the same overdrive."""
-        count = len(found.weights)
-        gates = np.broadcast_to(np.asarray(gates, dtype=float), (count, len(gates)))
-        if count == 1:
-            return self._along_gate(found.nodes[rows], gates)[:, 0]
-        vth = self.row["vth"]
-        thresholds = self._along_gate(found.nodes[vth:vth + 1], gates)[0]
-        shifted = gates + thresholds - found.weights @ thresholds
-        return np.einsum("qbk,b->qk", self._along_gate(found.nodes[rows], shifted),
-                         found.weights)
+        if gates is None:
+            gates = self.vgs
+            thresholds = found.search[SEARCHED.index("vth")]
+        else:
+            gates = np.asarray(gates, dtype=float)
+            thresholds = self._searched(found, np.broadcast_to(gates, (len(found.bulks),
+                                                                       len(gates))))
+            thresholds = thresholds[SEARCHED.index("vth")]
+        return gates + thresholds - found.by_bulk @ thresholds
+
+    def _aligned(self, found, vgs):
+        """Every quantity at the asked bias and VGS."""
+        gates = [vgs] * len(found.bulks)
+        if len(found.bulks) > 1:
+            gates = self._shifted(found, [vgs])[:, 0]
+        nodes, weights = self._gate_stencils(np.array(gates))
+        block = self.stack[:, found.lengths[:, None, None, None],
+                           found.bulks[None, :, None, None], found.drains[None, None, :, None],
+                           nodes[None, :, None]]
+
+        # Two operands at a time: einsum is slow on more
+        by_node = found.by_drain[None, :, None] * weights[:, None, :]
+        values = np.einsum("qlbdg,bdg->qlb", block, by_node)
+        values = np.einsum("qlb,ql->qb", values, found.by_row) @ found.by_bulk
+        values[self.row["id"]] += found.drain_shift
+        return values
 
     # ----------------------------------------------------------------------
     # Requests
@@ -332,7 +371,7 @@ class Table:
         """Quantities per um of width at one bias; voltages are magnitudes."""
         found = self._found(length, vds, vsb)
         vgs = self._inside(self.gate_range, vgs, self._name("VGS"))
-        return self._point(self._aligned(found, [vgs])[:, 0], vgs)
+        return self._point(self._aligned(found, vgs), vgs)
 
     def at_gm_id(self, gm_id, length, vds, vsb=0.0):
         """Quantities per um of width where gm/ID takes the asked value."""
@@ -345,29 +384,39 @@ class Table:
         return self._search("id", 1, math.log(id_per_um), id_per_um, "ID/W (A/um)",
                             self._found(length, vds, vsb))
 
-    def _search(self, name, slope, target, asked, quantity, found):
-        """The VGS where the curve of name at the asked bias meets target, and the
-        quantities there. slope is +1 for ID, sought from the leakage floor while it
-        rises, and -1 for gm/ID, sought from its weak-inversion peak while it falls."""
+    def _part(self, found, name):
+        """The curve of name at the asked bias up to the top of the VGS range, and the
+        stretch of it that a search reads: ID from the leakage floor while it rises, gm/ID
+        from its weak-inversion peak while it falls."""
+        if name in found.parts:
+            return found.parts[name]
         if found.line is None:
-            rows = [self.row["id"], self.row["gm"]]
-            if len(found.weights) == 1:
-                found.line = found.nodes[rows, 0]
+            if len(found.bulks) == 1:
+                found.line = found.search[:2, 0]
             else:
-                found.line = self._aligned(found, self.vgs, rows)
-        line = dict(zip(("id", "gm"), found.line))
-        above = line["id"][:self.top + 1] >= math.log(FLOOR)
-        if slope > 0:
-            curve = line["id"][:self.top + 1]
+                shifted = self._shifted(found, None)
+                found.line = np.einsum("qbk,b->qk", self._searched(found, shifted)[:2],
+                                       found.by_bulk)
+        current = found.line[0, :self.top + 1]
+        above = current >= math.log(FLOOR)
+        if name == "id":
+            curve, slope = current, 1
             start = int(np.argmax(above)) if above.any() else self.top
 
         # PSP gives a PMOS a small negative gm at cut-off, so the gm/ID curve
         # is only read where the current is above leakage.
         else:
-            curve = np.where(above, line["gm"][:self.top + 1], -np.inf)
+            curve, slope = np.where(above, found.line[1, :self.top + 1], -np.inf), -1
             start = int(np.argmax(curve)) if above.any() else self.top
         ends = np.flatnonzero(slope * np.diff(curve[start:]) <= 0)
         stop = start + (int(ends[0]) + 1 if len(ends) else len(curve) - start)
+        found.parts[name] = (curve, start, stop)
+        return found.parts[name]
+
+    def _search(self, name, slope, target, asked, quantity, found):
+        """The VGS where the curve of name at the asked bias meets target, and the
+        quantities there. slope is +1 for ID and -1 for gm/ID."""
+        curve, start, stop = self._part(found, name)
         low, high = sorted((float(curve[start]), float(curve[stop - 1])))
         if stop - start < 2 or not low - EDGE <= target <= high + EDGE:
             if name == "id":
@@ -378,13 +427,13 @@ class Table:
         passed = np.flatnonzero(slope * (target - curve[start:stop - 1]) >= 0)
         lower = start + (int(passed[-1]) if len(passed) else 0)
         nodes = self.gate_nodes[lower]
-        at_lower, at_upper = self.gate_lower[lower:lower + 1], self.gate_upper[lower:lower + 1]
-        share = cubic_root(line[name][nodes][None], at_lower, at_upper, slope, target)[0]
-        weights = hermite((nodes, at_lower[0], at_upper[0]), share)
-        values = self._aligned(found, self.vgs[nodes]) @ weights
+        line = found.line[0 if name == "id" else 1]
+        share = cubic_root(line[nodes], self.gate_lower[lower], self.gate_upper[lower], slope,
+                           target)
+        vgs = float(self.vgs[lower] + share * (self.vgs[lower + 1] - self.vgs[lower]))
+        values = self._aligned(found, vgs)
         values[self.row[name]] = target
-        vgs = self.vgs[lower] + share * (self.vgs[lower + 1] - self.vgs[lower])
-        return self._point(values, float(vgs))
+        return self._point(values, vgs)
 
     def _point(self, values, vgs):
         point = {name: float(value) for name, value in zip(LOOKED_UP, values)}

@@ -801,11 +801,11 @@ def test_cubic_keeps_to_its_side_of_a_break(value, far):
 @pytest.mark.parametrize("slope", [1, -1])
 def test_cubic_root_meets_the_target(slope):
     stencil = cubic(AXIS, 2)
-    line = np.array([[slope * value ** 3 for value in AXIS[1:5]]])
+    line = [slope * value ** 3 for value in AXIS[1:5]]
     target = slope * 5.0
-    share = cubic_root(line, np.array([stencil[1]]), np.array([stencil[2]]), slope, target)[0]
+    share = cubic_root(line, stencil[1], stencil[2], slope, target)
     assert 0 < share < 1
-    assert float(np.dot(hermite(stencil, share), line[0])) == pytest.approx(target, rel=1e-12)
+    assert float(np.dot(hermite(stencil, share), line)) == pytest.approx(target, rel=1e-12)
 
 
 # ==========================================================================
