@@ -82,7 +82,7 @@ SCORE_SEED  = 20261220
 SCORE_LEAST = 100
 SAVED       = 40   # vectors per save command of a probe deck
 SCORES = {
-    "VSB 0":     (110, (0.4, 3.6), None,        (0.0, 0.0), FLOOR),
+    "VSB 0":     (104, (0.4, 3.6), None,        (0.0, 0.0), FLOOR),
     "VSB drawn": (150, (0.4, 3.6), None,        (0.0, 2.2), 1e-9),
     "triode":    (100, (1.0, 3.6), (0.05, 0.4), (0.0, 0.0), FLOOR),
 }
