@@ -332,7 +332,7 @@ class Table:
         """Gate voltages at each VSB node (nodes by points) for a row of asked ones, or for
         the whole VGS sweep if gates is None.
 
-        The threshold moves by 0.1 V to 0.2 V from one VSB node to the next, so at
+        The threshold moves by up to 0.2 V from one VSB node to the next, so at
         equal VGS the nodes lie in different regions of operation. Each node is read
         at the asked VGS shifted by what its threshold exceeds the interpolated one,
         which puts them all at the same overdrive."""

@@ -304,8 +304,8 @@ def test_biases_found_off_match_fresh_op(device, corner, length, vgs, vds, vsb, 
     sought = lookup.at_id(fresh["id"], length, vds, vsb)
     found |= sought_deviations(sought, fresh, vgs)
     found |= {f"{name} at ID": deviation(sought[name], fresh[name]) for name in SHOWN}
-    print(f"\n{device} {corner} L {length} VGS {vgs} VDS {vds} VSB {vsb} ({before}): VGS found "
-          f"{1000 * (sought['vgs'] - vgs):+.3f} mV, "
+    print(f"\n{device} {corner} L {length} VGS {vgs} VDS {vds} VSB {vsb} ({before}): ID/W "
+          f"{fresh['id']:.3g} A/um, VGS found {1000 * (sought['vgs'] - vgs):+.3f} mV, "
           + ", ".join(f"{name} {100 * value:+.3f} %" for name, value in found.items()))
 
     for name, value in found.items():
