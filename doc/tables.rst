@@ -32,23 +32,23 @@ magnitudes (VSG, VSD, VBS). The swept points are listed below.
    * - L (um)
      - 0.45, 0.475, 0.5, 0.55, 0.6, 0.6676, 0.7, 0.7772, 0.9, 1, 1.5, 2,
        3, 5, 7, 10
-     - 0.4, 0.45, 0.4772, 0.525, 0.6, 0.8, 1, 1.5, 2, 3, 5, 7, 10
+     - 0.4, 0.425, 0.45, 0.4772, 0.525, 0.6, 0.8, 1, 1.5, 2, 3, 5, 7, 10
    * - W (um)
      - 10, one finger
      - 10, one finger
    * - VGS, VSG (V)
-     - 0 to 3.6 in steps of 0.025 (145 points)
-     - 0 to 3.6 in steps of 0.025 (145 points)
+     - 0 to 4 in steps of 0.025 (161 points), looked up from 0 to 3.6
+     - 0 to 4 in steps of 0.025 (161 points), looked up from 0 to 3.6
    * - VDS, VSD (V)
      - 0.05 to 0.25 in steps of 0.025, 0.25 to 0.8 in steps of 0.05, 0.8 to
        1.5 in steps of 0.1, 1.65, 1.8, 2 to 3.6 in steps of 0.2 (38 points)
      - as sg13_hv_nmos
    * - VSB, VBS (V)
-     - 0, 0.5, 1, 1.5, 2.2
-     - 0, 0.5, 1, 1.5, 2.2
+     - 0, 0.25, 0.5, 1, 1.5, 2.2
+     - 0, 0.25, 0.5, 1, 1.5, 2.2
    * - Points per table
-     - 440 800
-     - 358 150
+     - 587 328
+     - 513 912
 
 The PSP cards of both devices have a step in the slope of ID, gm or cgg
 against L at a few lengths (the break lengths 0.6676 um and 0.7772 um of
@@ -60,7 +60,13 @@ scan the second difference of ln ID (sg13_hv_nmos at 0.6676 um) or of ln cgg
 break, against at most 31e-6 elsewhere. These figures were printed by the
 test ``test_length_breaks_are_slope_steps`` in the run named in Section 8.
 The VDS points are closest at the bottom of the range, where the channel of
-a long device pinches off at low overdrive.
+a long device pinches off at low overdrive. The PMOS length 0.425 um was
+added because at VBS near 2.2 V the lookup between 0.4 um and 0.45 um missed
+fT by up to 1.9 % near threshold (ff_cold, L 0.4253 um, VSG 1.171 V, VSD
+2.494 V, VBS 2.139 V), in a draw of 400 points with VBS drawn on the working
+tree of commit 169b1a3 before that length was added. The gate sweep runs 0.4 V past the top of
+the lookup's range, because a lookup between VSB points reads each point at
+a gate voltage raised by its threshold step (Section 4).
 
 Each device and corner is one ngspice deck, run in batch mode with one thread
 (``.option num_threads=1`` and ``OMP_NUM_THREADS=1``) in its own run folder.
@@ -138,7 +144,7 @@ magnitudes.
    * - fug
      - unity-gain frequency of the model
      - Hz
-     - fug (not used by the sizing, see Section 4)
+     - fug (stored for reference and not looked up, see Section 4)
 
 
 3 Files and metadata
@@ -146,7 +152,7 @@ magnitudes.
 
 The tables are written to ``build/tables/{device}_{corner}.npz`` (for example
 ``build/tables/pmos_ss_hot.npz``) as compressed numpy archives of about
-43 MB (sg13_hv_nmos) and 35 MB (sg13_hv_pmos). Each quantity is an array
+57 MB (sg13_hv_nmos) and 50 MB (sg13_hv_pmos). Each quantity is an array
 indexed by L, VSB, VDS and VGS in that order. The run folder
 ``build/tables/run/{device}_{corner}`` keeps the deck and the ngspice log. An
 archive also carries the metadata listed below, so that a table can be traced
@@ -172,12 +178,21 @@ to the simulator and model files that made it.
    * - models
      - path and first 16 hex digits of the sha256 of ``cornerMOShv.lib``,
        ``sg13g2_moshv_mod.lib``, ``sg13g2_moshv_parm.lib`` and ``psp103.osdi``
+   * - source
+     - first 16 hex digits of the sha256 of ``kospixelsizer/tables.py``
    * - width_um, length_um, vgs, vds, vsb
      - the swept grid
+   * - vgs_top
+     - top of the VGS range of the lookup (3.6 V)
    * - length_breaks_um
      - the break lengths of Section 1
    * - flicker_hz
      - frequency of sfl (1000 Hz)
+
+The unit tests use the tables in ``build/tables`` when every table there
+holds exactly the metadata above that a build would give it now, and build
+their own otherwise. A table written by an older ``tables.py``, ngspice or
+model file is therefore never used by the tests.
 
 
 4 Lookup
@@ -189,9 +204,7 @@ interpolates with a cubic Hermite polynomial between the two neighbouring
 grid points. The slope at a grid point is that of the parabola through it and
 its two neighbours, and at an end of an axis or at a break length the
 parabola takes the next two points inward. A cubic therefore never reaches
-across a break length. The weights of the four axes multiply, so a lookup
-weighs up to 256 grid points. At a grid point the lookup returns the stored
-values.
+across a break length. At a grid point the lookup returns the stored values.
 
 Each quantity is interpolated in the form in which it varies most smoothly, as
 listed below. The capacitances grow about linearly with L and are
@@ -214,46 +227,57 @@ points, and log VDS of the request is added back.
        weak inversion
    * - cgg, cgs, cgd, cdb, cdd
      - value per um of W
-   * - fug
-     - logarithm of the value
    * - vth
      - value
 
-The fT of the tool is gm / (2π cgg), from the interpolated gm and the
-interpolated cgg, which includes the overlap capacitances. The stored fug is
-the unity-gain frequency of the PSP model. It equals gm / (2π cgg) of the
-same operating point (Section 8 compares the two), and between grid points
-the lookup follows it within the figures of Section 9. fug falls about as
-1/L², so a straight line in log L between two lengths, as the lookup drew
-up to commit b1e64c9, lies above it, which made fug read high. fug is
-returned for reference only, and no hand equation uses it.
+A lookup first interpolates in L and VDS, which gives one curve of every
+quantity against VGS at each VSB point of its cubic. The VSB points are then
+combined at equal overdrive rather than at equal VGS. The threshold rises by
+up to 0.2 V from one VSB point to the next, so at equal VGS the points would
+lie in different regions of operation. Each VSB point is therefore read
+at the asked VGS plus its own threshold less the interpolated threshold. The
+VSB axis is interpolated in the coordinate sqrt(0.7 V + VSB), along which the
+threshold rises nearly linearly. The raised gate voltage of a VSB point is at
+most 0.39 V above the asked one (sg13_hv_pmos at ss_hot), which the sweep to
+4 V covers, and the test ``test_sweep_reaches_every_threshold_shift`` checks
+this margin at every corner.
 
 A lookup is made at a given VGS (``at_vgs``), at a given gm/ID
-(``at_gm_id``) or at a given drain current density (``at_id``). For a gm/ID
-request, VGS is found on the falling part of the gm/ID curve of each
-neighbouring grid node, from the weak-inversion peak up to the first VGS where
-gm/ID stops falling, and for a current request on the rising part of ID
-above the leakage floor. Points with ID/W below 1e-12 A/um are left out of
-that search, because PSP gives the PMOS a small negative gm in deep
-subthreshold, and the leakage would otherwise show a false peak at VSG = 0.
-On each node VGS is found on the same cubic that interpolates the curve, and
-the nodes are then combined at the requested gm/ID or current. Near the top
-of the gm/ID range an outer node of a cubic can peak below a request that
-the two nodes either side still reach, and the lookup then uses only those
-two nodes in every axis, linearly.
+(``at_gm_id``) or at a given drain current density (``at_id``). A search for
+gm/ID or current runs on the one curve at the asked L, VDS and VSB, from 0 V
+to the top of the VGS range. gm/ID is sought on the falling part of the
+curve, from its weak-inversion peak up to the first VGS where it stops
+falling, and the current on the rising part above the leakage floor. Points
+with ID/W below 1e-12 A/um are left out of that search, because PSP gives the
+PMOS a small negative gm in deep subthreshold, and the leakage would
+otherwise show a false peak at VSG = 0. Every cubic in VGS that reaches a
+point above that floor keeps to grid points of positive gm, which the test
+``test_cubics_above_the_floor_keep_to_positive_gm`` checks in every table.
+VGS is found on the cubic of the
+curve, and the quantities there are those of ``at_vgs`` at that VGS, with the
+asked gm/ID or current. The three requests therefore agree, and between VSB
+points the VGS found by ``at_id`` for the current of ``at_vgs`` lies within
+0.1 mV of the asked VGS (test ``test_requests_agree_between_vsb_nodes``).
+
+The fT of the tool is gm / (2π cgg), from the interpolated gm and the
+interpolated cgg, which includes the overlap capacitances. It equals the fug
+of the PSP model at the same operating point (Section 8). The stored fug is
+not looked up, because PSP gives the PMOS a fug of zero or below at cut-off,
+whose logarithm spoils every cubic that reaches it.
 
 Nothing is extrapolated. A request outside the swept range raises
 ``RangeError`` with the device, the corner, the quantity and the range. The
 messages below were printed on 2026-12-20 by ``at_vgs(1.0, 3.7, 1.5)`` of
-sg13_hv_nmos and by ``at_vgs(12, 1.0, 1.5)`` and ``at_gm_id(30, 1.0, 3.6)``
-of sg13_hv_pmos, at tt, in the tables of ``kospixelsizer tables`` at commit
-21b7c60.
+sg13_hv_nmos, by ``at_vgs(12, 1.0, 1.5)`` and ``at_gm_id(30, 1.0, 3.6)`` of
+sg13_hv_pmos and by ``at_id(1e-3, 1.0, 1.5)`` of sg13_hv_nmos, at tt, in the
+tables of ``kospixelsizer tables`` at commit 09ae91f.
 
 .. code-block:: text
 
    nmos at tt: VGS (V) = 3.7 is outside the swept range 0 to 3.6
    pmos at tt: L (um) = 12 is outside the swept range 0.4 to 10
    pmos at tt: gm/ID (1/V) = 30 is outside the swept range 0.559543 to 25.2399
+   nmos at tt: ID/W (A/um) = 0.001 is outside the swept range 1.46553e-12 to 0.000315904
 
 
 5 Corners
@@ -301,11 +325,12 @@ holds the command, the table file, the ngspice version and the sha256
 prefixes of the model files, and no date, so a rerun on the same tables gives
 the same bytes.
 
-The charts below were drawn from the tables of commit e316cff, whose L sweep
-was the nine (NMOS) and ten (PMOS) lengths from 0.45 um (0.4 um) to 10 um,
-and they were not drawn again for the sweep of Section 1. Drawn from the
-present tables, they would hold one curve per swept length, 16 for
-sg13_hv_nmos and 13 for sg13_hv_pmos.
+The charts end at VGS 3.6 V, the top of the lookup's range. The charts below
+were drawn from the tables of commit e316cff, whose L sweep was the nine
+(NMOS) and ten (PMOS) lengths from 0.45 um (0.4 um) to 10 um, and they were
+not drawn again for the sweep of Section 1. Drawn from the present tables,
+they would hold one curve per swept length, 16 for sg13_hv_nmos and 14 for
+sg13_hv_pmos.
 
 .. figure:: figures/nmos_tt_gm_id.png
    :width: 100%
@@ -336,41 +361,32 @@ the plan, 6 minutes for tables, netlists and layouts, is stated for two
 cores, so the two-worker build is the one to compare with it. The two-worker
 build must stay under about 2 minutes.
 
-The figures below come from three consecutive runs of
-``taskset -c 0-2 .venv/bin/python scripts/bench_tables.py`` on 2026-12-20,
-started at 21:20:22, 21:23:35 and 21:27:12 UTC, with the working tree on
-commit 2c41ce8. The machine was a Linux 6.18.44 virtual machine with an
-Intel Xeon processor at 2.00 GHz (model name as reported by
-``/proc/cpuinfo``) and 8 cores reported by ``os.cpu_count()``. Other jobs
-shared the machine, so ``taskset`` held each run to three cores, and the
-load average was 2.6 to 3.1 at the start of each run.
+The figures below come from one run of
+``taskset -c 0-1 .venv/bin/python scripts/bench_tables.py`` on 2026-12-20,
+started at 22:39:24 UTC, with the working tree on commit c34802d. The machine
+was a Linux 6.18.44 virtual machine with an Intel Xeon processor at 2.00 GHz
+(model name as reported by ``/proc/cpuinfo``) and 8 cores reported by
+``os.cpu_count()``, of which ``taskset`` gave the run two. Other jobs shared
+the machine, and the load average was 1.85 at the start of the run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 12 12
+   :widths: 16 16
 
    * - Workers
-     - Run 1 (s)
-     - Run 2 (s)
-     - Run 3 (s)
+     - Wall time (s)
    * - 1
-     - 90.6
-     - 108.1
-     - 117.8
+     - 130.5
    * - 2
-     - 53.4
-     - 60.0
-     - 65.0
-   * - 3
-     - 37.9
-     - 38.7
-     - 50.4
+     - 64.7
 
-Every run found the tables of all job counts identical. In run 1 a single
-table took 13.3 to 16.7 s with one worker and 15.0 to 18.7 s with two tables
-running at once. The ngspice runs take most of that time. The run time grew
-with the load of the other jobs from run to run. These figures hold for this
-machine only, and the CI machine must be timed on its own.
+Both builds gave identical tables. With one worker a table took 18.8 s to
+23.5 s. The sweep of Section 1 holds 1.33 times the points of the sweep of
+commit 25e393d (1.43 times for sg13_hv_pmos), whose two-worker build took
+53.4 s to 65.0 s in the three runs of commit 2c41ce8 on three cores of the
+same machine. These
+figures hold for this machine only, and the CI machine must be timed on its
+own.
 
 
 8 One-point comparison with ngspice
@@ -382,9 +398,10 @@ ngspice operating point of one 10 um device at the VGS found. L and VDS are
 sweep points, and the VGS found lies between two. The test fails beyond 2 % on
 gm/ID, ID/W and fT, and beyond 5 % on the noise, which is compared with a
 ``.noise`` run of the drain current at 1 kHz. The figures below were printed
-by ``taskset -c 0-2 .venv/bin/python -m pytest tests/test_tables.py -k "fresh
-or noise_matches or off_grid or random or breaks" -s`` on 2026-12-20 at
-commit 21b7c60, in the tables that the test session builds. The test prints
+by ``taskset -c 2 .venv/bin/python -m pytest tests/test_tables.py -k "fresh
+or noise_matches or off_grid or random or breaks or found_off or near_peak or
+threshold_shift" -s`` on 2026-12-20 at commit 5deac2e, in the tables of
+``make tables`` at that commit, which the test session used. The test prints
 four digits, so a deviation below about 0.02 % shows as 0.00.
 
 .. list-table::
@@ -449,112 +466,239 @@ checks the flicker density taken from the model.
 9 Accuracy between grid points
 ==============================
 
-Every lookup between grid points at VSB = 0 must be within 1 % of a fresh
-ngspice operating point in gm/ID, ID/W, cgg and fT. Three points, each between
-grid points in L, VGS and VDS, are held to this limit by the test
-``test_off_grid_point_matches_fresh_op``, which compares ``at_vgs`` with one
-10 um device in a fresh ngspice run. A random score adds 20 points per device
-at tt, drawn with a fixed seed (L from the swept range on a log scale, VGS
-from 0.4 V to 3.6 V, VDS from the swept range), and prints the worst
-deviation of each quantity without judging it. The score is run again with
-VSB drawn from 0 to 2.2 V, and it also seeks every point by its current with
-``at_id`` and prints how far the VGS found lies from the VGS of the point.
-All figures of this section were printed by the run named in Section 8.
-
-The deviations at the three points are listed below.
+Every lookup between grid points must be within 1 % of a fresh ngspice
+operating point in gm/ID, ID/W, cgg and fT, wherever ID/W is above the
+leakage floor of 1e-12 A/um at VSB = 0 and at least 1e-9 A/um with VSB
+drawn. The unit tests hold the lookup to this limit in the ways listed below.
+Every figure of this section was printed by the run named in Section 8.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 10 10 10 10
+   :widths: 30 50
+
+   * - Test
+     - Checks against a fresh ngspice run
+   * - ``test_off_grid_point_matches_fresh_op``
+     - three points between grid points at VSB = 0 by ``at_vgs``
+   * - ``test_biases_found_off_match_fresh_op``
+     - six biases at which the lookup of commit 25e393d was off or refused,
+       by ``at_vgs`` and by ``at_id`` at the fresh current, also in gds and
+       cgd
+   * - ``test_gm_id_near_the_peak_matches_fresh_op``
+     - three ``at_gm_id`` requests next to the weak-inversion peak, gm/ID
+       and ID/W at the VGS found
+   * - ``test_random_off_grid_score``
+     - three random scores at every corner of the limits file, by ``at_vgs``
+       and by ``at_id``
+
+The three points between grid points at VSB = 0 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11
 
    * - Point (W 10 um, VSB 0)
      - gm/ID (%)
      - ID/W (%)
      - cgg (%)
      - fT (%)
-     - fug (%)
    * - pmos, tt, L 0.7217 um, VSG 1.2196 V, VSD 1.1667 V
      - +0.0023
      - -0.0064
      - -0.0005
      - -0.0035
-     - -0.0072
    * - nmos, ff_cold, L 5.1644 um, VGS 2.1087 V, VDS 0.7249 V
      - +0.0031
      - +0.0023
      - -0.0011
      - +0.0065
-     - +0.0081
    * - pmos, tt, L 0.7076 um, VSG 1.4621 V, VSD 0.7856 V
      - +0.0011
      - -0.0084
      - +0.0028
      - -0.0101
-     - -0.0130
 
-The worst deviations of the random score (seed 20261220) are listed below.
-At VSB = 0 every point lay above the leakage floor of 1e-12 A/um. With VSB
-drawn, one NMOS and four PMOS points lay below it and were left out. A few
-points lay outside the current range of ``at_id`` (two NMOS and one PMOS
-point in each case) and enter only the ``at_vgs`` rows.
+The six biases at which the lookup of commit 25e393d was off or refused are
+listed below with what it gave and the largest deviation now, all at tt.
+The first four were sought by current, which sought the same current on
+every L and VDS point around the bias although their currents differ by up
+to 3.3 times in triode. The last two were looked up at a given VGS between
+VSB points, which were combined at equal VGS. In the last one, at VBS
+0.1471 V, ID/W is 3.8e-12 A/um.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14
+   :widths: 36 22 22
 
-   * - Quantity
+   * - Bias (W 10 um)
+     - Commit 25e393d
+     - Now, largest of all compared
+   * - nmos, L 4 um, VGS 2.5 V, VDS 0.3 V, VSB 0
+     - ``at_id`` VGS 174 mV off
+     - VGS -0.03 mV, 0.009 % (cgd)
+   * - pmos, L 4 um, VSG 2.5 V, VSD 0.3 V, VBS 0
+     - ``at_id`` VGS 105 mV off, gm/ID +6.1 %
+     - VGS +0.01 mV, 0.001 %
+   * - nmos, L 3.851 um, VGS 2.959 V, VDS 3.316 V, VSB 0.5 V
+     - ``at_id`` VGS 27.7 mV off, gds +17 %
+     - VGS -0.19 mV, 0.081 % (gds)
+   * - nmos, L 3.096 um, VGS 2.373 V, VDS 0.1856 V, VSB 0
+     - ``at_id`` refused
+     - VGS +0.001 mV, 0.007 % (gds)
+   * - pmos, L 7.3985 um, VSG 0.9074 V, VSD 0.1751 V, VBS 0.6541 V
+     - ``at_vgs`` cgd -121 %
+     - 0.061 % (gds)
+   * - pmos, L 5.2037 um, VSG 0.41 V, VSD 3.3444 V, VBS 0.1471 V
+     - ``at_vgs`` gm/ID +800 %, fug +971179 %
+     - 0.087 % (fT)
+
+Next to the weak-inversion peak of gm/ID the lookup of commit 25e393d fell
+back to linear interpolation, which jumped by 15.7 % in ID/W at gm/ID 28 for
+sg13_hv_nmos at L 0.45 um, VDS 0.35 V and VSB 0.25 V. A search now reads the
+one curve at the asked bias, whose peak is the top of the gm/ID range. At
+the requests below the fresh gm/ID at the VGS found is within 0.025 % of the
+request.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 14
+
+   * - Request (nmos, tt, VDS 0.35 V)
+     - VGS found (V)
+     - gm/ID (%)
+     - ID/W (%)
+   * - L 0.45 um, VSB 0.25 V, gm/ID 28.0
+     - 0.6033
+     - -0.010
+     - -0.017
+   * - L 0.4625 um, VSB 0.25 V, gm/ID 28.3
+     - 0.6023
+     - -0.025
+     - +0.141
+   * - L 0.4625 um, VSB 0.3 V, gm/ID 28.3
+     - 0.6172
+     - -0.014
+     - +0.136
+
+The random scores draw their points with the fixed seed 20261220, L from the
+swept range on a log scale, in the ranges listed below. Every point above the
+least ID/W of its score is looked up at its VGS (``at_vgs``) and sought by
+its fresh current (``at_id``). The VGS found by ``at_id`` is judged as the
+share of ID that its error stands for, the error times gm/ID. The fresh
+points of one score and corner are one ngspice run with both devices, which
+took 0.85 s to 0.95 s for the VSB = 0 score.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 14 14 14 16
+
+   * - Score
+     - Points per device
+     - VGS (V)
+     - VDS (V)
+     - VSB (V)
+     - Judged from ID/W (A/um)
+   * - VSB 0
+     - 104
+     - 0.4 to 3.6
+     - 0.05 to 3.6
+     - 0
+     - 1e-12
+   * - VSB drawn
+     - 150
+     - 0.4 to 3.6
+     - 0.05 to 3.6
+     - 0 to 2.2
+     - 1e-9
+   * - triode
+     - 100
+     - 1 to 3.6
+     - 0.05 to 0.4
+     - 0
+     - 1e-12
+
+Every point was judged at VSB = 0 and in triode, and 118 to 135 points per
+device and corner with VSB drawn. No point was refused by ``at_id``. The
+worst deviations over the three corners are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 10 10 10 10 10
+
+   * - Quantity (%)
      - nmos, VSB 0
      - pmos, VSB 0
      - nmos, VSB drawn
      - pmos, VSB drawn
-   * - gm/ID by ``at_vgs`` (%)
-     - +0.031
-     - +0.018
-     - -1.90
-     - +4.70
-   * - ID/W by ``at_vgs`` (%)
-     - +0.023
-     - -0.044
-     - +13.3
-     - +17.3
-   * - cgg by ``at_vgs`` (%)
-     - -0.014
-     - -0.017
-     - +9.05
-     - +9.33
-   * - fT by ``at_vgs`` (%)
-     - +0.039
-     - -0.033
-     - -3.90
-     - +7.38
-   * - VGS found by ``at_id`` (mV)
-     - -0.99
-     - +81.1
-     - -1.12
-     - +53.3
-   * - gm/ID by ``at_id`` (%)
-     - +0.071
-     - +1.87
-     - -0.045
-     - +1.44
-   * - cgg by ``at_id`` (%)
-     - -0.016
-     - -0.060
+     - nmos, triode
+     - pmos, triode
+   * - gm/ID by ``at_vgs``
+     - +0.085
+     - -0.056
+     - +0.184
+     - +0.048
+     - +0.033
      - -0.070
-     - -0.066
+   * - ID/W by ``at_vgs``
+     - -0.376
+     - -0.234
+     - -0.222
+     - +0.284
+     - -0.027
+     - +0.024
+   * - cgg by ``at_vgs``
+     - -0.103
+     - +0.052
+     - -0.115
+     - +0.092
+     - +0.014
+     - +0.067
+   * - fT by ``at_vgs``
+     - -0.347
+     - -0.240
+     - -0.305
+     - +0.251
+     - -0.028
+     - -0.123
+   * - VGS by ``at_id``, as ID
+     - +0.378
+     - +0.234
+     - -0.231
+     - -0.278
+     - +0.027
+     - -0.024
+   * - gm/ID by ``at_id``
+     - +0.099
+     - -0.052
+     - +0.183
+     - +0.056
+     - +0.093
+     - -0.061
+   * - cgg by ``at_id``
+     - +0.055
+     - +0.043
+     - -0.104
+     - +0.104
+     - +0.015
+     - +0.065
+   * - fT by ``at_id``
+     - +0.098
+     - -0.095
+     - +0.269
+     - -0.159
+     - +0.093
+     - -0.126
 
-At VSB = 0 the lookup at a given VGS keeps well inside the 1 % limit. Two
-cases are not held to it. Between VSB points a lookup at a given VGS is up to
-17 % off in ID/W. The body effect moves the threshold by 0.1 V to 0.2 V
-from one VSB point to the next (vth of the tt tables of commit 21b7c60 at
-L = 1 um), and a cubic through four such points misses the current of weak
-and moderate inversion by more than a few millivolts of VGS would. A lookup
-by current (``at_id``) between VSB points stays close, because it combines
-the points at the same current. The other case is deep triode. The worst
-``at_id`` rows at VSB = 0 come from one PMOS point at VSG 2.83 V and
-VSD 0.11 V, where ID hardly changes with VSG, so a small error in ID moves
-the VGS found by tens of millivolts. A bias between VSB points is therefore
-best looked up by current, and a bias in deep triode at a given VGS.
+gds and cgd are printed by the scores but are not held to the limit. gds
+stays within 1.4 % (sg13_hv_pmos at VSB = 0 and ff_cold, L 5.958 um, VSG
+0.9155 V, VSD 0.319 V). cgd of sg13_hv_pmos is off by up to -5.8 % near
+threshold at low VSD (ss_hot, same bias), -1.7 % with VSB drawn and +1.7 %
+in triode, and cgd of sg13_hv_nmos by up to -1.2 %.
+
+The limit is not claimed below the least ID/W of each score. Between VSB
+points at a VGS below the threshold step of the VSB points (about 0.2 V),
+the VSB point with the lowest threshold is read at VGS = 0, so a lookup there
+reads a current that is slightly high. Such points lie far below 1e-9 A/um.
 
 The tables hold a 10 um device, and every figure of this section holds for
 that width. A device of another width is the 10 um device scaled, and its
