@@ -39,7 +39,7 @@ BODY_V = 0.7
 TINY   = 1e-40
 EDGE   = 1e-9
 FLOOR  = 1e-12                                # A/um, below which gm/ID is leakage noise
-SCAN   = 32                                  # steps that bracket a VGS search in its interval
+SCAN   = 32                                   # steps that bracket a VGS search in its interval
 NEWTON = 3
 CACHED = 256                                  # (L, VDS, VSB) curves kept per table
 
