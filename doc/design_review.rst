@@ -342,6 +342,70 @@ by the parts named in the table.
      - 2.5, 4.4
 
 
+5 Review of the device table change
+===================================
+
+The denser sweep and cubic lookup of the device tables (commits 2c41ce8 to
+eea098f) change the method of kospixelsizer architecture, Section 3.1. They
+were reviewed once by a reviewer who had no part in them and was given the
+plan and the change. The findings and their fixes are listed below. Every fix
+landed with commits 169b1a3 to f406373, and the figures after the fix are
+those of the table datasheet, Section 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 22 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, after the fix
+   * - T1
+     - at_id found the wrong VGS in strong inversion (nmos L 4 um, VGS
+       2.5 V, VDS 0.3 V: 174 mV off) and refused 68 of 200 NMOS biases in
+       range, because it sought one current on every (L, VDS) node.
+     - moderate
+     - The curve of each VSB point is interpolated in L and VDS first, and
+       the current is sought on that one curve.
+     - The four biases of the review are tests against fresh ngspice, each
+       within 0.2 mV. No bias of the triode set is refused.
+   * - T2
+     - at_vgs between VSB points gave a negative cgd (-121 %) at a PMOS in
+       weak inversion, and errors of tens of percent elsewhere.
+     - moderate
+     - VSB points combined at equal VGS - vth on a sqrt(0.7 V + VSB) axis,
+       and a VSB point at 0.25 V.
+     - That bias within 0.07 %. A gated score with VSB drawn: worst 0.31 %.
+   * - T3
+     - The accuracy between grid points was a printed score of 20 points,
+       not a gate.
+     - moderate
+     - Gated scores at every corner with a fixed seed.
+     - VSB 0 (104 points per device) worst 0.38 %, VSB drawn 0.31 %,
+       triode 0.13 %, each at most 1 %.
+   * - T4
+     - PMOS fug is zero or negative at cut-off, and its clamped logarithm
+       spoilt cubic stencils nearby (gm/ID +800 % at one bias).
+     - minor
+     - fug left out of the lookup, and stencils above the leakage floor use
+       only points with positive gm.
+     - That bias within 0.01 %, and a test over every table.
+   * - T5
+     - The linear fallback near the gm/ID peak jumped by 15.7 % in ID/W.
+     - minor
+     - The fallback removed.
+     - That request within 0.02 %.
+   * - T6
+     - The unit tests built the six tables again after ``make test`` had
+       built them, 53 s of 204 s on two cores.
+     - minor
+     - The test session reuses ``build/tables`` when its grid, ngspice
+       version, model digests and a digest of ``tables.py`` match.
+     - A stale digest, version, model list or grid forces a rebuild. The
+       suite took 176 s on two cores.
+
+
 3 Status
 ========
 
