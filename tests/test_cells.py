@@ -137,7 +137,7 @@ def test_replicas_keep_the_density_of_mf(sizes):
     assert all("w=0.3u l=0.45u" in line for line in starve)
 
 
-@pytest.mark.parametrize("key, value", [("feedback_na", 2.5), ("release_na", 3.0),
+@pytest.mark.parametrize("key, value", [("feedback_na", 2.25), ("release_na", 3.0),
                                         ("replica_na", 0.0)])
 def test_replicas_need_whole_copies(sizes, key, value):
     sizes["bias"][key] = value

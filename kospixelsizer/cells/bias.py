@@ -56,8 +56,9 @@ def netlist(sizes):
                      scaled(csa.get("input"), "replica_ratio", "csa.input"), "csa.input"))
 
     # Every Mf replica carries replica_na at the current density of Mf. A
-    # single wide device would read higher than its 30 um pieces (9 mV for
-    # 60 um, 20 mV for 270 um), so each replica is a device of its own.
+    # single wide device would read higher than its pieces (9 mV for 60 um
+    # against 30 um ones), so each replica is a device of its own, as tall as
+    # one finger of the layout.
     for index in range(copies(bias, "feedback_na", "replica_na")):
         lines.append(mos(f"MFREP{index + 1}", "n", "VFB", "VFB", "VREP", "VSS",
                          replica, "csa.feedback"))
