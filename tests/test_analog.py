@@ -118,6 +118,60 @@ def test_supply_on_the_nmos_strip_drops_to_its_rail():
                for box in metal4)
 
 
+BANK = [f"XMP{index} OUT OUT AVDD AVDD sg13_hv_pmos w=1.5u l=2u ng=1 m=1" for index in (1, 2, 3)]
+
+
+def activ(cell, strip):
+    boxes = [polygon.bounding_box() for polygon in cell.polygons
+             if (polygon.layer, polygon.datatype) == layers.ACTIV]
+    return sorted((box[0][1], box[1][1]) for box in boxes
+                  if box[0][0] == pytest.approx(strip.left) and box[1][0] == pytest.approx(strip.right)
+                  and strip.bottom - 1e-6 <= box[0][1] and box[1][1] <= strip.top + 1e-6)
+
+
+def test_stacked_bank_is_one_finger_over_islands():
+    cell = analog.AnalogCell("pair", netlist(NMOS, *BANK), ("OUT", "IN", "AVDD", "VSS"),
+                             "AVDD", "VSS", stacked=("MP",))
+    strip = cell.strips["p"][0]
+    assert (strip.fingers, strip.islands, strip.finger_w) == (1, 3, 1.5)
+    assert strip.top - strip.bottom == pytest.approx(3 * 1.5 + 2 * analog.ACTIV_SPACE)
+    islands = activ(cell.draw(), strip)
+    assert [high - low for low, high in islands] == pytest.approx([1.5, 1.5, 1.5])
+    assert [upper[0] - lower[1] for lower, upper in zip(islands, islands[1:])] == \
+        pytest.approx([analog.ACTIV_SPACE] * 2)
+
+
+def test_bank_without_stacking_lies_side_by_side():
+    cell = analog.AnalogCell("pair", netlist(NMOS, *BANK), ("OUT", "IN", "AVDD", "VSS"),
+                             "AVDD", "VSS")
+    strip = cell.strips["p"][0]
+    assert (strip.fingers, strip.islands) == (3, 1)
+    assert len(activ(cell.draw(), strip)) == 1
+
+
+def test_stacked_device_of_two_fingers_is_refused():
+    wide = "XMP1 OUT OUT AVDD AVDD sg13_hv_pmos w=3u l=2u ng=1 m=1"
+    with pytest.raises(RouteError, match="MP1: a stacked device must be one finger"):
+        analog.AnalogCell("pair", netlist(NMOS, wide), ("OUT", "IN", "AVDD", "VSS"),
+                          "AVDD", "VSS", finger=2.0, stacked=("MP",))
+
+
+def test_stacking_a_bank_that_is_not_there_is_refused():
+    with pytest.raises(RouteError, match="names no device MQ"):
+        analog.AnalogCell("pair", netlist(NMOS, *BANK), ("OUT", "IN", "AVDD", "VSS"),
+                          "AVDD", "VSS", stacked=("MQ",))
+
+
+def test_bias_master_of_vbp_is_stacked(cells, sizes):
+    load = sizes["csa"]["load"]
+    cell = analog.AnalogCell(bias.NAME, bias.netlist(sizes), bias.PORTS, "AVDD", "VSS",
+                             finger=15.0, exits={name: lines.X[name] for name in lines.BIAS},
+                             mim_columns=2, mim_origin=(lines.RIGHT, 0.0), stacked=("MBP",))
+    strip = next(strip for strip in cell.strips["p"] if strip.device.name == "MBP1")
+    assert (strip.fingers, strip.islands) == (1, sizes["bias"]["load_copies"])
+    assert strip.finger_w == pytest.approx(load["w"])
+
+
 def test_floorplan_naming_no_device_is_refused():
     with pytest.raises(RouteError, match="names no device MX"):
         analog.AnalogCell("pair", netlist(NMOS, PMOS), ("OUT", "IN", "AVDD", "VSS"),

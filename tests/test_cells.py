@@ -106,16 +106,22 @@ def test_missing_switch_size(sizes):
 def test_references_follow_the_sizes(sizes):
     text = bias.references(sizes)
     values = dict(re.findall(r"\.param (\w+)=(\S+)", text))
-    assert float(values["iref_bp"]) == pytest.approx(sizes["csa"]["current_ua"] * 1e-6)
+    assert float(values["iref_bp"]) == pytest.approx(sizes["csa"]["current_ua"]
+                                                     * sizes["bias"]["load_copies"] * 1e-6)
     assert float(values["iref_bn"]) == pytest.approx(sizes["comp"]["tail_ua"] * 1e-6)
     assert float(values["iref_fb"]) == pytest.approx(sizes["bias"]["feedback_na"] * 1e-9)
 
 
 def test_masters_copy_their_devices(sizes):
+    sizes["bias"]["load_copies"] = 3
     lines = devices(bias.netlist(sizes), "bias")
-    master = next(line for line in lines if line.startswith("XMBP "))
+    masters = named(lines, "MBP")
     load = sizes["csa"]["load"]
-    assert f"w={load['w']:g}u l={load['l']:g}u" in master
+    assert len(masters) == 3
+    assert all(f"w={load['w']:g}u l={load['l']:g}u" in line for line in masters)
+    assert all(line.split()[1:5] == ["VBP", "VBP", "AVDD", "AVDD"] for line in masters)
+    tail = next(line for line in lines if line.startswith("XMBN "))
+    assert f"w={sizes['comp']['tail']['w']:g}u" in tail
 
 
 def named(lines, prefix):
@@ -154,6 +160,13 @@ def test_startup_path(sizes):
     for line in bias.PRECHARGED:
         assert lines[f"XMPRE{line}"][1:5] == [line, "running", "AVDD", "AVDD"]
         assert "sg13_hv_pmos" in lines[f"XMPRE{line}"]
+
+
+@pytest.mark.parametrize("value", [2.5, 0, "two"])
+def test_load_copies_must_be_whole(sizes, value):
+    sizes["bias"]["load_copies"] = value
+    with pytest.raises(sizes_file.SizesError, match="load_copies"):
+        bias.netlist(sizes)
 
 
 def test_precharged_lines_have_no_mim(sizes):

@@ -21,6 +21,13 @@ def copies(bias, total, each):
     return round(count)
 
 
+def whole(bias, key):
+    value = number(bias, key, "bias")
+    if abs(value - round(value)) > 1e-9:
+        raise SizesError(f"bias.{key} is not a whole number")
+    return round(value)
+
+
 def netlist(sizes):
     csa = table(sizes, "csa")
     comp = table(sizes, "comp")
@@ -42,9 +49,14 @@ def netlist(sizes):
 
     lines = [f".subckt {NAME} {' '.join(PORTS)}"]
 
-    # PMOS masters
+    # PMOS masters. VBP takes copies of the CSA load, each as narrow as the
+    # load, because one wide device reads 15 mV higher. Four of them at four
+    # times the load current settle the line under its 64 load gates within a
+    # microsecond of the supply ramp.
     lines.append(mos("MBN", "p", "VBN", "VBN", "AVDD", "AVDD", comp.get("tail"), "comp.tail"))
-    lines.append(mos("MBP", "p", "VBP", "VBP", "AVDD", "AVDD", csa.get("load"), "csa.load"))
+    for index in range(whole(bias, "load_copies")):
+        lines.append(mos(f"MBP{index + 1}", "p", "VBP", "VBP", "AVDD", "AVDD", csa.get("load"),
+                         "csa.load"))
     lines.append(mos("MBPU", "p", "VBPU", "VBPU", "AVDD", "AVDD", sized("pullup"), "bias.pullup"))
 
     # cascode bias: diode over a triode copy of the input device
@@ -112,7 +124,7 @@ def references(sizes):
     current = number(csa, "current_ua", "csa")
     values = {
         "iref_bn":  number(comp, "tail_ua", "comp") * 1e-6,
-        "iref_bp":  current * 1e-6,
+        "iref_bp":  current * whole(bias, "load_copies") * 1e-6,
         "iref_bpu": number(bias, "pullup_ua", "bias") * 1e-6,
         "iref_cas": current * 1e-6,
         "iref_rep": current * number(bias, "replica_ratio", "bias") * 1e-6,

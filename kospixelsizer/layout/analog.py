@@ -29,6 +29,7 @@ TM1_HALF      = 0.82   # TopMetal1 strap, 1.64 um wide (TM1.a)
 TM1_SPACE     = 1.64
 TOPVIA_HALF   = 0.21
 M5_ISLAND     = 0.50   # half side of the Metal5 landing under a TopVia1
+ACTIV_SPACE   = 0.30   # between the Activ islands of a stacked strip
 MIM_M5        = 0.60   # Metal5 of a PCell MIM past its MIM layer
 WIDE_SPACE    = 0.60   # Metal5 space beside a plate wider than 10 um
 
@@ -128,6 +129,23 @@ class Strip:
     columns: list = field(default_factory=list)
     polys: list = field(default_factory=list)
     flipped: bool = False
+    islands: int = 1
+
+    @property
+    def height(self):
+        return snap(self.islands * self.finger_w + (self.islands - 1) * ACTIV_SPACE)
+
+    def spans(self):
+        """Activ islands from the bottom up, each one finger wide."""
+        pitch = self.finger_w + ACTIV_SPACE
+        return [(snap(self.bottom + index * pitch), snap(self.bottom + index * pitch
+                                                         + self.finger_w))
+                for index in range(self.islands)]
+
+    def contacts(self):
+        """Centres of the lowest and the highest contact of a column."""
+        spans = self.spans()
+        return contact_range(*spans[0])[0], contact_range(*spans[-1])[1]
 
     def column_net(self, index):
         first, second = self.device.source, self.device.drain
@@ -163,6 +181,10 @@ def parallel_groups(transistors):
     return [devices for _, devices in groups]
 
 
+def bank(device):
+    return device.name.rstrip("0123456789")
+
+
 def gate_offset(l):
     return CONT / 2 + GATE_CONT + l / 2
 
@@ -194,11 +216,14 @@ class AnalogCell:
 
     Diffusion columns and poly contacts reach their track through Metal2 stubs.
     MIMs sit over the row on Metal5 and TopMetal1 and reach their tracks through
-    Metal4 drops. Ports in `exits` leave the top edge on Metal4 at given x.
+    Metal4 drops. Ports in `exits` leave the top edge on Metal4 at given x. A
+    bank of equal devices named in `stacked` (its name without the number) is
+    drawn as one finger over as many Activ islands, one above the other.
     """
 
     def __init__(self, name, netlist, ports, supply, ground, order=None, finger=10.0,
-                 mim_columns=3, mim_origin=(0.0, 0.0), exits=None, fingers=None, flipped=()):
+                 mim_columns=3, mim_origin=(0.0, 0.0), exits=None, fingers=None, flipped=(),
+                 stacked=()):
         self.name = name
         self.ports = tuple(ports)
         self.supply = supply
@@ -215,7 +240,9 @@ class AnalogCell:
             self.transistors.sort(key=lambda device: rank[device.name])
         self._check_bodies()
         names = {device.name for device in self.transistors}
+        self.stacked = set(stacked)
         unknown = sorted((set(fingers or {}) | set(flipped)) - names)
+        unknown += sorted(self.stacked - {bank(device) for device in self.transistors})
         if unknown:
             raise RouteError(f"{name}: floorplan names no device {', '.join(unknown)}")
         # A row that does not route is tried with the PMOS band slid against the
@@ -249,8 +276,14 @@ class AnalogCell:
         for group in parallel_groups(self.transistors):
             device = group[0]
             count, width = fingers(device, largest.get(device.name, finger))
-            count *= len(group)
-            strip = Strip(device, count, width, flipped=device.name in flipped)
+            islands = 1
+            if bank(device) in self.stacked:
+                if count != 1:
+                    raise RouteError(f"{device.name}: a stacked device must be one finger")
+                islands = len(group)
+            else:
+                count *= len(group)
+            strip = Strip(device, count, width, flipped=device.name in flipped, islands=islands)
             offset = gate_offset(device.l)
             x = snap(cursors[device.kind] + CONT_EDGE)
             strip.columns = [x]
@@ -267,8 +300,8 @@ class AnalogCell:
                              or [1.0])
 
     def _place_rows(self):
-        wn = max([strip.finger_w for strip in self.strips["n"]] or [0.3])
-        wp = max([strip.finger_w for strip in self.strips["p"]] or [0.3])
+        wn = max([strip.height for strip in self.strips["n"]] or [0.3])
+        wp = max([strip.height for strip in self.strips["p"]] or [0.3])
         self.ptap = (-TAP_HALF, TAP_HALF)
         self.n_low = snap(TAP_HALF + N_FROM_TAP)
         self.n_high = snap(self.n_low + wn)
@@ -277,9 +310,9 @@ class AnalogCell:
         centre = snap(self.p_high + P_TO_TAP + TAP_HALF)
         self.ntap = (centre - TAP_HALF, centre + TAP_HALF)
         for strip in self.strips["n"]:
-            strip.bottom, strip.top = self.n_low, snap(self.n_low + strip.finger_w)
+            strip.bottom, strip.top = self.n_low, snap(self.n_low + strip.height)
         for strip in self.strips["p"]:
-            strip.bottom, strip.top = snap(self.p_high - strip.finger_w), self.p_high
+            strip.bottom, strip.top = snap(self.p_high - strip.height), self.p_high
         first = snap(RAIL_TRACK)
         last = snap(centre - RAIL_TRACK)
         self.tracks = [snap(first + index * TRACK_PITCH)
@@ -318,7 +351,7 @@ class AnalogCell:
                     if net in (self.supply, self.ground):
                         # a supply on the other band's strip reaches its rail from a track
                         self.rail_nets.add(net)
-                    low, high = contact_range(strip.bottom, strip.top)
+                    low, high = strip.contacts()
                     self.pins.setdefault(net, []).append(("diffusion", x, low, high))
                 for x in strip.polys:
                     if kind == "n":
@@ -489,7 +522,8 @@ class AnalogCell:
 
     def _draw_strip(self, strip, kind):
         device = strip.device
-        self.box(layers.ACTIV, strip.left, strip.bottom, strip.right, strip.top)
+        for low, high in strip.spans():
+            self.box(layers.ACTIV, strip.left, low, strip.right, high)
         for x in strip.polys:
             if kind == "n":
                 top = max(self._poly_contact(device.gate, x, strip) + PAD_HALF,
@@ -504,11 +538,12 @@ class AnalogCell:
         rail = self.ground if kind == "n" else self.supply
         for index, x in enumerate(strip.columns):
             net = strip.column_net(index)
-            first, last = contact_range(strip.bottom, strip.top)
-            y = first
-            while y <= last + 1e-9:
-                self.box(layers.CONT, x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
-                y = snap(y + CONT_PITCH)
+            for low, high in strip.spans():
+                y, last = contact_range(low, high)
+                while y <= last + 1e-9:
+                    self.box(layers.CONT, x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
+                    y = snap(y + CONT_PITCH)
+            first, last = strip.contacts()
             bottom, top = stretch(first - M1_HALF, last + M1_HALF, M1_LENGTH)
             if net == rail:
                 if kind == "n":
