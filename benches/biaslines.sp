@@ -9,24 +9,7 @@ bias line start-up and settled values testbench
 * the supplies and the references ramp together
 vavdd avdd 0 dc {powered * vdd} pwl(0 0 {tramp} {vdd})
 .include bias_ramped.inc
-
-* --------------------------------------------------------------------------
-* Line loads of a 64-row column
-* --------------------------------------------------------------------------
-
-* Gate loads of PMOS devices go to AVDD, wiring of 3.2 mm to VSS. VBN feeds
-* 64 comparators (tail, second-stage source and hysteresis device, 40 fF
-* each), VBP 64 CSA loads (53 fF each), VBPU the seven pull-ups at the bus
-* end. VFB and VBR carry the 0.5 pF of the column line.
-cgvbn  vbn  avdd 2.6p
-cwvbn  vbn  0    0.5p
-cgvbp  vbp  avdd 3.4p
-cwvbp  vbp  0    0.5p
-cgvbpu vbpu avdd 0.1p
-cwvcas vcas 0    0.55p
-cwvfb  vfb  0    0.5p
-cwvbr  vbr  0    0.5p
-cwvrst vrst 0    0.5p
+.include column_lines.inc
 
 * --------------------------------------------------------------------------
 * Start-up, then the operating point at full supply
@@ -36,8 +19,12 @@ cwvrst vrst 0    0.5p
 * precharge let go and left VFB 40 mV low at ff_cold.
 .option method=gear
 
+* The run ends 58 us after the ramp, in steps of at most a 3000th of it.
+.csparam tstop = {tramp + 58u}
+.csparam tstep = {max(20n, (tramp + 58u) / 3000)}
+
 .control
-tran 10n 60u 0 20n
+tran 10n $&tstop 0 $&tstep
 set wr_singlescale
 set wr_vecnames
 wrdata biaslines_ramp.txt v(avdd) v(vbn) v(vbp) v(vbpu) v(vcas) v(vrep) v(vfb) v(vbr) v(vrst)
@@ -70,7 +57,7 @@ let vrst_gate_v = v(vrst) - v(vrep)
 print x_v vbn_sg_v vbp_sg_v vbpu_sg_v vfb_gate_v vbr_gate_v vrst_gate_v
 
 * static current, and what the cell draws beyond its references
-let references = @ibn[current] + @ibp[current] + @ibpu[current] + @icas[current] + @irep[current] + @ifb[current] + @ibr[current] + @irst[current]
+let references = @bbn[i] + @bbp[i] + @bbpu[i] + @bcas[i] + @brep[i] + @bfb[i] + @bbr[i] + @brst[i]
 let supply_ua = -i(vavdd) * 1e6
 let excess_na = (-i(vavdd) - references) * 1e9
 print supply_ua excess_na

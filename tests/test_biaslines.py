@@ -123,6 +123,14 @@ def test_worst_line_in_either_order(first, second):
     assert result["settle_us"] == result[f"{second}_settle_us"]
 
 
+def test_slow_ramp_counts_from_its_end():
+    # the same samples with every time scaled from a 2 us ramp to a 1 ms one
+    columns = ramp(vbr={4: 0.05})
+    columns["scale"] = [500 * moment for moment in columns["scale"]]
+    result = check.figures(columns, FINAL)
+    assert result["vbr_settle_us"] == pytest.approx(500 * (2 + 40 / 50))
+
+
 def test_line_off_at_the_end_fails():
     with pytest.raises(check.BiasLinesError, match="vrst is still \\+11.0 mV off"):
         check.figures(ramp(vrst={6: 0.011}), FINAL)

@@ -153,8 +153,13 @@ def test_replicas_need_whole_copies(sizes, key, value):
 
 def test_startup_path(sizes):
     lines = {line.split()[0]: line.split() for line in devices(bias.netlist(sizes), "bias")}
-    assert lines["XMTIMER"][1:5] == ["timer", "VBPU", "AVDD", "AVDD"]
-    assert lines["XCTIMER"][1:3] == ["timer", "VSS"]
+    assert lines["XMHOLD"][1:5] == ["low", "VBPU", "AVDD", "AVDD"]
+    assert lines["XMTIMER"][1:5] == ["charge", "VBPU", "AVDD", "AVDD"]
+    assert lines["XMGATE"][1:5] == ["timer", "low", "charge", "AVDD"]
+    assert lines["XMLATCH"][1:5] == ["timer", "starting", "AVDD", "AVDD"]
+    timers = [line for name, line in lines.items() if name.startswith("XCTIMER")]
+    assert len(timers) == sizes["bias"]["timer_mims"]
+    assert all(line[1:3] == ["timer", "VSS"] for line in timers)
     assert lines["XMSTARTN"][1:3] == lines["XMSTARTP"][1:3] == ["starting", "timer"]
     assert lines["XMRUNN"][1:3] == lines["XMRUNP"][1:3] == ["running", "starting"]
     for line in bias.PRECHARGED:
@@ -162,10 +167,20 @@ def test_startup_path(sizes):
         assert "sg13_hv_pmos" in lines[f"XMPRE{line}"]
 
 
-@pytest.mark.parametrize("value", [2.5, 0, "two"])
-def test_load_copies_must_be_whole(sizes, value):
-    sizes["bias"]["load_copies"] = value
-    with pytest.raises(sizes_file.SizesError, match="load_copies"):
+def test_watch_copies_the_release_replicas(sizes):
+    lines = devices(bias.netlist(sizes), "bias")
+    watch = named(lines, "MWATCH")
+    replica = named(lines, "MRELREP")[0].split()
+    assert len(watch) == sizes["bias"]["watch_count"]
+    assert all(line.split()[1:5] == ["low", "rel", "VREP", "VSS"] for line in watch)
+    assert all(line.split()[5:] == replica[5:] for line in watch)
+
+
+@pytest.mark.parametrize("key, value", [("load_copies", 2.5), ("watch_count", 1.5),
+                                        ("timer_mims", 0), ("watch_count", "two")])
+def test_counts_must_be_whole(sizes, key, value):
+    sizes["bias"][key] = value
+    with pytest.raises(sizes_file.SizesError, match=key):
         bias.netlist(sizes)
 
 

@@ -96,10 +96,27 @@ def netlist(sizes):
         lines.append(mim(f"CD{line}", "AVDD" if line in PMOS_LINES else "VSS", line,
                          number(bias, "decoupling_um", "bias"), "bias.decoupling_um"))
 
-    # Start-up timer: a long VBPU copy charges a MIM, two inverters square
-    # it up. VBPU has no column load, so it follows its reference at once.
-    lines.append(mos("MTIMER", "p", "timer", "VBPU", "AVDD", "AVDD", sized("timer"), "bias.timer"))
-    lines.append(mim("CTIMER", "timer", "VSS", number(bias, "timer_um", "bias"), "bias.timer_um"))
+    # Supply watch: copies of the release replicas see the precharged VBR, and
+    # pull node low down once the line stands above its value by a few V_s.
+    # Until then AVDD is too low for VBR to settle from above, and the timer
+    # waits.
+    for index in range(whole(bias, "watch_count")):
+        lines.append(mos(f"MWATCH{index + 1}", "n", "low", "rel", "VREP", "VSS", replica,
+                         "csa.feedback"))
+    lines.append(mos("MHOLD", "p", "low", "VBPU", "AVDD", "AVDD", sized("hold"), "bias.hold"))
+
+    # Start-up timer: a VBPU copy charges the timer MIMs through a switch that
+    # opens while low is high, and two inverters square it up. Once the timer
+    # has ended, the latch holds it at AVDD, because low rises again when VBR
+    # has settled.
+    lines.append(mos("MTIMER", "p", "charge", "VBPU", "AVDD", "AVDD", sized("timer"),
+                     "bias.timer"))
+    lines.append(mos("MGATE", "p", "timer", "low", "charge", "AVDD", sized("gate"), "bias.gate"))
+    lines.append(mos("MLATCH", "p", "timer", "starting", "AVDD", "AVDD", sized("latch"),
+                     "bias.latch"))
+    for index in range(whole(bias, "timer_mims")):
+        lines.append(mim(f"CTIMER{index + 1}", "timer", "VSS", number(bias, "timer_um", "bias"),
+                         "bias.timer_um"))
     for name, kind, rail in (("MSTARTN", "n", "VSS"), ("MSTARTP", "p", "AVDD")):
         lines.append(mos(name, kind, "starting", "timer", rail, rail, sized("sense"), "bias.sense"))
     for name, kind, rail in (("MRUNN", "n", "VSS"), ("MRUNP", "p", "AVDD")):
