@@ -76,7 +76,7 @@ which ``kospixelsizer tables --crossings`` and the configuration
 The biaslines bench runs the bias cell alone with the line loads of a
 64-row column and ramps the supplies and references over 2 us (bias cell
 datasheet, Section 3). The figures below were printed on the extracted bias
-cell at commit 60fe13d on 2026-12-20 by the commands below.
+cell at commit fa5ea4d by the commands below.
 
 .. code-block:: text
 
@@ -85,7 +85,9 @@ cell at commit 60fe13d on 2026-12-20 by the commands below.
 
 Settling times run from the end of the supply ramp to the last time a line
 is more than 10 mV off its operating point at full supply. The ranges are
-those of the rows of the project in ``signoff/column.toml``.
+those of the rows of the project in ``signoff/column.toml``. The same
+commands run the bench at the slower ramps of the row bias_startup as well,
+whose worst line is given in the last rows.
 
 .. list-table::
    :header-rows: 1
@@ -100,28 +102,28 @@ those of the rows of the project in ``signoff/column.toml``.
      - fs
      - Unit
    * - VFB settling
-     - 5.91
-     - 9.91
-     - 7.81
-     - 8.57
-     - 8.27
-     - 8.10
+     - 6.58
+     - 9.94
+     - 8.20
+     - 8.49
+     - 8.44
+     - 8.24
      - us
    * - VBR settling
-     - 7.87
-     - 13.09
-     - 10.24
-     - 10.96
-     - 10.64
-     - 10.48
+     - 8.49
+     - 13.43
+     - 10.79
+     - 11.18
+     - 11.04
+     - 10.89
      - us
    * - settle_us, worst line (at most 20)
-     - 7.87
-     - 13.09
-     - 10.24
-     - 10.96
-     - 10.64
-     - 10.48
+     - 8.49
+     - 13.43
+     - 10.79
+     - 11.18
+     - 11.04
+     - 10.89
      - us
    * - AVDD - VBN (0.5 to 2.1)
      - 1.070
@@ -145,7 +147,7 @@ those of the rows of the project in ``signoff/column.toml``.
      - 1.282
      - 1.150
      - 1.183
-     - 1.248
+     - 1.249
      - V
    * - X set by VCAS (0.12 to 0.25)
      - 0.146
@@ -167,7 +169,7 @@ those of the rows of the project in ``signoff/column.toml``.
      - 0.619
      - 0.240
      - 0.512
-     - 0.346
+     - 0.347
      - 0.471
      - 0.388
      - V
@@ -183,29 +185,61 @@ those of the rows of the project in ``signoff/column.toml``.
      - 1.664
      - 1.070
      - 1.548
-     - 1.194
-     - 1.460
+     - 1.193
+     - 1.459
      - 1.282
      - V
    * - Current beyond the references
-     - 0.00
-     - 48.24
-     - 0.08
-     - 1.62
-     - 0.35
-     - 0.25
-     - pA
+     - 4.62
+     - 3.67
+     - 4.52
+     - 5.25
+     - 4.70
+     - 5.06
+     - nA
+   * - settle_us after a 20 us ramp
+     - 6.75
+     - 6.46
+     - 6.84
+     - 4.63
+     - 6.56
+     - 4.92
+     - us
+   * - settle_us after a 50 us ramp
+     - 3.85
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - us
+   * - settle_us after 100 us and 1 ms ramps
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - us
 
 Every line stays inside its range at every crossing, and the worst line
-settles within 13.09 us (ff_hot_low), against 13.26 us at ss_hot. The
-closest figures are at ff_hot_low, where VREP lies 3.7 mV above its 0.45 V
+settles within 13.43 us (ff_hot_low), against 13.93 us at ss_hot. The
+closest figures are at ff_hot_low, where VREP lies 3.8 mV above its 0.45 V
 floor and leaves the cascode 0.236 V between the baseline and X. The
 replicas move VFB by 0.62 V and VBR by 1.01 V over the crossings, which is
-how they keep the Mf current density and the release current. The cell
-draws at most 48 pA beyond its references once the start-up path is off.
-The same bench on the schematic at commit 33bae56, with the comparator tail
-reference at 0.5 uA, gave the same ranges within 5 mV apart from AVDD - VBN,
-which follows that reference, and a worst settling time of 12.89 us.
+how they keep the Mf current density and the release current. The watch of
+the start-up path lets the timer go when AVDD passes 1.78 V (ff_hot_low) to
+2.70 V (ss_cold), 0.31 V under the 3.0 V supply of ss_cold (bias cell
+datasheet, Section 2). Beyond its references the cell draws 3.7 nA to
+5.3 nA, the current of the watch into VREP. The cell of commit 60fe13d,
+without the watch, drew at most 48 pA beyond its references.
+
+The hit bench was also run at the six crossings on the schematic pixel and
+the extracted bias cell, with ``signoff sim signoff/crossings.toml hit`` at
+commit fa5ea4d, three crossings a call. It gave one readout at every
+crossing, OUT 0.8 mV (ff_hot_low) to 4.6 mV (ss_cold) above its baseline when
+MASK rose, startup_us of at most 0.18 us and gate_us of 6.6 us to 10.0 us.
+The pixel figures there stay open, as Section 4 says.
 
 
 3 Comparator
@@ -282,7 +316,8 @@ stretch row comp_current everywhere, as the comparator datasheet explains.
 4 Not run yet
 =============
 
-The csa, current and hit benches of the pixel, which Design review of the
-plan names in findings 1 and 3, have not been run at the crossings, and the
-item stays on the pending list of the project (planned:study:crossings).
-They wait for the drawn pixel, whose extracted netlist they must run on.
+The csa and current benches of the pixel, which Design review of the plan
+names in findings 1 and 3, have not been run at the crossings, and the hit
+bench only on the schematic pixel (Section 2). The item stays on the pending
+list of the project (planned:study:crossings). The benches wait for the drawn
+pixel, whose extracted netlist they must run on.

@@ -19,7 +19,9 @@ failing cases of Design review of the plan were found by reading the plan,
 working cases by hand and running short ngspice decks on proxy circuits sized
 from the plan, and no requirement was eased by their fixes. The three cases of
 Cases from a second review of the plan concern the handover of the bus and the
-end of the reset.
+end of the reset. A review of the start-up of the drawn bias cell followed,
+with hand decks on its extracted netlist, and its three findings are in
+Section 4.
 
 
 1 Findings of the plan review
@@ -270,7 +272,7 @@ hit waits for the next readout instead of being reset.
 
 
 3 Findings of the review before layout
-=====================================
+======================================
 
 The table below holds the four findings of Review of the landed design before
 layout. Finding 12 is closed by the bias cell of this release, and the others
@@ -342,7 +344,85 @@ by the parts named in the table.
      - 2.5, 4.4
 
 
-3 Status
+4 Findings of the review of the bias start-up
+=============================================
+
+The table below holds the three findings of the review of the bias cell's
+start-up path, numbered on from the findings above. Each is closed by the
+commit named in its Fix column, and the figures are those of the bias cell
+datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 22 16 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Part that brings the test
+     - Plan
+   * - 16
+     - In a column the pixel is not ready when the bias lines are. VBP, with
+       3.4 pF of load gates and a single copy of the CSA load as its master,
+       settled 4.9 us to 7.3 us after a 2 us ramp, after the precharge had let
+       the Mf gates come down. The rising load current charged Cf, and OUT
+       stood 0.39 V to 0.56 V above its baseline 20 us after the ramp, which
+       gave two readouts at every corner. The hit bench, whose bias cell drove
+       one pixel and no line loads, did not see it.
+     - serious
+     - The VBP master holds four copies of the CSA load at four times its
+       current, each as narrow as the load, drawn as one gate over four
+       stacked Activ islands (commit 62d290b). The hit bench carries the line
+       loads of a column, raises MASK 20 us after the ramp and takes its
+       baseline from an operating point (commit d5702b4).
+     - The hit bench at every corner: one readout, startup_us at most
+       0.33 us (stretch row pixel_ready, at most 20 us), OUT 1.3 mV to
+       2.1 mV above its baseline when MASK rises.
+     - the bias cell and the hit bench (in place), the pixel layout
+     - 2.8
+   * - 17
+     - On supply ramps slower than about 15 us the timer followed AVDD and
+       ended before AVDD could carry VBR, so VFB and VBR charged from below.
+       With the ideal current sinks of the bench, which also pulled VBPU up to
+       0.44 V below VSS and ran the timer early, they settled 30 us to 42 us
+       after a 20 us ramp and not within 58 us of a 100 us ramp. With sinks
+       of finite compliance the cell still missed 20 us at ramps of 30 us to
+       70 us (24.6 us at ss_hot after 50 us).
+     - serious
+     - Two copies of the release replicas watch the precharged VBR and hold
+       the timer until VBR stands about 0.5 V above its value, so the lines
+       are always released from above. A latch holds the ended timer at
+       AVDD. The bench references fade out within about 0.1 V of their rail
+       (commit fa0409a).
+     - The biaslines bench at ramps of 2 us, 20 us, 50 us, 100 us and 1 ms
+       at every corner, row bias_startup: at most 13.93 us (commits fa0409a
+       and fa5ea4d), and at most 13.43 us at the crossings.
+     - the bias cell and the biaslines bench (in place)
+     - 2.8
+   * - 18
+     - Each 30 um Mf replica of the schematic was drawn as two fingers of
+       15 um, and the extracted VFB lay 5.2 mV below the schematic at tt.
+     - minor
+     - Replicas of 15 um at 0.5 nA each, the current density unchanged
+       (commit 95f4bd0).
+     - The biaslines bench on the schematic and the extracted cell: VFB -
+       VREP within 0.1 mV at every corner.
+     - the bias cell (in place)
+     - 2.8
+
+The pixel still lags after slower ramps. The benches ramp the references
+with the supply, and they go on rising after the watch has let the timer go,
+so OUT stood 12 mV to 248 mV above its baseline 20 us after ramps of 20 us,
+100 us and 1 ms (bias cell datasheet, Section 4). The bias cell cannot tell
+when its references are final, so this case stays open. It needs either a
+longer wait before MASK rises after a slow power-up, or a signal from the
+bias DAC that its references are final, which would be a new port of the
+bias cell and is a change of the plan.
+
+
+5 Status
 ========
 
 The state of each part that brings a test is given below. The priority

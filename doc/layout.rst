@@ -42,7 +42,10 @@ of fingers with source and drain columns alternating from the left, a source
 first unless the floorplan flips it. A wide device is split into fingers no
 wider than the floorplan allows, with the finger width on the 5 nm grid, and
 its two-finger form shares the drain column, which halves the drain
-junction. A column on the supply of its band runs on Metal1 straight into the
+junction. A bank of equal narrow devices that must keep its width, such as
+the four copies of the CSA load in the VBP master, is drawn as one finger over
+one Activ island per device, the islands 0.3 um apart under one gate, so that
+the bank takes the length of one device. A column on the supply of its band runs on Metal1 straight into the
 rail. Every other column and every gate reaches its net through a via stack.
 
 

@@ -120,28 +120,37 @@ below.
        VTH, and INP held at VTH + 100 mV
      - delay_ns, offset_mv, hysteresis_mv, supply_ua, supply_high_ua
    * - hit
-     - supplies and references ramped in 2 us with MASK low, MASK raised at
-       30 us, 1 fC at 32 us, a readout unit model answering
-     - count, pedestal_fc, startup_us, gate_us
+     - supplies and references ramped in 2 us with MASK low and the bias
+       lines under the loads of a column, MASK raised at 22 us, 1 fC at
+       24 us, a readout unit model answering
+     - count, pedestal_fc, startup_us, gate_us, mask_offset_mv
    * - biaslines
      - the bias cell alone with the line loads of a 64-row column, supplies
        and references ramped in 2 us, then an operating point at full supply
      - line values, settling time of each line, supply_ua, excess_na
 
-The hit bench runs twice. The first run, with MASK held low, measures the
-baseline and the response to 1 fC. The second sets VTH to the baseline plus
-0.2 fC times that response and raises MASK. The readout unit model sees AB6
+The hit bench takes its baseline from an operating point at full supply,
+where Mf has carried IN to its final value, as a threshold scan long after
+power-up finds it. It then runs twice. The first run, with MASK held low,
+measures the response to 1 fC. The second sets VTH to the baseline plus
+0.2 fC times that response and raises MASK 20 us after the end of the supply
+ramp, the time that the column keeps MASK low after power-up. Every bias line
+carries the load of a 64-row column, as in the biaslines bench (bias cell
+datasheet, Section 3), because a bias cell that drives one pixel settles its
+lines far sooner than the column's. The readout unit model sees AB6
 fall, asserts FREEZE at once, waits four cycles of 25 MHz (160 ns), and
 drives COL_RST for its minimum width of 240 ns. FREEZE drops 40 ns after
 COL_RST. The model is held in reset until 1 us after the supply ramp, as a
 chip's unit is. The count is the number of COL_RST pulses, and the pedestal
-is OUT 6 us after the charge minus the baseline, divided by the response.
+is OUT 6 us after the charge minus OUT before it, divided by the response.
 
 The startup figure is the time from the end of the supply ramp to the last
-time OUT is 10 mV or more off its baseline before MASK rises. While the bias
-cell holds VFB high, Mf is on and keeps OUT at the baseline without any
-gain, so the bench also gives gate_us, the same time for the Mf gate
-against its value before MASK.
+time OUT is 10 mV or more off its baseline, taken from the first run up to
+the charge, so a pixel that is still off its baseline when MASK rises reads
+22 us. While the bias cell holds VFB high, Mf is on and keeps OUT at the
+baseline without any gain, so the bench also gives gate_us, the same time
+for the Mf gate against its operating point, and mask_offset_mv, OUT minus
+the baseline when MASK rises.
 
 The minimum COL_RST width must cover the reset and the comparator's fall at
 the lowest threshold, or else CSA_RST ends while HIT is still high and the Mf
@@ -156,10 +165,10 @@ readout unit of the next release must keep at least this width.
 3 Figures on the schematic
 ==========================
 
-The figures below were printed by ``signoff run signoff/column.toml -v`` at
-commit 60fe13d on 2026-12-20. The pixel is held to its schematic, and the
-benches take the extracted bias cell. Rows of the specification are binding
-unless marked stretch.
+The figures below were printed by ``signoff run signoff/column.toml -v -j 3``
+at commit fa5ea4d. The pixel is held to its schematic, and the benches take
+the extracted bias cell. Rows of the specification are binding unless marked
+stretch.
 
 .. list-table::
    :header-rows: 1
@@ -173,33 +182,33 @@ unless marked stretch.
      - Unit
    * - charge_gain (csa.gain_mv_fc)
      - at least 100
-     - 191.8
-     - 175.2
-     - 211.6
+     - 191.9
+     - 175.3
+     - 211.7
      - mV/fC
    * - csa_rise (csa.rise_ns)
      - at most 50
      - 32.3
-     - 37.5
-     - 26.9
+     - 37.4
+     - 26.8
      - ns
    * - enc (csa.enc_e)
      - at most 100
-     - 68.5
-     - 77.0
+     - 68.4
+     - 76.9
      - 58.6
      - e-
    * - enc_bare, stretch (csa.enc_e, cdet = 0)
      - at most 13
-     - 38.0
-     - 42.9
-     - 32.4
+     - 38.2
+     - 43.0
+     - 32.5
      - e-
    * - feedback_tau, stretch (csa.tauf_us)
      - none
-     - 221.4
-     - 201.1
-     - 276.8
+     - 219.9
+     - 199.8
+     - 273.7
      - us
    * - pixel_current (current.pixel_ua)
      - at most 5
@@ -215,49 +224,69 @@ unless marked stretch.
      -
    * - reset_pedestal (hit.pedestal_fc)
      - at most 0.1
-     - 0.0145
-     - 0.0101
-     - 0.0182
+     - 0.0099
+     - 0.0100
+     - 0.0088
      - fC
    * - startup, stretch (hit.startup_us)
      - none
+     - 0.085
+     - 0.325
      - 0
-     - 0
+     - us
+   * - pixel_ready, stretch (hit.startup_us)
+     - at most 20
+     - 0.085
+     - 0.325
      - 0
      - us
    * - pixel_gate_ready, stretch (hit.gate_us)
      - at most 20
-     - 3.42
-     - 4.07
-     - 2.63
+     - 8.40
+     - 10.78
+     - 5.95
      - us
+   * - OUT minus baseline when MASK rises (hit.mask_offset_mv)
+     - none
+     - 1.69
+     - 2.14
+     - 1.29
+     - mV
 
-Under mismatch at tt, charge_gain_mc ranged from 190.6 to 193.2 mV/fC over
-10 samples and pixel_current_mc from 3.318 uA to 3.379 uA over 10 samples.
-The spread of the baseline (baseline_sigma) was 3.07 mV over 20 samples.
-The comparator rows, now on the extracted comparator, are given in the
-comparator datasheet, and the rows of the bias lines in the bias cell
-datasheet.
+Under mismatch at tt, charge_gain_mc ranged from 188.0 to 192.8 mV/fC over
+10 samples and pixel_current_mc from 3.263 uA to 3.387 uA over 10 samples.
+The spread of the baseline (baseline_sigma) was 2.90 mV over 20 samples. One
+sample of the csa bench under mismatch found its operating point only by
+ngspice's transient fallback, which the run notes, and its figures lie
+inside the spread of the others. The comparator rows, now on the extracted
+comparator, are given in the comparator datasheet, and the rows of the bias
+lines in the bias cell datasheet.
 
 The injection capacitance reads about -0.001 fF on the schematic, because
 the coupling between the ring and the electrode exists only in the layout.
 The pixel current is taken with COMP low, when the comparator's second stage
 is off, and with COMP high the pixel takes about 0.49 uA more (comparator
-datasheet, Section 3.3). The startup figure is 0 us at every corner, because
-the precharged VFB holds Mf on and OUT at its baseline from the end of the
-supply ramp. The Mf gate reaches its value 2.63 us to 4.07 us after the ramp
-(gate_us). The bias cell in the pixel benches drives no column line, so its
-lines settle sooner there than in the biaslines bench. The reset pedestal
-reads 0.010 fC to 0.018 fC with the extracted bias cell. With the schematic
-bias cell, in ``signoff sim signoff/column.toml hit --schematic --corner
-tt,ff_cold -j 2`` at commit 60fe13d, it read 0.0089 fC at tt, so the
-extracted cell, which sets VBR about 5 mV lower, raises it by about half.
-The same run stopped at ff_cold with a time step too small 0.2 us after the
-charge, at the reset, and gave no figure there. The sign-off run, with the
-extracted bias cell, completes at every corner. The feedback time constant lies above
-the 5 us to 50 us of the plan at a current density of 1 nA per 30 um of Mf
-replica. It falls in proportion to the VFB reference, which a chip sets with
-its bias DAC.
+datasheet, Section 3.3). OUT stays within 10 mV of its baseline from the end
+of the supply ramp, first because the precharged VFB holds Mf on, and later
+because VBP has settled before the Mf gate comes down, so the pixel is ready
+0.33 us after the ramp at the latest. The Mf gate reaches its value 5.95 us
+to 10.78 us after the ramp (gate_us), as VFB does under its column load.
+
+With the bias cell of commit 653a7ad, whose VBP master was a single copy of
+the CSA load, the same bench counted two readouts at every corner. OUT was
+then 456 mV (tt), 559 mV (ss_hot) and 389 mV (ff_cold) above its baseline
+when MASK rose, and startup_us read 22 us, because VBP came down 4.9 us to
+7.3 us after the ramp, when Mf had already gone weak (bias cell datasheet,
+Section 2). These figures come from ``signoff sim signoff/column.toml hit
+--corner tt,ss_hot,ff_cold -j 3`` on the extracted cell of that commit, with
+the benches and configuration of commit fa5ea4d copied in. The pixel is not
+ready 20 us after supply ramps of 20 us or more (bias cell datasheet,
+Section 4), which the hit bench does not cover.
+
+The reset pedestal reads 0.009 fC to 0.010 fC with the extracted bias cell.
+The feedback time constant lies above the 5 us to 50 us of the plan at a
+current density of 1 nA per 30 um of Mf replica. It falls in proportion to
+the VFB reference, which a chip sets with its bias DAC.
 
 
 4 Sizing
