@@ -14,12 +14,16 @@ waits for the bus to settle, latches the row address and answers with COL_RST,
 which resets the CSA of that row and frees the bus. In normal operation one
 charge therefore gives one hit, one readout and one reset.
 
-The plan of this design (kospixelsizer architecture) was examined twice. The
-failing cases of Design review of the plan were found by reading the plan,
-working cases by hand and running short ngspice decks on proxy circuits sized
-from the plan, and no requirement was eased by their fixes. The three cases of
-Cases from a second review of the plan concern the handover of the bus and the
-end of the reset.
+The plan of this design (kospixelsizer architecture) was examined before the
+design work and again before the layouts, and the changes of each release are
+reviewed before they land. The failing cases of Design review of the plan were
+found by reading the plan, working cases by hand and running short ngspice
+decks on proxy circuits sized from the plan, and no requirement was eased by
+their fixes. The three cases of Cases from a second review of the plan concern
+the handover of the bus and the end of the reset. The findings of the review
+of the drawn comparator and bias cell, with hand decks on their extracted
+netlists, are in Section 4, and those of the review of the device tables in
+Section 5.
 
 
 1 Findings of the plan review
@@ -270,7 +274,7 @@ hit waits for the next readout instead of being reset.
 
 
 3 Findings of the review before layout
-=====================================
+======================================
 
 The table below holds the four findings of Review of the landed design before
 layout. Finding 12 is closed by the bias cell of this release, and the others
@@ -342,6 +346,165 @@ by the parts named in the table.
      - 2.5, 4.4
 
 
+4 Review of the drawn comparator and bias cell
+==============================================
+
+The changes of this release to the plan were reviewed once by a reviewer
+who had no part in them and was given the requirements, the plan and the
+changes: the comparator of the delay attempt, the bias cell with its
+start-up path, the biaslines bench and its rows, the ramped references and
+the layout conventions of the analog cells. The reviewer ran hand decks on
+the extracted cells of commit 60fe13d. The findings are listed below,
+numbered on from the findings above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 22 16 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Part that brings the test
+     - Plan
+   * - 16
+     - In a column the pixel is not ready when the bias lines are. VBP, with
+       3.4 pF of load gates and a single copy of the CSA load as its master,
+       settled 4.9 us to 7.3 us after a 2 us ramp, after the precharge had let
+       the Mf gates come down. The rising load current charged Cf, and OUT
+       stood 0.39 V to 0.56 V above its baseline 20 us after the ramp, which
+       gave two readouts at every corner. The hit bench, whose bias cell drove
+       one pixel and no line loads, did not see it.
+     - serious
+     - The VBP master holds four copies of the CSA load at four times its
+       current, each as narrow as the load, drawn as one gate over four
+       stacked Activ islands (commit 62d290b). The hit bench carries the line
+       loads of a column, raises MASK 20 us after the ramp and takes its
+       baseline from an operating point (commit d5702b4).
+     - The hit bench at every corner: one readout, startup_us at most
+       0.33 us (stretch row pixel_ready, at most 20 us), OUT 1.3 mV to
+       2.1 mV above its baseline when MASK rises.
+     - the bias cell and the hit bench (in place), the pixel layout
+     - 2.8
+   * - 17
+     - On supply ramps slower than about 15 us the timer followed AVDD and
+       ended before AVDD could carry VBR, so VFB and VBR charged from below.
+       With the ideal current sinks of the bench, which also pulled VBPU up to
+       0.44 V below VSS and ran the timer early, they settled 30 us to 42 us
+       after a 20 us ramp and not within 58 us of a 100 us ramp. With sinks
+       of finite compliance the cell still missed 20 us at ramps of 30 us to
+       70 us (24.6 us at ss_hot after 50 us).
+     - serious
+     - Two copies of the release replicas watch the precharged VBR and hold
+       the timer until VBR stands about 0.5 V above its value, so the lines
+       are always released from above. A latch holds the ended timer at
+       AVDD. The bench references fade out within about 0.1 V of their rail
+       (commit fa0409a).
+     - The biaslines bench at ramps of 2 us, 20 us, 50 us, 100 us and 1 ms
+       at every corner, row bias_startup: at most 13.93 us (commits fa0409a
+       and fa5ea4d), and at most 13.43 us at the crossings.
+     - the bias cell and the biaslines bench (in place)
+     - 2.8
+   * - 18
+     - The extracted comparator misses comp_delay at ss_hot (23.1 ns), ss_bcs
+       (21.8 ns) and sf (20.4 ns), while the datasheet said the row was met.
+       Wiring of 2.95 fF between b and COMP, 4.27 fF on h and 1.67 fF on a2
+       were found in the extraction.
+     - moderate
+     - The comparator datasheet gives the extracted figures. The tracks of b
+       and COMP are kept apart (b to COMP 0.86 fF), which gave 22.8 ns at
+       ss_hot. Other track rules tried (b apart from VBN and h, a2 apart from
+       its neighbours) gave 23.1 ns to 24.6 ns. The row stays missed at
+       ss_hot after extraction.
+     - The comp bench on the extracted comparator at every corner and
+       crossing.
+     - the comparator (in place)
+     - 2.3
+   * - 19
+     - With the drawn comparator COMP falls 52 ns to 57 ns after COL_RST,
+       and CSA_RST falls only 0.5 ns to 1.1 ns after HIT. When CSA_RST wins,
+       the selector grounds the Mf gate at the end of the reset. In hand runs
+       of the hit bench with the drawn comparator and priority cell at the
+       default tolerances, a 0.3 fC hit at ff_cold gave five readouts in
+       8 us, and other charges stopped with a time step too small. The
+       sign-off benches still hold the schematic comparator of the pixel.
+     - moderate
+     - Open. The order of HIT and CSA_RST must become structural, for
+       example by keeping the hold switch off while COL_RST is high.
+     - The hit bench with the drawn comparator and priority cell at every
+       corner and crossing, at 1 fC and at 0.19 fC to 0.3 fC: one readout,
+       no stopped run, and the least Mf gate voltage in the 100 ns after HIT
+       falls printed.
+     - the pixel layout
+     - 2.2, 2.4
+   * - 20
+     - The datasheet tables of the bias lines and the comparator came from
+       schematic runs of commits that held another comparator tail (AVDD -
+       VBN 0.80 V against 0.95 V to 1.01 V), and no extracted figures were
+       given.
+     - moderate
+     - The comparator and bias cell datasheets and the crossings take their
+       figures from extracted sign-off and crossings runs, each naming its
+       commit.
+     - Each table against spec/values.csv of the run it names.
+     - the datasheets (in place)
+     - 4.3
+   * - 21
+     - The reason of vbn_range took a pair VSG of 0.7 V. With its bulk on
+       AVDD the pair has 1.27 V, so the tail leaves saturation near 1.6 V,
+       not 2.1 V.
+     - minor
+     - vbn_range tightened to at most 1.55 V, with the reason recomputed.
+     - vbn_range at every corner and crossing: at most 1.07 V.
+     - the biaslines bench (in place)
+     - 2.8
+   * - 22
+     - Each 30 um Mf replica of the schematic was drawn as two fingers of
+       15 um, and the extracted VFB lay 5.2 mV below the schematic at tt.
+     - minor
+     - Replicas of 15 um at 0.5 nA each, the current density unchanged
+       (commit 95f4bd0).
+     - The biaslines bench on the schematic and the extracted cell: VFB -
+       VREP within 0.1 mV at every corner.
+     - the bias cell (in place)
+     - 2.8
+   * - 23
+     - The x of the bias lines was measured from the cell origin, which lies
+       0.62 um inside the cell's left edge, and nothing said how the column's
+       supplies enter the cell.
+     - minor
+     - The analog layout conventions state the origin of the line plan. The
+       supply entry is left to the column floorplan.
+     - The column DRC and LVS.
+     - the column layout
+     - 2.6
+   * - 24
+     - VFB and VBR have no MIM now and are lines of 6.7 MOhm and 7.9 MOhm on
+       0.5 pF. A full-swing neighbour over the 3.2 mm of the column would
+       kick them by about 0.5 V.
+     - minor
+     - The analog layout conventions keep switching lines away from VFB and
+       VBR.
+     - The coupling from every switching net to VFB and VBR in the column
+       extraction.
+     - the column layout
+     - 2.6
+
+The pixel still lags after slower ramps. The benches ramp the references
+with the supply, and they go on rising after the watch has let the timer go,
+so OUT stood 12 mV to 248 mV above its baseline 20 us after ramps of 20 us,
+100 us and 1 ms (bias cell datasheet, Section 4). The bias cell cannot tell
+when its references are final, so this case stays open. It needs either a
+longer wait before MASK rises after a slow power-up, or a signal from the
+bias DAC that its references are final, which would be a new port of the
+bias cell and is a change of the plan.
+
+The current bench finds its operating point only through the transient
+fallback of ngspice at every corner and sample, which the sign-off run notes.
+Its cause was not found.
+
+
 5 Review of the device table change
 ===================================
 
@@ -406,14 +569,13 @@ those of the table datasheet, Section 9.
        suite took 176 s on two cores.
 
 
-3 Status
+6 Status
 ========
 
 The state of each part that brings a test is given below. The priority
-cell is drawn, and the pixel front end and the bias cell exist as schematics
-with their testbenches. The priority cell's netlist and gdstk layout are
-generated from one gate description and the sizes file, and the planted
-fault two_bus_drivers must fail spec:truth_errors.
+cell, the comparator and the bias cell are drawn and clean in DRC and LVS
+under ``signoff``, and the pixel front end exists as a schematic with its
+testbenches. Every netlist and layout is generated from the sizes file.
 
 .. list-table::
    :header-rows: 1
@@ -433,25 +595,29 @@ fault two_bus_drivers must fail spec:truth_errors.
      - not built
      - finding 9
    * - Device tables
-     - built, swept to 3.6 V and VSB 2.2 V at every corner
-     - finding 5
+     - built, swept to 3.6 V and VSB 2.2 V at every corner, cubic lookup
+       with gated scores
+     - finding 5, T1 to T6
    * - Hand equations and optimiser
      - built
      - finding 5
-   * - CSA, selector, bias cell and comparator netlists
-     - built, with the csa, current, comp and hit benches on the schematic
-     - findings 1, 3, 4, 10, case 3
-   * - CSA, selector, bias cell and comparator layouts
-     - not built
-     - findings 1, 3, 4, 10, case 3
+   * - Comparator ``comp`` and comp bench
+     - built and drawn, rows on the extracted netlist
+     - findings 10, 18
+   * - Bias cell ``bias`` with its start-up path, biaslines bench
+     - built and drawn, rows on the extracted netlist
+     - findings 3, 12, 16, 17, 20 to 24
+   * - CSA and selector netlists, csa, current and hit benches
+     - built on the schematic, the hit bench with the column line loads
+     - findings 1, 3, 4, 16, 19, case 3
    * - Pixel and column layouts
      - not built
-     - findings 1 to 4, 6 to 8, 11, cases 2 and 3
-   * - Hit, bus, busread and scurve benches
+     - findings 1 to 4, 6 to 8, 11, 14, 19, 23, 24, cases 2 and 3
+   * - Bus, busread and scurve benches
      - not built
-     - findings 1, 2, 4, 6 to 8, 11, cases 2 and 3
+     - findings 2, 6 to 8, 11, 13 to 15, cases 2 and 3
    * - Crossings run
-     - not run
+     - biaslines and comp benches run, pixel benches not run
      - findings 1, 3
    * - Column readout unit co-simulation
      - next release

@@ -106,16 +106,22 @@ def test_missing_switch_size(sizes):
 def test_references_follow_the_sizes(sizes):
     text = bias.references(sizes)
     values = dict(re.findall(r"\.param (\w+)=(\S+)", text))
-    assert float(values["iref_bp"]) == pytest.approx(sizes["csa"]["current_ua"] * 1e-6)
+    assert float(values["iref_bp"]) == pytest.approx(sizes["csa"]["current_ua"]
+                                                     * sizes["bias"]["load_copies"] * 1e-6)
     assert float(values["iref_bn"]) == pytest.approx(sizes["comp"]["tail_ua"] * 1e-6)
     assert float(values["iref_fb"]) == pytest.approx(sizes["bias"]["feedback_na"] * 1e-9)
 
 
 def test_masters_copy_their_devices(sizes):
+    sizes["bias"]["load_copies"] = 3
     lines = devices(bias.netlist(sizes), "bias")
-    master = next(line for line in lines if line.startswith("XMBP "))
+    masters = named(lines, "MBP")
     load = sizes["csa"]["load"]
-    assert f"w={load['w']:g}u l={load['l']:g}u" in master
+    assert len(masters) == 3
+    assert all(f"w={load['w']:g}u l={load['l']:g}u" in line for line in masters)
+    assert all(line.split()[1:5] == ["VBP", "VBP", "AVDD", "AVDD"] for line in masters)
+    tail = next(line for line in lines if line.startswith("XMBN "))
+    assert f"w={sizes['comp']['tail']['w']:g}u" in tail
 
 
 def named(lines, prefix):
@@ -137,7 +143,7 @@ def test_replicas_keep_the_density_of_mf(sizes):
     assert all("w=0.3u l=0.45u" in line for line in starve)
 
 
-@pytest.mark.parametrize("key, value", [("feedback_na", 2.5), ("release_na", 3.0),
+@pytest.mark.parametrize("key, value", [("feedback_na", 2.25), ("release_na", 3.0),
                                         ("replica_na", 0.0)])
 def test_replicas_need_whole_copies(sizes, key, value):
     sizes["bias"][key] = value
@@ -147,13 +153,35 @@ def test_replicas_need_whole_copies(sizes, key, value):
 
 def test_startup_path(sizes):
     lines = {line.split()[0]: line.split() for line in devices(bias.netlist(sizes), "bias")}
-    assert lines["XMTIMER"][1:5] == ["timer", "VBPU", "AVDD", "AVDD"]
-    assert lines["XCTIMER"][1:3] == ["timer", "VSS"]
+    assert lines["XMHOLD"][1:5] == ["low", "VBPU", "AVDD", "AVDD"]
+    assert lines["XMTIMER"][1:5] == ["charge", "VBPU", "AVDD", "AVDD"]
+    assert lines["XMGATE"][1:5] == ["timer", "low", "charge", "AVDD"]
+    assert lines["XMLATCH"][1:5] == ["timer", "starting", "AVDD", "AVDD"]
+    timers = [line for name, line in lines.items() if name.startswith("XCTIMER")]
+    assert len(timers) == sizes["bias"]["timer_mims"]
+    assert all(line[1:3] == ["timer", "VSS"] for line in timers)
     assert lines["XMSTARTN"][1:3] == lines["XMSTARTP"][1:3] == ["starting", "timer"]
     assert lines["XMRUNN"][1:3] == lines["XMRUNP"][1:3] == ["running", "starting"]
     for line in bias.PRECHARGED:
         assert lines[f"XMPRE{line}"][1:5] == [line, "running", "AVDD", "AVDD"]
         assert "sg13_hv_pmos" in lines[f"XMPRE{line}"]
+
+
+def test_watch_copies_the_release_replicas(sizes):
+    lines = devices(bias.netlist(sizes), "bias")
+    watch = named(lines, "MWATCH")
+    replica = named(lines, "MRELREP")[0].split()
+    assert len(watch) == sizes["bias"]["watch_count"]
+    assert all(line.split()[1:5] == ["low", "rel", "VREP", "VSS"] for line in watch)
+    assert all(line.split()[5:] == replica[5:] for line in watch)
+
+
+@pytest.mark.parametrize("key, value", [("load_copies", 2.5), ("watch_count", 1.5),
+                                        ("timer_mims", 0), ("watch_count", "two")])
+def test_counts_must_be_whole(sizes, key, value):
+    sizes["bias"][key] = value
+    with pytest.raises(sizes_file.SizesError, match=key):
+        bias.netlist(sizes)
 
 
 def test_precharged_lines_have_no_mim(sizes):

@@ -21,6 +21,13 @@ def copies(bias, total, each):
     return round(count)
 
 
+def whole(bias, key):
+    value = number(bias, key, "bias")
+    if abs(value - round(value)) > 1e-9:
+        raise SizesError(f"bias.{key} is not a whole number")
+    return round(value)
+
+
 def netlist(sizes):
     csa = table(sizes, "csa")
     comp = table(sizes, "comp")
@@ -42,9 +49,14 @@ def netlist(sizes):
 
     lines = [f".subckt {NAME} {' '.join(PORTS)}"]
 
-    # PMOS masters
+    # PMOS masters. VBP takes copies of the CSA load, each as narrow as the
+    # load, because one wide device reads 15 mV higher. Four of them at four
+    # times the load current settle the line under its 64 load gates within a
+    # microsecond of the supply ramp.
     lines.append(mos("MBN", "p", "VBN", "VBN", "AVDD", "AVDD", comp.get("tail"), "comp.tail"))
-    lines.append(mos("MBP", "p", "VBP", "VBP", "AVDD", "AVDD", csa.get("load"), "csa.load"))
+    for index in range(whole(bias, "load_copies")):
+        lines.append(mos(f"MBP{index + 1}", "p", "VBP", "VBP", "AVDD", "AVDD", csa.get("load"),
+                         "csa.load"))
     lines.append(mos("MBPU", "p", "VBPU", "VBPU", "AVDD", "AVDD", sized("pullup"), "bias.pullup"))
 
     # cascode bias: diode over a triode copy of the input device
@@ -56,8 +68,9 @@ def netlist(sizes):
                      scaled(csa.get("input"), "replica_ratio", "csa.input"), "csa.input"))
 
     # Every Mf replica carries replica_na at the current density of Mf. A
-    # single wide device would read higher than its 30 um pieces (9 mV for
-    # 60 um, 20 mV for 270 um), so each replica is a device of its own.
+    # single wide device would read higher than its pieces (9 mV for 60 um
+    # against 30 um ones), so each replica is a device of its own, as tall as
+    # one finger of the layout.
     for index in range(copies(bias, "feedback_na", "replica_na")):
         lines.append(mos(f"MFREP{index + 1}", "n", "VFB", "VFB", "VREP", "VSS",
                          replica, "csa.feedback"))
@@ -83,10 +96,27 @@ def netlist(sizes):
         lines.append(mim(f"CD{line}", "AVDD" if line in PMOS_LINES else "VSS", line,
                          number(bias, "decoupling_um", "bias"), "bias.decoupling_um"))
 
-    # Start-up timer: a long VBPU copy charges a MIM, two inverters square
-    # it up. VBPU has no column load, so it follows its reference at once.
-    lines.append(mos("MTIMER", "p", "timer", "VBPU", "AVDD", "AVDD", sized("timer"), "bias.timer"))
-    lines.append(mim("CTIMER", "timer", "VSS", number(bias, "timer_um", "bias"), "bias.timer_um"))
+    # Supply watch: copies of the release replicas see the precharged VBR, and
+    # pull node low down once the line stands above its value by a few V_s.
+    # Until then AVDD is too low for VBR to settle from above, and the timer
+    # waits.
+    for index in range(whole(bias, "watch_count")):
+        lines.append(mos(f"MWATCH{index + 1}", "n", "low", "rel", "VREP", "VSS", replica,
+                         "csa.feedback"))
+    lines.append(mos("MHOLD", "p", "low", "VBPU", "AVDD", "AVDD", sized("hold"), "bias.hold"))
+
+    # Start-up timer: a VBPU copy charges the timer MIMs through a switch that
+    # opens while low is high, and two inverters square it up. Once the timer
+    # has ended, the latch holds it at AVDD, because low rises again when VBR
+    # has settled.
+    lines.append(mos("MTIMER", "p", "charge", "VBPU", "AVDD", "AVDD", sized("timer"),
+                     "bias.timer"))
+    lines.append(mos("MGATE", "p", "timer", "low", "charge", "AVDD", sized("gate"), "bias.gate"))
+    lines.append(mos("MLATCH", "p", "timer", "starting", "AVDD", "AVDD", sized("latch"),
+                     "bias.latch"))
+    for index in range(whole(bias, "timer_mims")):
+        lines.append(mim(f"CTIMER{index + 1}", "timer", "VSS", number(bias, "timer_um", "bias"),
+                         "bias.timer_um"))
     for name, kind, rail in (("MSTARTN", "n", "VSS"), ("MSTARTP", "p", "AVDD")):
         lines.append(mos(name, kind, "starting", "timer", rail, rail, sized("sense"), "bias.sense"))
     for name, kind, rail in (("MRUNN", "n", "VSS"), ("MRUNP", "p", "AVDD")):
@@ -111,7 +141,7 @@ def references(sizes):
     current = number(csa, "current_ua", "csa")
     values = {
         "iref_bn":  number(comp, "tail_ua", "comp") * 1e-6,
-        "iref_bp":  current * 1e-6,
+        "iref_bp":  current * whole(bias, "load_copies") * 1e-6,
         "iref_bpu": number(bias, "pullup_ua", "bias") * 1e-6,
         "iref_cas": current * 1e-6,
         "iref_rep": current * number(bias, "replica_ratio", "bias") * 1e-6,
