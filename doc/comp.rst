@@ -77,8 +77,8 @@ made to meet the row while the whole pixel, with COMP high, stays at or under
 4 uA. Beside the 1.27 uA of the CSA this leaves about 2.7 uA for the
 comparator, which the stretch row comp_current_high holds. The attempt met the
 row at every corner on the schematic and was kept (commit 2cb0103). After
-extraction it meets the row at tt and ff_cold and misses it at ss_hot
-(Section 4).
+extraction it meets the row at tt and ff_cold and misses it at ss_hot by
+2.8 ns (Section 4).
 
 3.1 Sizes
 ---------
@@ -342,7 +342,7 @@ to about 0.6 ns only.
 
 The comparator rows run on the extracted comparator at every corner. The
 table below sets each against the schematic, with the extracted figures from
-``signoff run signoff/column.toml -v`` at commit 60fe13d and the schematic
+``signoff run signoff/column.toml -v`` at commit 8155e38 and the schematic
 figures from the runs of Section 3.3 at commit 2cb0103, both on 2026-12-20.
 The comparator netlist is the same at both commits. The offset spread is the
 sigma of offset_mv over 20 mismatch samples at tt.
@@ -363,13 +363,13 @@ sigma of offset_mv over 20 mismatch samples at tt.
      - 15.8
      - 11.4
      - 19.7
-     - 23.1
-     - 16.3
+     - 22.8
+     - 15.8
    * - comp_offset_sigma, stretch (comp.offset_mv), mV
      - 5.36
      -
      -
-     - 6.41
+     - 4.48
      -
      -
    * - comp_current, stretch, at most 1.2 uA (comp.supply_ua)
@@ -394,16 +394,18 @@ sigma of offset_mv over 20 mismatch samples at tt.
      - 5.29
      - 4.64
 
-The extracted comparator is 43 % to 46 % slower than the schematic and misses
-comp_delay at ss_hot by 3.1 ns. The netlist that ``kospixelsizer netlist``
-writes gives no diffusion areas, so the schematic leaves out every junction,
-while the extracted a2 carries the shared drain of the pair (0.76 um2 in two
-halves), the drains of M4 and MH2 (0.105 um2 each) and 1.67 fF of wiring.
-Under the slewing term of the hand equation this load adds about as much
-again to C1. The offset spread grows by a fifth for the same reason, because
-the mismatch of the pair now charges more capacitance before the decision.
+The extracted comparator is 39 % to 44 % slower than the schematic and misses
+comp_delay at ss_hot by 2.8 ns, so the attempt meets the row at tt and
+ff_cold only. The netlist that ``kospixelsizer netlist`` writes gives no
+diffusion areas, so the schematic leaves out every junction, while the
+extracted a2 carries the shared drain of the pair (0.76 um2 in two halves),
+the drains of M4 and MH2 (0.105 um2 each) and 1.67 fF of wiring. Under the
+slewing term of the hand equation this load adds about as much again to C1.
 The supply currents agree to the last digit, as they should, and the
-hysteresis falls by about 0.1 mV.
+hysteresis falls by about 0.1 mV. The offset spread of 20 samples moves
+between runs whose mismatch draws differ: the sign-off run at commit 60fe13d,
+with fewer devices in the bias cell ahead of the comparator, gave 6.41 mV on
+the same comparator layout but for two tracks.
 
 
 5 Layout
@@ -414,12 +416,15 @@ The comparator is drawn by the analog row generator from its netlist
 0.1 fF there costs about half a nanosecond. The pair is drawn as two fingers
 of 1.9 um with the drain column shared between them, and its drain stands
 above the mirror output M4, the hysteresis switch MH2 and the gate of M6.
-A first floorplan in netlist order, with the pair in one finger and the
-hysteresis devices at the far end of the row, put 7.7 fF of wiring on a2.
-With the earlier comparator of 0.5 uA it gave 146.5 ns at tt in a run of
-``signoff sim signoff/column.toml comp --corner tt`` at commit c8f9af1, against
-55.6 ns on the schematic. The figures below come from ``signoff run signoff/column.toml
--v`` at commit 60fe13d.
+The tracks of b and COMP are kept apart, because their coupling is Miller
+capacitance across the output inverter. That took it from 2.95 fF to
+0.86 fF and the delay at ss_hot from 23.1 ns to 22.8 ns. A first floorplan
+in netlist order, with the pair in one finger and the hysteresis devices at
+the far end of the row, put 7.7 fF of wiring on a2. With the earlier
+comparator of 0.5 uA it gave 146.5 ns at tt in a run of ``signoff sim
+signoff/column.toml comp --corner tt`` at commit c8f9af1, against 55.6 ns on
+the schematic. The figures below come from ``signoff run
+signoff/column.toml -v`` at commit 8155e38.
 
 .. list-table::
    :header-rows: 1
@@ -432,7 +437,7 @@ With the earlier comparator of 0.5 uA it gave 146.5 ns at tt in a run of
    * - Area (comp.area_um2)
      - 191.96 um2
    * - Wiring capacitance (comp.wiring_fF)
-     - 24.3 fF, 1.67 fF of it on a2
+     - 25.5 fF, 1.67 fF of it on a2
    * - DRC, the kit's KLayout deck
      - no violation
    * - LVS, Magic and netgen

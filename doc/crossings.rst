@@ -247,7 +247,7 @@ The pixel figures there stay open, as Section 4 says.
 
 The comp bench runs the extracted comparator alone with its threshold at
 0.75 V (comparator datasheet). The figures below were printed at commit
-60fe13d on 2026-12-20 by the commands below, without mismatch samples.
+8155e38 on 2026-12-20 by the commands below, without mismatch samples.
 
 .. code-block:: text
 
@@ -268,11 +268,11 @@ The comp bench runs the extracted comparator alone with its threshold at
      - Unit
    * - delay_ns (stretch, at most 20)
      - 19.7
-     - 18.6
-     - 21.8
+     - 18.5
+     - 21.7
      - 17.7
-     - 20.4
-     - 19.4
+     - 19.8
+     - 18.8
      - ns
    * - hysteresis_mv
      - 4.84
@@ -308,9 +308,11 @@ The comp bench runs the extracted comparator alone with its threshold at
      - uA
 
 The comparator works at every crossing with a hysteresis of 4.8 mV to
-5.0 mV. Its delay misses the stretch row comp_delay at ss_bcs (21.8 ns) and
-sf (20.4 ns), as it does at ss_hot (23.1 ns), and its current misses the
-stretch row comp_current everywhere, as the comparator datasheet explains.
+5.0 mV. Its delay misses the stretch row comp_delay at ss_bcs (21.7 ns), as
+it does at ss_hot (22.8 ns), and its current misses the stretch row
+comp_current everywhere, as the comparator datasheet explains. The other
+figures of the table did not change from the layout of commit 60fe13d, whose
+delay at sf was 20.4 ns.
 
 
 4 Not run yet

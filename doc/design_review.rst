@@ -160,8 +160,8 @@ same case.
        (comparator datasheet, Section 3). comp_current is missed by the
        larger tail.
      - The comp bench at every corner. The schematic gives 11.4 ns to
-       15.8 ns (commit 2cb0103), the extracted comparator 16.3 ns to
-       23.1 ns, missing the row at ss_hot (sign-off run at commit 60fe13d).
+       15.8 ns (commit 2cb0103), the extracted comparator 15.8 ns to
+       22.8 ns, missing the row at ss_hot (sign-off run at commit 8155e38).
      - the comp bench on the drawn comparator (in place)
      - 2.3
    * - 11
