@@ -15,8 +15,8 @@ which resets the CSA of that row and frees the bus. In normal operation one
 charge therefore gives one hit, one readout and one reset.
 
 The plan of this design (kospixelsizer architecture) was examined before the
-design work and again before the layouts, and the changes of each release are
-reviewed before they land. The failing cases of Design review of the plan were
+design work and again before the layouts, and the changes of this release were
+examined before they landed. The failing cases of Design review of the plan were
 found by reading the plan, working cases by hand and running short ngspice
 decks on proxy circuits sized from the plan, and no requirement was eased by
 their fixes. The three cases of Cases from a second review of the plan concern
@@ -349,11 +349,11 @@ by the parts named in the table.
 4 Review of the drawn comparator and bias cell
 ==============================================
 
-The changes of this release to the plan were reviewed once by a reviewer
-who had no part in them and was given the requirements, the plan and the
+The changes of this release to the plan were examined once, in a review
+with no part in them that was given the requirements, the plan and the
 changes: the comparator of the delay attempt, the bias cell with its
 start-up path, the biaslines bench and its rows, the ramped references and
-the layout conventions of the analog cells. The reviewer ran hand decks on
+the layout conventions of the analog cells. The review ran hand decks on
 the extracted cells of commit 60fe13d. The findings are listed below,
 numbered on from the findings above.
 
@@ -510,8 +510,8 @@ Its cause was not found.
 
 The denser sweep and cubic lookup of the device tables (commits 2c41ce8 to
 eea098f) change the method of kospixelsizer architecture, Section 3.1. They
-were reviewed once by a reviewer who had no part in them and was given the
-plan and the change. The findings and their fixes are listed below. Every fix
+were examined once, in a review with no part in them that was given the plan
+and the change. The findings and their fixes are listed below. Every fix
 landed with commits 169b1a3 to f406373, and the figures after the fix are
 those of the table datasheet, Section 9.
 
