@@ -500,9 +500,10 @@ longer wait before MASK rises after a slow power-up, or a signal from the
 bias DAC that its references are final, which would be a new port of the
 bias cell and is a change of the plan.
 
-The current bench finds its operating point only through the transient
-fallback of ngspice at every corner and sample, which the sign-off run notes.
-Its cause was not found.
+In the sign-off run at commit 60fe13d the current bench found its operating
+point only through the transient fallback of ngspice at every corner and
+sample, and in the run at commit 8155e38 one mismatch sample of the csa bench
+did, which the sign-off runs note. The cause was not found.
 
 
 5 Review of the device table change
