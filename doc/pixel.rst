@@ -11,9 +11,10 @@ charge-sensitive amplifier (CSA) and compares the CSA output OUT with the
 global threshold VTH. A hit raises COMP, which enters the priority cell. The
 column readout unit reads the address of the row and answers with COL_RST,
 which resets the CSA through the Mf gate selector. Every device is a 3.3 V
-device of the kit. This datasheet covers the schematic. The pixel, the
-comparator and the bias cell are not drawn yet, so every row of their benches
-is still open on the pending list and is held to the schematic meanwhile.
+device of the kit. This datasheet covers the schematic of the pixel, which is
+not drawn yet, so every row of its benches is still open on the pending list
+and is held to the schematic meanwhile. The comparator and the bias cell are
+drawn, and their datasheets give their figures after extraction.
 
 
 1 Circuit
