@@ -8,6 +8,8 @@ import os
 import sys
 from pathlib import Path
 
+import wrdata
+
 RAMP  = "biaslines_ramp.txt"
 FINAL = "biaslines_final.txt"
 
@@ -26,54 +28,13 @@ class BiasLinesError(Exception):
 # Data files
 # ==========================================================================
 
-def vector_name(token):
-    name = token.lower()
-    if name.startswith("v(") and name.endswith(")"):
-        name = name[2:-1]
-    return name
-
-
 def parse(path):
     """Columns of a wrdata file by vector name; the first column is its scale."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise BiasLinesError(f"{path}: cannot read the file ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise BiasLinesError(f"{path}: file is not text") from None
-
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
-    lines = [(number, fields) for number, fields in lines if fields]
-    if not lines:
-        raise BiasLinesError(f"{path}: file is empty")
-
-    # header
-    _, header = lines[0]
-    names = ["scale"] + [vector_name(token) for token in header[1:]]
-    if len(set(names)) != len(names):
-        raise BiasLinesError(f"{path}: header repeats a vector name")
+    names, rows = wrdata.read(path, BiasLinesError, scale="scale")
     missing = [name for name in (SUPPLY,) + LINES if name not in names]
     if missing:
         raise BiasLinesError(f"{path}: no column for {' '.join(missing)}")
-
-    # rows
-    columns = {name: [] for name in names}
-    for number, fields in lines[1:]:
-        if len(fields) != len(names):
-            raise BiasLinesError(f"{path}:{number}: {len(fields)} fields, "
-                                 f"header has {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BiasLinesError(f"{path}:{number}: not a line of numbers") from None
-        if not all(math.isfinite(value) for value in values):
-            raise BiasLinesError(f"{path}:{number}: value is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    if not columns["scale"]:
-        raise BiasLinesError(f"{path}: header but no samples")
-    return columns
+    return {name: [values[index] for _, values in rows] for index, name in enumerate(names)}
 
 
 def read_ramp(path):

@@ -8,6 +8,8 @@ import os
 import sys
 from pathlib import Path
 
+import wrdata
+
 SAMPLES = "prio_samples.txt"
 
 TRUTH_INPUTS  = ("t_comp", "t_mask", "t_pfi", "t_freeze", "t_col_rst")
@@ -32,51 +34,17 @@ class PrioError(Exception):
 # Samples file
 # ==========================================================================
 
-def vector_name(token):
-    name = token.lower()
-    if name.startswith("v(") and name.endswith(")"):
-        name = name[2:-1]
-    return name
-
-
 def parse(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise PrioError(f"{path}: cannot read the samples file ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise PrioError(f"{path}: samples file is not text") from None
-
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
-    lines = [(number, fields) for number, fields in lines if fields]
-    if not lines:
-        raise PrioError(f"{path}: samples file is empty")
-
-    # header
-    _, header = lines[0]
-    names = [vector_name(token) for token in header]
+    names, rows = wrdata.read(path, PrioError, "samples file")
     if names[0] != "time":
         raise PrioError(f"{path}: header does not start with time")
-    if len(set(names)) != len(names):
-        raise PrioError(f"{path}: header repeats a vector name")
     missing = [name for name in COLUMNS if name not in names]
     if missing:
         raise PrioError(f"{path}: no column for {' '.join(missing)}")
 
-    # samples
     samples = []
     last = None
-    for number, fields in lines[1:]:
-        if len(fields) != len(names):
-            raise PrioError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise PrioError(f"{path}:{number}: not a line of numbers") from None
-        # float() takes nan and inf, which would slip through as undecided levels
-        if not all(math.isfinite(value) for value in values):
-            raise PrioError(f"{path}:{number}: value is not finite")
+    for number, values in rows:
         sample = dict(zip(names, values))
         if last is not None and sample["time"] <= last:
             raise PrioError(f"{path}:{number}: time does not increase")
@@ -84,8 +52,6 @@ def parse(path):
         if sample["dvdd"] <= 0:
             raise PrioError(f"{path}:{number}: dvdd is {sample['dvdd']:g} V")
         samples.append(sample)
-    if not samples:
-        raise PrioError(f"{path}: header but no samples")
     return samples
 
 
