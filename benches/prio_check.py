@@ -3,7 +3,6 @@
 # prio_check.py   truth table and race figures from prio samples
 # ==========================================================================
 
-import math
 import os
 import sys
 from pathlib import Path
