@@ -33,20 +33,44 @@ def devices(text, subckt):
 def test_pixel_ports_and_definitions(sizes):
     text = pixel.netlist(sizes)
     assert text.splitlines()[0] == ".subckt pixel " + " ".join(pixel.PORTS)
-    for name in ("pixel", comp.NAME, prio.NAME):
+    for name in ("pixel", pixel.CSA, "logic_0", comp.NAME, prio.NAME):
         assert re.search(rf"^\.subckt {name} ", text, re.M)
 
 
 @pytest.mark.parametrize("row, pulldowns", [(0, 7), (5, 5), (58, 3), (63, 1)])
 def test_pulldowns_for_the_zero_bits(sizes, row, pulldowns):
-    lines = devices(pixel.netlist(sizes, row), "pixel")
+    text = pixel.netlist(sizes, row)
+    lines = devices(text, f"logic_{row}")
     found = [line.split()[1] for line in lines if line.startswith("XMA")]
     assert len(found) == pulldowns
     assert "AB6" in found
+    # every pull-down returns on the logic ground
+    assert all(line.split()[3:5] == ["DVSS", "DVSS"] for line in lines
+               if line.startswith("XMA"))
+    assert re.search(rf"^\.subckt {pixel.name(row)} ", text, re.M)
+
+
+@pytest.mark.parametrize("row", [-1, 128, 1.0, True])
+def test_row_outside_the_address_fails(sizes, row):
+    with pytest.raises(ValueError, match="address"):
+        pixel.netlist(sizes, row)
+
+
+def test_logic_returns_on_dvss(sizes):
+    text = pixel.netlist(sizes)
+    xprio = next(line for line in devices(text, "pixel") if line.startswith("XPRIO "))
+    assert xprio.split()[-3:] == ["DVDD", "DVSS", prio.NAME]
+    for line in devices(text, "logic_0"):
+        if "sg13_hv_nmos" in line:
+            assert line.split()[4] == "DVSS", line
+    for line in devices(text, pixel.CSA):
+        if "sg13_hv_nmos" in line:
+            assert line.split()[4] == "VSS", line
 
 
 def test_feedback_device_is_the_kit_minimum(sizes):
-    line = next(line for line in devices(pixel.netlist(sizes), "pixel") if line.startswith("XMF "))
+    line = next(line for line in devices(pixel.netlist(sizes), pixel.CSA)
+                if line.startswith("XMF "))
     assert "w=0.3u l=0.45u" in line
     assert line.split()[1:4] == ["OUT", "G", "IN"]
 
@@ -60,7 +84,7 @@ def test_no_ideal_element_in_the_cells(sizes):
 
 def selector_state(sizes, hit, reset):
     values = settle(pixel.selector_gates(sizes), {"HIT": hit, "CSA_RST": reset},
-                    "DVDD", "VSS")
+                    "DVDD", "DVSS")
     return values["S_HOLD"], values["S_FB"], values["CSA_RSTB"]
 
 
