@@ -12,9 +12,11 @@ TABLES := build/tables/done
 # Each recipe prints its own time, so CI logs show where the minutes go.
 TIMED = start=$$SECONDS; $(1); status=$$?; echo "== $@: $$((SECONDS - start)) s"; exit $$status
 
-.PHONY: all tables check netlist layout vectors signoff test clean
+.PHONY: all tables check netlist layout vectors signoff compare test clean
 
+# The comparison reads the run that the sign-off step just wrote
 all: signoff
+	@$(MAKE) --no-print-directory compare
 
 $(TOOL): pyproject.toml
 	@$(call TIMED,$(PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]' && touch $(TOOL))
@@ -39,6 +41,10 @@ vectors: | $(TOOL)
 
 signoff: check netlist layout
 	@$(call TIMED,signoff run $(CONFIG))
+
+# Predictions against the last sign-off run; it runs no bench
+compare: | $(TOOL)
+	@$(call TIMED,$(TOOL) compare)
 
 test: tables
 	@$(call TIMED,$(VENV)/bin/python -m pytest -q)

@@ -113,9 +113,12 @@ def main(argv=None):
     command.set_defaults(function=size, cells=[], known=())
     command = commands.add_parser("compare")
     command.add_argument("--schematic", action="store_true",
-                         help="run the schematic benches (the extracted comparison needs the "
-                              "pixel layout)")
+                         help="first run the schematic benches at every corner into the "
+                              "schematic values (outside CI)")
     command.add_argument("--sizes", default=str(sizes_file.DEFAULT))
+    command.add_argument("--run", default="build/signoff/column",
+                         help="folder of the sign-off run")
+    command.add_argument("--schematic-values", default="doc/predictions_schematic.csv")
     command.add_argument("--out", default="doc/predictions.rst")
     command.set_defaults(function=compare, cells=[], known=())
     arguments = parser.parse_args(argv)

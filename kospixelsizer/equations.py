@@ -4,8 +4,12 @@
 
 import math
 
-K = 1.380649e-23       # J/K
-Q = 1.602176634e-19    # C
+K    = 1.380649e-23       # J/K
+Q    = 1.602176634e-19    # C
+EPS0 = 8.8541878128e-3    # fF/um
+
+# Silicon dioxide around the top metals
+EPS_R_OXIDE = 3.9
 
 FEMTO = 1e-15
 PICO  = 1e-12
@@ -200,3 +204,43 @@ def reset_pedestal_mv(channel_fc, overlap_ff, vrst_v, vfb_v, share, cf_ff):
     """Step of OUT caused by the reset pedestal."""
     _positive("cf_ff", cf_ff)
     return 1000 * reset_pedestal_fc(channel_fc, overlap_ff, vrst_v, vfb_v, share) / cf_ff
+
+
+# ==========================================================================
+# Test injection
+# ==========================================================================
+
+def sidewall_plate_ff(thickness_um, perimeter_um, gap_um, eps_r=EPS_R_OXIDE):
+    """Facing sidewalls as a parallel plate."""
+    _positive("thickness_um", thickness_um)
+    _positive("perimeter_um", perimeter_um)
+    _positive("gap_um", gap_um)
+    _positive("eps_r", eps_r)
+    return EPS0 * eps_r * thickness_um * perimeter_um / gap_um
+
+
+def sidewall_fringe_ff(perimeter_um, gap_um, ring_width_um, eps_r=EPS_R_OXIDE):
+    """Fringe over one face (top or bottom) of two metals side by side.
+
+    The field lines are taken as semicircles centred in the gap, from the
+    edge of the electrode (radius gap/2) out to the far edge of the ring
+    (radius gap/2 + ring_width). A line of radius r is pi r long, so the
+    fringe is eps0 eps_r (perimeter / pi) ln(1 + 2 ring_width / gap).
+    """
+    _positive("perimeter_um", perimeter_um)
+    _positive("gap_um", gap_um)
+    _positive("ring_width_um", ring_width_um)
+    _positive("eps_r", eps_r)
+    return EPS0 * eps_r * perimeter_um / math.pi * math.log(1 + 2 * ring_width_um / gap_um)
+
+
+def injection_cap_ff(thickness_um, perimeter_um, gap_um, ring_width_um, eps_r=EPS_R_OXIDE):
+    """Lateral capacitance from the electrode to the ring around it.
+
+    C = eps0 eps_r (t P / g + 2 (P / pi) ln(1 + 2 w / g)), the plate of the
+    facing sidewalls and the fringe of the top and the bottom face. Corners
+    of the square are ignored. A shield under the gap takes part of the
+    lower fringe, so the plate alone is the lower bound of the estimate.
+    """
+    return (sidewall_plate_ff(thickness_um, perimeter_um, gap_um, eps_r)
+            + 2 * sidewall_fringe_ff(perimeter_um, gap_um, ring_width_um, eps_r))
