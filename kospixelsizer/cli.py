@@ -14,9 +14,10 @@ from .tables import TableError
 
 def layouts():
     import gdstk
-    from .layout import bias as bias_layout, comp as comp_layout, prio as prio_layout
+    from .layout import bias as bias_layout, comp as comp_layout, pixel as pixel_layout
+    from .layout import prio as prio_layout
     return gdstk, {"prio": prio_layout.build, "comp": comp_layout.build,
-                   "bias": bias_layout.build}
+                   "bias": bias_layout.build, "pixel": pixel_layout.build}
 
 
 def netlist(arguments):
@@ -42,7 +43,7 @@ def layout(arguments):
     for name in arguments.cells or builders:
         cell = builders[name](sizes)
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(cell)
+        library.add(cell, *cell.dependencies(True))
         library.write_gds(out / f"{name}.gds")
         (x0, y0), (x1, y1) = cell.bounding_box()
         print(f"layout {out / (name + '.gds')}: {x1 - x0:.2f} um x {y1 - y0:.2f} um")
@@ -87,7 +88,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     for name, function, folder, choices in (
             ("netlist", netlist, "build/spice", NETLISTS),
-            ("layout", layout, "build/gds", ("prio", "comp", "bias"))):
+            ("layout", layout, "build/gds", ("prio", "comp", "bias", "pixel"))):
         command = commands.add_parser(name)
         command.add_argument("cells", nargs="*")
         command.add_argument("--sizes", default=str(sizes_file.DEFAULT))

@@ -74,8 +74,9 @@ def csa_netlist(sizes):
     lines.append(mos("M3", "p", "OUT", "VBP", "AVDD", "AVDD", csa.get("load"), "csa.load"))
     lines.append(mim("CF", "IN", "OUT", csa["cf_um"], "csa.cf_um"))
 
-    # A MIM on OUT narrows the noise bandwidth, because the comparator is slow anyway
-    lines.append(mim("CL", "OUT", "VSS", number(csa, "cl_um", "csa"), "csa.cl_um"))
+    # A MIM on OUT narrows the noise bandwidth, because the comparator is slow anyway.
+    # Its top plate is VSS, so that it can sit under the shield and join it.
+    lines.append(mim("CL", "VSS", "OUT", number(csa, "cl_um", "csa"), "csa.cl_um"))
     lines.append(mos("MF", "n", "OUT", "G", "IN", "VSS", csa.get("feedback"), "csa.feedback"))
 
     # Mf gate: VRST while reset, VSS while hit, VFB through the starve device otherwise.

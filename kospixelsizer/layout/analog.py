@@ -223,12 +223,13 @@ class AnalogCell:
 
     def __init__(self, name, netlist, ports, supply, ground, order=None, finger=10.0,
                  mim_columns=3, mim_origin=(0.0, 0.0), exits=None, fingers=None, flipped=(),
-                 apart=(), stacked=()):
+                 apart=(), stacked=(), keepout=(), slide=True):
         self.name = name
         self.ports = tuple(ports)
         self.supply = supply
         self.ground = ground
         self.exits = dict(exits or {})
+        self.keepout = tuple(snap(x) for x in keepout)
         self.apart = {frozenset(pair) for pair in apart}
         found = devices(netlist, name)
         self.transistors = [device for device in found if isinstance(device, Transistor)]
@@ -249,11 +250,12 @@ class AnalogCell:
         # A row that does not route is tried with the PMOS band slid against the
         # NMOS band, and then opened up at the gate gap one track at a time.
         self.steps = 0
-        attempts = [(extra, slide) for extra in range(WIDEST_GAP + 1)
-                    for slide in range(int(PMOS_SLIDE / SLIDE_STEP) + 1)]
-        for extra, slide in attempts:
+        slides = int(PMOS_SLIDE / SLIDE_STEP) + 1 if slide else 1
+        attempts = [(extra, offset) for extra in range(WIDEST_GAP + 1)
+                    for offset in range(slides)]
+        for extra, offset in attempts:
             self.gap = snap(GAP + extra * TRACK_PITCH)
-            self._place_strips(finger, fingers or {}, set(flipped), snap(slide * SLIDE_STEP))
+            self._place_strips(finger, fingers or {}, set(flipped), snap(offset * SLIDE_STEP))
             self._place_rows()
             self._place_mims(mim_columns, mim_origin)
             self._collect_pins()
@@ -262,7 +264,7 @@ class AnalogCell:
                 self._assign_tracks()
                 break
             except Unrouted:
-                if (extra, slide) == attempts[-1]:
+                if (extra, offset) == attempts[-1]:
                     raise
 
     def _check_bodies(self):
@@ -370,6 +372,10 @@ class AnalogCell:
     def _place_drops(self):
         """Metal4 drops of the exits and of both plates of every MIM."""
         self.drops = []
+
+        # Metal4 of the enclosing cell crosses at these x, so nothing of this cell's may
+        for x in self.keepout:
+            self.drops.append({"net": None, "x": x, "kind": "keepout"})
         for net, x in self.exits.items():
             if net not in self.pins:
                 raise RouteError(f"{self.name}: exit {net} is no routed net")
@@ -513,7 +519,8 @@ class AnalogCell:
     # Drawing
     # ----------------------------------------------------------------------
 
-    def draw(self):
+    def draw(self, labels=True):
+        """The cell; without labels when an enclosing cell names the nets."""
         cell = gdstk.Cell(self.name)
         self.cell = cell
         for kind, strips in self.strips.items():
@@ -522,7 +529,8 @@ class AnalogCell:
         self._draw_routes()
         self._draw_mims()
         self._draw_wells()
-        self._draw_labels()
+        if labels:
+            self._draw_labels()
         return cell
 
     def box(self, layer, x0, y0, x1, y1):
@@ -604,7 +612,8 @@ class AnalogCell:
         rights = [self.row_right]
         for mim in self.mims:
             rights.append(mim.landing[0] + TM1_HALF)
-        rights += [drop["x"] + M4_HALF for drop in self.drops]
+        rights += [drop["x"] + M4_HALF for drop in self.drops
+                   if drop["kind"] not in ("keepout", "exit") or drop["x"] < self.row_right]
         return snap(max(rights))
 
     def _drop_to(self, net, x, y):

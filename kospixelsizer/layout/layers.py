@@ -3,6 +3,8 @@
 # ==========================================================================
 
 ACTIV       = (1, 0)
+PASSIV      = (9, 0)
+DIGIBND     = (16, 0)
 GATPOLY     = (5, 0)
 CONT        = (6, 0)
 NSD         = (7, 0)
@@ -27,6 +29,13 @@ VIA4        = (66, 0)
 METAL5      = (67, 0)
 TOPVIA1     = (125, 0)
 TOPMETAL1   = (126, 0)
+TOPMETAL1_PIN  = (126, 2)
+TOPMETAL1_TEXT = (126, 25)
+TOPVIA2     = (133, 0)
+TOPMETAL2   = (134, 0)
+TOPMETAL2_PIN  = (134, 2)
+TOPMETAL2_TEXT = (134, 25)
 
 PIN_LAYERS = {METAL1: (METAL1_PIN, METAL1_TEXT), METAL3: (METAL3_PIN, METAL3_TEXT),
-              METAL4: (METAL4_PIN, METAL4_TEXT)}
+              METAL4: (METAL4_PIN, METAL4_TEXT), TOPMETAL1: (TOPMETAL1_PIN, TOPMETAL1_TEXT),
+              TOPMETAL2: (TOPMETAL2_PIN, TOPMETAL2_TEXT)}

@@ -41,6 +41,8 @@ M1_LENGTH       = 0.36    # least lengths for the metal area rules
 M2_LENGTH       = 0.74
 M3_LENGTH       = 0.62
 
+ROUTE_STEPS     = 20000   # track search steps of one row
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
@@ -61,11 +63,12 @@ class Row:
     the net's track. Supplies stay on Metal1 rails with built-in taps.
     """
 
-    def __init__(self, gates, ports, supply, ground):
+    def __init__(self, gates, ports, supply, ground, reach=None):
         self.gates = list(gates)
         self.ports = tuple(ports)
         self.supply = supply
         self.ground = ground
+        self.reach = {net: snap(x) for net, x in (reach or {}).items()}
         self._count_nets()
         self._place_columns()
         self._place_rows()
@@ -183,7 +186,10 @@ class Row:
                 for x, (low, high) in spans.items()}
 
     def track_span(self, net):
+        """Metal3 of a net, out to the x that an enclosing cell reaches it at."""
         xs = [x for _, x, _, _ in self.pins[net]]
+        if net in self.reach:
+            xs.append(self.reach[net])
         return stretch(min(xs) - VIA_END, max(xs) + VIA_END, M3_LENGTH)
 
     def _assign_tracks(self):
@@ -191,6 +197,10 @@ class Row:
         natural = {net: sum((low + high) / 2 for _, _, low, high in self.pins[net])
                    / len(self.pins[net]) for net in order}
         self.track_of = {}
+        strangers = sorted(set(self.reach) - set(self.pins))
+        if strangers:
+            raise RouteError(f"reached nets are not routed: {', '.join(strangers)}")
+        steps = [0]
 
         def free(net, track):
             span = self.track_span(net)
@@ -208,6 +218,9 @@ class Row:
             if index == len(order):
                 return True
             net = order[index]
+            steps[0] += 1
+            if steps[0] > ROUTE_STEPS:
+                raise RouteError(f"no track assignment within {ROUTE_STEPS} steps")
             for track in sorted(self.tracks, key=lambda y: abs(y - natural[net])):
                 if free(net, track):
                     self.track_of[net] = track
@@ -223,7 +236,8 @@ class Row:
     # Drawing
     # ----------------------------------------------------------------------
 
-    def draw(self, name):
+    def draw(self, name, labels=True):
+        """The cell; without labels when an enclosing cell names the nets."""
         cell = gdstk.Cell(name)
         box = lambda layer, x0, y0, x1, y1: cell.add(rectangle(layer, x0, y0, x1, y1))
 
@@ -280,7 +294,7 @@ class Row:
             self.right + TGO_OVER, self.ntap[1] + TGO_OVER)
 
         # port labels
-        for port in self.ports:
+        for port in self.ports if labels else ():
             if port in (self.supply, self.ground):
                 tap = self.ntap if port == self.supply else self.ptap
                 middle = (tap[0] + tap[1]) / 2
