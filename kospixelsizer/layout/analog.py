@@ -223,13 +223,14 @@ class AnalogCell:
 
     def __init__(self, name, netlist, ports, supply, ground, order=None, finger=10.0,
                  mim_columns=3, mim_origin=(0.0, 0.0), exits=None, fingers=None, flipped=(),
-                 apart=(), stacked=(), keepout=(), slide=True):
+                 apart=(), stacked=(), keepout=(), slide=True, exit_to_edge=True):
         self.name = name
         self.ports = tuple(ports)
         self.supply = supply
         self.ground = ground
         self.exits = dict(exits or {})
         self.keepout = tuple(snap(x) for x in keepout)
+        self.exit_to_edge = exit_to_edge
         self.apart = {frozenset(pair) for pair in apart}
         found = devices(netlist, name)
         self.transistors = [device for device in found if isinstance(device, Transistor)]
@@ -637,7 +638,9 @@ class AnalogCell:
     def _draw_mims(self):
         for drop in self.drops:
             if drop["kind"] == "exit":
-                self._drop_to(drop["net"], drop["x"], self.top_edge)
+                # Without the edge, an enclosing cell draws the Metal4 line on the pad
+                end = self.top_edge if self.exit_to_edge else self.track_of[drop["net"]]
+                self._drop_to(drop["net"], drop["x"], end)
             elif drop["kind"] == "rail":
                 track = self.track_of[drop["net"]]
                 via(self.cell, layers.VIA3, drop["x"], track)
@@ -699,7 +702,8 @@ class AnalogCell:
                  right + TGO_OVER, self.ntap[1] + TGO_OVER)
 
     def _draw_labels(self):
-        exits = {drop["net"]: drop["x"] for drop in self.drops if drop["kind"] == "exit"}
+        exits = {drop["net"]: drop["x"] for drop in self.drops
+                 if drop["kind"] == "exit" and self.exit_to_edge}
         top = self.top_edge
         for port in self.ports:
             if port in (self.supply, self.ground):

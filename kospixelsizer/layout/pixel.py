@@ -35,10 +35,14 @@ TV2_HALF      = 0.45
 TV2_PAD       = 1.00   # half side of the TopMetal1 under a TopVia2
 STRAP_WIDTH   = 1.64
 
-# Band of vertical Metal4 lines right of the cells, left to right. OUT sits
-# between the VSS column and VTH, both quiet, and away from every logic line.
-BAND = ("OUT", "VTH", "COMP", "HIT", "ADDREN", "CSA_RST", "CSA_RSTB", "S_HOLD", "S_FB",
-        "MASK", "FREEZE", "COL_RST", "PFI",
+# Lines between neighbouring cells run over the cells, right of the bias
+# lines, and two nets share a slot where their cells never overlap in y.
+INNER_X = 7.10
+INNER = (("S_FB",), ("S_HOLD",), ("CSA_RST",), ("OUT", "HIT"), ("ADDREN",), ("CSA_RSTB",))
+
+# Band of vertical Metal4 lines right of the cells, left to right. VTH stands
+# next to the quiet VSS column.
+BAND = ("VTH", "COMP", "MASK", "FREEZE", "COL_RST", "PFI",
         *(f"AB{bit}" for bit in range(pixel.ADDRESS_BITS)))
 GLOBAL = ("VTH", "MASK", "FREEZE", "COL_RST", *(f"AB{bit}" for bit in range(pixel.ADDRESS_BITS)))
 SUPPLIES = ("AVDD", "DVDD", "DVSS")
@@ -49,8 +53,15 @@ SHIELD_VIAS = 6
 # The input device and Mf stand at the right end of the CSA, under Cf, so that
 # IN stays short. Every line that swings at a reset keeps a track away from IN.
 CSA_ORDER = ("MST", "MSF", "MSH", "MSRN", "M2", "MF", "M1", "M3", "MSRP")
-CSA_APART = tuple(("IN", net) for net in ("OUT", "G", "CSA_RST", "CSA_RSTB", "S_HOLD", "S_FB"))
+SWITCHING = ("CSA_RST", "CSA_RSTB", "S_HOLD", "S_FB")
+CSA_APART = (tuple(("IN", net) for net in ("OUT", "G", *SWITCHING))
+             + tuple(("OUT", net) for net in SWITCHING))
 CSA_MIMS  = 10.0        # x of the MIM column in the CSA
+
+
+
+COMP_NETS = {"INP": "OUT", "INN": "VTH"}
+PRIO_NETS = {"VSS": "DVSS"}
 
 
 class Placed:
@@ -105,6 +116,10 @@ class PixelLayout:
             self.line[net] = x
             x = snap(x + LINE_PITCH)
         self.line["PFO"] = self.line["PFI"]
+        self.inner = {}
+        for index, nets in enumerate(INNER):
+            for net in nets:
+                self.inner[net] = snap(INNER_X + index * LINE_PITCH)
 
         # Supply columns under their TopMetal1 straps, one strap pitch apart
         pitch = STRAP_WIDTH + TM1_SPACE + 0.02
@@ -123,45 +138,50 @@ class PixelLayout:
         self.bias = {net: lines.X[net] for net in lines.BIAS}
 
     def _comp_width(self):
-        router = self._comp_router(exits={}, keepout=())
-        return router.draw(labels=False).bounding_box()[1][0]
+        from .comp import FINGERS, FLIPPED, ORDER
+        router = AnalogCell(comp.NAME, comp.netlist(self.sizes), comp.PORTS, "AVDD", "VSS",
+                            order=ORDER, finger=4.0, fingers=FINGERS, flipped=FLIPPED)
+        return router.row_right + 0.62
 
-    def _comp_router(self, exits, keepout):
+    def comp_router(self):
+        """The comparator as drawn in the pixel, which is also the comp cell."""
         from .comp import APART, FINGERS, FLIPPED, ORDER
+        exits, keepout = self._local(COMP_NETS, comp.PORTS)
         return AnalogCell(comp.NAME, comp.netlist(self.sizes), comp.PORTS, "AVDD", "VSS",
                           order=ORDER, finger=4.0, fingers=FINGERS, flipped=FLIPPED,
-                          apart=APART, exits=exits, keepout=keepout)
+                          apart=APART, exits=exits, keepout=keepout, exit_to_edge=False)
 
     def _local(self, nets, ports):
         """Exits and keep-outs of a cell at x of its own, for its pixel nets."""
         exits, keepout = {}, []
         inside = {nets.get(port, port): port for port in ports}
-        for net, x in {**self.bias, **self.line}.items():
+        crossing = {**self.bias, **self.inner}
+        for net, x in {**crossing, **self.line}.items():
             if net in inside:
                 exits[inside[net]] = snap(x - CELL_X)
-            elif net in self.bias:
+            elif net in crossing and snap(x - CELL_X) not in exits.values():
                 keepout.append(snap(x - CELL_X))
-        return exits, keepout
+        keepout = [x for x in keepout if x not in exits.values()]
+        return exits, sorted(set(keepout))
 
     def _build_cells(self):
-        comp_nets = {"INP": "OUT", "INN": "VTH"}
-        prio_nets = {"VSS": "DVSS"}
-
-        exits, keepout = self._local(comp_nets, comp.PORTS)
-        comp_router = self._comp_router(exits, keepout)
+        prio_nets = PRIO_NETS
+        comp_router = self.comp_router()
 
         exits, keepout = self._local({}, pixel.CSA_PORTS)
         csa_router = AnalogCell(pixel.CSA, self.netlist, pixel.CSA_PORTS, "AVDD", "VSS",
                                 order=CSA_ORDER, finger=3.1, mim_columns=1,
                                 mim_origin=(CSA_MIMS, 0.0), exits=exits, keepout=keepout,
-                                apart=CSA_APART, slide=False)
+                                apart=CSA_APART, slide=False, exit_to_edge=False)
 
         exits, keepout = self._local({}, self.logic_ports)
         logic_router = AnalogCell(self.logic_name, self.netlist, self.logic_ports, "DVDD",
-                                  "DVSS", finger=4.0, exits=exits, keepout=keepout, slide=False)
+                                  "DVSS", finger=4.0, exits=exits, keepout=keepout, slide=False,
+                                  exit_to_edge=False)
 
-        reach = {port: snap(self.line[prio_nets.get(port, port)] - CELL_X)
-                 for port in prio.PORTS if prio_nets.get(port, port) in self.line}
+        every = {**self.inner, **self.line}
+        reach = {port: snap(every[prio_nets.get(port, port)] - CELL_X)
+                 for port in prio.PORTS if prio_nets.get(port, port) in every}
         prio_router = Row(prio.gates(self.sizes), prio.PORTS, prio.SUPPLY, prio.GROUND,
                           reach=reach)
 
@@ -170,7 +190,7 @@ class PixelLayout:
         for key, router, ports, nets in (("prio", prio_router, prio.PORTS, prio_nets),
                                          ("logic", logic_router, self.logic_ports, {}),
                                          ("csa", csa_router, pixel.CSA_PORTS, {}),
-                                         ("comp", comp_router, comp.PORTS, comp_nets)):
+                                         ("comp", comp_router, comp.PORTS, COMP_NETS)):
             if isinstance(router, Row):
                 cell = router.draw(prio.NAME, labels=False)
             else:
@@ -211,13 +231,14 @@ class PixelLayout:
                     continue
                 y = placed.router.track_of[port]
                 net = placed.nets.get(port, port)
-                if net in self.line or net in self.bias:
+                if net in self.line or net in self.bias or net in self.inner:
                     found.setdefault(net, []).append((key, snap(placed.y + y)))
         return found
 
     def _draw_lines(self):
         found = self._connections()
-        for net, x in {**self.bias, **self.line}.items():
+        spans = {}
+        for net, x in {**self.bias, **self.inner, **self.line}.items():
             if net == "VBPU":
                 continue
             if net in ("PFI", "PFO"):
@@ -231,6 +252,10 @@ class PixelLayout:
                 low, high = snap(min(ys) - VIA_END), snap(max(ys) + VIA_END)
                 if len(ys) < 2:
                     raise RouteError(f"{self.name}: net {net} reaches one cell only")
+            for other, (other_low, other_high) in spans.get(x, {}).items():
+                if low < other_high + 0.3 and other_low < high + 0.3:
+                    raise RouteError(f"{self.name}: lines {net} and {other} overlap at x {x}")
+            spans.setdefault(x, {})[net] = (low, high)
             self.box(layers.METAL4, x - M4_HALF, low, x + M4_HALF, high)
 
             # a row cell draws no Metal4, so its Via3 is drawn here
@@ -387,7 +412,7 @@ class PixelLayout:
         label(self.top, layers.TOPMETAL1, "VSS", left, PITCH - 2.0, left + 4.0, PITCH)
 
         # inner nets that the benches probe
-        x = self.line["OUT"]
+        x = self.inner["OUT"]
         y = min(y for _, y in self._connections()["OUT"])
         self.top.add(gdstk.Label("OUT", (x, y), layer=layers.METAL4_TEXT[0],
                                  texttype=layers.METAL4_TEXT[1]))
