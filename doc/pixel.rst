@@ -12,8 +12,10 @@ global threshold VTH. A hit raises COMP, which enters the priority cell. The
 column readout unit reads the address of the row and answers with COL_RST,
 which resets the CSA through the Mf gate selector. Every device is a 3.3 V
 device of the kit. This datasheet covers the schematic of the pixel, which is
-not drawn yet, so every row of its benches is still open on the pending list
-and is held to the schematic meanwhile. The comparator and the bias cell are
+not drawn yet, so the rows of the specification on its benches are still open
+on the pending list and are held to the schematic meanwhile. The project's own
+row digital_coupling cannot be placed on that list, so a full sign-off run
+fails on it until the pixel is drawn. The comparator and the bias cell are
 drawn, and their datasheets give their figures after extraction.
 
 
@@ -114,8 +116,13 @@ below.
        GRING, and a noise analysis from 1 kHz to 1 GHz at OUT
      - gain_mv_fc, rise_ns, enc_e, baseline_mv, tauf_us, cinj_ff
    * - current
-     - MASK raised after settling, VTH out of reach
-     - pixel_ua
+     - VTH at 0.2 V with MASK low (COMP high, no hit held), then VTH at
+       1.5 V and MASK raised (COMP low)
+     - comp_high_ua, comp_low_ua, pixel_ua
+   * - couple
+     - MASK low, VTH at 1.5 V, AB0 to AB6, COL_RST, FREEZE, MASK and PFI
+       each swung from rail to rail and back in turn, then 1 fC into IN
+     - ab0_fc to pfi_fc (one a line), gain_mv_fc, coupling_fc
    * - comp
      - INP from VTH - 100 mV to VTH + 10 mV, DC sweeps up and down around
        VTH, and INP held at VTH + 100 mV
@@ -162,6 +169,30 @@ comparator of commit a64c683 in the same copies it fell after 85.6 ns, 86.9 ns
 and 78.2 ns. The width of 240 ns leaves room for a lower threshold, and the
 readout unit of the next release must keep at least this width.
 
+The current bench measures the pixel's AVDD and DVDD currents together in both
+states of the comparator in one run of 10 us. VTH starts at 0.2 V, well below
+the baseline, so COMP is high, while MASK is low so that no hit is held. At
+5 us VTH rises to 1.5 V, out of reach, and MASK rises at 6 us with COMP low.
+Each state is averaged over 2 us (3 us to 5 us and 8 us to 10 us), and
+pixel_ua is the larger of the two, because the row must hold in the worst
+state. The run stops with an error if COMP is not above 90 % of the supply in
+the first window and below 10 % in the second, or if it ends early.
+
+The couple bench measures how far a digital line moves the OUT of an unhit
+pixel. A line that couples a capacitance C into IN moves OUT as a charge of C
+times the swing would, so 60 aF at 3.3 V equals the lowest threshold of
+0.2 fC. The lines are switched in turn, 1.4 us apart, with edges of 1 ns. The
+address lines rest high on the bus pull-ups, so they fall first, and the
+others rise first. OUT is averaged over 200 ns before each edge and over
+200 ns from 1 us after it, when the CSA has settled and the feedback has
+discharged less than 1 % of the step. Each step is divided by the response
+to 1 fC injected at the end of the same run and measured in the same way.
+The figure of a line is the larger magnitude of its two steps, and
+coupling_fc is the largest over the lines. The bench switches one line at a
+time, so the figures of lines that switch together (the address lines at a
+readout) add. The run stops with an error if OUT rises by less than 10 mV
+for the 1 fC or the run ends early.
+
 
 3 Figures on the schematic
 ==========================
@@ -169,7 +200,11 @@ readout unit of the next release must keep at least this width.
 The figures below were printed by ``signoff run signoff/column.toml -v -j 3``
 at commit fa5ea4d. The pixel is held to its schematic, and the benches take
 the extracted bias cell. Rows of the specification are binding unless marked
-stretch.
+stretch. The current and couple rows come from ``signoff sim
+signoff/column.toml current --schematic --corner X -j 2`` and ``signoff sim
+signoff/column.toml couple --schematic --corner X -j 1`` at commit dafe031,
+one corner a run, which take the schematic of the bias cell as well. The
+current bench of commit fa5ea4d measured only the COMP-low state.
 
 .. list-table::
    :header-rows: 1
@@ -213,10 +248,22 @@ stretch.
      - us
    * - pixel_current (current.pixel_ua)
      - at most 5
+     - 3.824
+     - 3.793
+     - 3.869
+     - uA
+   * - COMP low (current.comp_low_ua)
+     - none
      - 3.336
      - 3.329
      - 3.345
      - uA
+   * - digital_coupling (couple.coupling_fc)
+     - at most 0.05
+     - 1.7e-6
+     - 6.3e-7
+     - 0
+     - fC
    * - single_hit (hit.count)
      - exactly 1
      - 1
@@ -255,7 +302,11 @@ stretch.
      - mV
 
 Under mismatch at tt, charge_gain_mc ranged from 188.0 to 192.8 mV/fC over
-10 samples and pixel_current_mc from 3.263 uA to 3.387 uA over 10 samples.
+10 samples. pixel_current_mc ranged from 3.761 uA to 3.887 uA over 10 samples
+in the current run at tt of commit dafe031. The run at ff_cold drew its
+samples at that corner, where sample 1 found no operating point (ngspice
+named node vbn) with the stimulus of commit fa5ea4d as well, while the other
+nine ran. The row itself samples only at tt.
 The spread of the baseline (baseline_sigma) was 2.90 mV over 20 samples. One
 sample of the csa bench under mismatch found its operating point only by
 ngspice's transient fallback, which the run notes, and its figures lie
@@ -263,15 +314,16 @@ inside the spread of the others. The comparator rows, now on the extracted
 comparator, are given in the comparator datasheet, and the rows of the bias
 lines in the bias cell datasheet.
 
-The injection capacitance reads about -0.001 fF on the schematic, because
-the coupling between the ring and the electrode exists only in the layout.
-The pixel current is taken with COMP low, when the comparator's second stage
-is off, and with COMP high the pixel takes about 0.49 uA more (comparator
-datasheet, Section 3.3). OUT stays within 10 mV of its baseline from the end
-of the supply ramp, first because the precharged VFB holds Mf on, and later
-because VBP has settled before the Mf gate comes down, so the pixel is ready
-0.33 us after the ramp at the latest. The Mf gate reaches its value 5.95 us
-to 10.78 us after the ramp (gate_us), as VFB does under its column load.
+The injection capacitance reads about -0.001 fF on the schematic, because the
+coupling between the ring and the electrode exists only in the layout. With
+COMP high the pixel takes 0.488 uA (tt), 0.465 uA (ss_hot) and 0.524 uA
+(ff_cold) more than with COMP low, the current of the comparator's second
+stage, so pixel_current holds the COMP-high state. OUT stays within 10 mV of
+its baseline from the end of the supply ramp, first because the precharged VFB
+holds Mf on, and later because VBP has settled before the Mf gate comes down,
+so the pixel is ready 0.33 us after the ramp at the latest. The Mf gate
+reaches its value 5.95 us to 10.78 us after the ramp (gate_us), as VFB does
+under its column load.
 
 With the bias cell of commit 653a7ad, whose VBP master was a single copy of
 the CSA load, the same bench counted two readouts at every corner. OUT was
@@ -283,6 +335,15 @@ Section 2). These figures come from ``signoff sim signoff/column.toml hit
 the benches and configuration of commit fa5ea4d copied in. The pixel is not
 ready 20 us after supply ramps of 20 us or more (bias cell datasheet,
 Section 4), which the hit bench does not cover.
+
+On the schematic coupling_fc stays under 2e-6 fC, because no line of an unhit
+pixel switches a node of the CSA and only device capacitances remain. The
+figure of the drawn pixel will carry the wiring. In copies of the couple run
+at tt of commit dafe031, run by hand with ngspice, 60 aF from AB0 to IN read
+0.198 fC and 20 aF from FREEZE to IN read 0.066 fC, the coupled charge at
+3.3 V. 1 fF from PFI to OUT, inside the pixel, read 0.0054 fC, because the CSA
+loop holds OUT. The row limit thus allows 14 aF to 17 aF from one line into IN
+over the supplies of the corners (3.6 V to 3.0 V), and far more into OUT.
 
 The reset pedestal reads 0.009 fC to 0.010 fC with the extracted bias cell.
 The feedback time constant lies above the 5 us to 50 us of the plan at a
@@ -305,13 +366,13 @@ from the targets file.
 The predictions are set against the schematic benches at tt by
 ``kospixelsizer compare --schematic`` in the predictions datasheet, and every
 one lies within its factor of 1.5. The largest gaps are the gain (predicted
-12 % low) and the pixel current, which the model takes with the comparator's
-second stage on (1.0 uA) while the bench sees it off (0.5 uA). That datasheet
-was made before the comparator of the comparator datasheet. The targets still give the
-earlier comparator to the optimiser (comparator_ua = 1.0 uA and
-comparator_in_ff = 6.4 fF), so the predicted pixel current of 2.27 uA now lies
-1.47 times below the 3.34 uA of the current bench, just inside the factor of
-1.5.
+12 % low) and the pixel current. That datasheet was made before the
+comparator of the comparator datasheet and before the current bench took
+the COMP-high state. The targets still give the earlier comparator to the
+optimiser (comparator_ua = 1.0 uA and comparator_in_ff = 6.4 fF), so the
+predicted pixel current of 2.27 uA lies 1.68 times below the 3.824 uA that
+the current bench now prints at tt, outside the factor of 1.5. The comparison
+has not been run again since.
 
 An earlier sizing loaded OUT in the model with the PSP drain-bulk
 transcapacitance of the load, which is no load while the bulk is held still.
