@@ -29,8 +29,9 @@ vpfi     pfi     0 0
 vfreeze  freeze  0 0
 vcol_rst col_rst 0 0
 
-* 1 fC of electrons in 1 ns at 1 us, then a 100 mV step down on GRING at 3 us
-iinj   in    0 pulse(0 1u 1u 0.1n 0.1n 1n 1)
+* 1 fC of electrons in 1 ns at 1 us (0.9 ns flat and two 0.1 ns edges), then a 100 mV
+* step down on GRING at 3 us
+iinj   in    0 pulse(0 1u 1u 0.1n 0.1n 0.9n 1)
 vgring gring 0 pwl(0 0 3u 0 3.001u -0.1)
 
 .control

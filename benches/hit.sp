@@ -24,8 +24,8 @@ vth     vth   0 {vth_level}
 vpfi    pfi   0 0
 vgring  gring 0 0
 
-* 1 fC of electrons in 1 ns
-iinj in 0 pulse(0 1u {tinj} 0.1n 0.1n 1n 1)
+* 1 fC of electrons in 1 ns (0.9 ns flat and two 0.1 ns edges)
+iinj in 0 pulse(0 1u {tinj} 0.1n 0.1n 0.9n 1)
 
 * --------------------------------------------------------------------------
 * Bus end: pull-ups and line capacitance of a 64-row column
