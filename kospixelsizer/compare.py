@@ -568,8 +568,8 @@ def document(comparisons, problems, predicted, corners, provenance):
     lines += heading("4 Figures not compared")
     lines += paragraph("The predicted figures below have no value in the sign-off run to be "
                        "compared with.")
-    tt = predicted.get(corners[0]) if isinstance(predicted.get(corners[0]), dict) else {}
-    rows = [[name, unit, number(tt.get(name)) if is_number(tt.get(name)) else "none", reason]
+    first = predicted.get(corners[0]) if isinstance(predicted.get(corners[0]), dict) else {}
+    rows = [[name, unit, number(first.get(name)) if is_number(first.get(name)) else "none", reason]
             for name, (unit, reason) in NOT_COMPARED.items()]
     lines += list_table((14, 8, 12, 40), ["Figure", "Unit", f"Predicted at {corners[0]}",
                                           "Reason"], rows)
@@ -760,7 +760,8 @@ def run(sizes_path=sizes_file.DEFAULT, out=OUT, run_folder=RUN, schematic_path=S
     printer(f"predictions {out}")
 
     if problems:
-        complain(f"{len(problems)} problems:\n" + "\n".join(f"  {problem}" for problem in problems))
+        complain(f"{len(problems)} problems:\n"
+                 + "\n".join(f"  {problem}" for problem in problems))
     printer(summary(comparisons, problems))
     return 1 if problems else 0
 
