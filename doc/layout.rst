@@ -6,11 +6,14 @@
 Analog layout conventions
 ==========================
 
-The comparator ``comp`` and the bias cell ``bias`` are drawn by the analog row
-generator (``kospixelsizer/layout/analog.py``) from the netlists that
-``kospixelsizer netlist`` writes, so a change of the sizes file reaches the
-schematic and the layout together. The priority cell keeps its own gate-row
-generator. The pixel and the column reuse the conventions below.
+The comparator ``comp``, the bias cell ``bias`` and the CSA and logic cells of
+the pixel are drawn by the analog row generator
+(``kospixelsizer/layout/analog.py``) from the netlists that ``kospixelsizer
+netlist`` writes, so a change of the sizes file reaches the schematic and the
+layout together. The priority cell keeps its own gate-row generator. The pixel
+(Section 5) stacks these cells and adds the electrode and the lines of the
+column. The comparator is drawn once, as the pixel needs it, and the same
+cell is signed off on its own.
 
 
 1 Row
@@ -151,6 +154,104 @@ VBR, VRST), and no switching line may run beside VFB or VBR in the pixel or
 the column. The coupling from every switching net to them is to be checked
 in the extraction of the column.
 
-The supplies of a generated cell are its two Metal1 rails. How the vertical
-supply lines of the column reach them is set by the column floorplan, which
-is not drawn yet.
+The supplies of a generated cell are its two Metal1 rails. In the pixel they
+reach the vertical supply lines of Section 5.
+
+
+5 Pixel
+=======
+
+The pixel generator (``kospixelsizer/layout/pixel.py``) draws one row of the
+column inside the 50 um pitch from the sizes file and a row number. It places
+a pull-down for every address bit of the row that is 0, so the column can
+draw every row with it. Row 0 is the cell ``pixel``, and row N is
+``pixel_N``. Four cells are stacked on the left, 1.6 um apart, from the bottom
+up as in the table below. Each is drawn by the generators of Sections 1 to 4
+without labels, because the pixel names the nets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 50
+
+   * - Cell
+     - Supplies
+     - Content
+   * - ``prio``
+     - DVDD, DVSS
+     - the priority cell, the same cell as its own sign-off cell
+   * - ``logic_N``
+     - DVDD, DVSS
+     - the selector gates (HITB, CSA_RSTB, S_HOLD, S_FB) and the address
+       pull-downs of row N
+   * - ``csa``
+     - AVDD, VSS
+     - M1, M2, M3, Mf, the Mf gate switches, Cf and CL
+   * - ``comp``
+     - AVDD, VSS
+     - the comparator, the same cell as its own sign-off cell
+
+The priority cell and the logic stand on a substrate of their own under a
+DigiBnd (16/0) marker, whose taps are DVSS. The kit's Magic extraction, which
+the sign-off LVS uses, reads the digital substrate from that layer, while the
+kit's KLayout deck reads DigiSub (60/0), which the generator does not draw.
+DVSS and VSS therefore meet only outside the pixel, as Section 2.6 of the
+architecture asks. The CSA and the comparator return on VSS.
+
+Every line is a vertical Metal4 wire 0.3 um wide. A cell reaches a line with
+its own Metal3 track, which the cell's router extends to the line's x and
+ends in a Via3 and a Metal4 pad. Three groups are used, given below with their
+x from the left edge of the pitch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 46
+
+   * - Group
+     - x (um)
+     - Lines
+   * - Bias
+     - 0.5 to 5.5
+     - VBP VCAS VFB VBR VRST VBN at the x of Section 4, full height
+   * - Between cells
+     - 7.10 to 9.85
+     - S_FB, S_HOLD, CSA_RST, OUT and HIT on one x (their cells never overlap),
+       ADDREN, CSA_RSTB, each from its lowest to its highest track
+   * - Band
+     - 30.17 to 36.77
+     - VTH, COMP, MASK, FREEZE, COL_RST, PFI (PFO on the same x), AB0 to AB6,
+       full height except PFI and PFO
+
+The band starts 0.8 um right of the comparator's row, the widest cell. PFI
+enters from the top edge and ends at the PFI track of the priority cell, and
+PFO leaves that cell at a lower track and runs to the bottom edge on the same
+x, so that a stack of rows forms the chain. A cell crossed by a line that it
+does not use keeps its own Metal4 off that x.
+
+The supplies run the full height on 1 um Metal4 columns: VSS at 29.12 um,
+AVDD at 41.78 um, DVDD at 45.08 um and DVSS at 48.38 um. The Metal1 rails of
+the cells are extended to their column and joined with two via stacks each.
+AVDD, DVDD and DVSS have a 1.64 um TopMetal1 strap over their columns, joined
+to them at five points. VSS is the TopMetal1 shield.
+
+The electrode is a 20 um TopMetal2 square centred at (23, 25) um, with a
+15.8 um passivation opening (Pas.c asks for 2.1 um of TopMetal2 round it). The
+ring is a 2.5 um TopMetal2 frame 2.5 um from the electrode, with 2.5 um arms to
+all four edges at the electrode's centre, so that the ring of a column, and of
+an array of columns, joins into one grid by abutment. The shield is one
+TopMetal1 sheet from x = 10.0 um to 39.3 um over the full height, so that the
+shields of a column join into one VSS rail 29.3 um wide, over the cells and
+the band. Its right edge keeps the 1.64 um TopMetal1 space to the AVDD strap.
+
+Cf stands under the electrode. Its top plate is IN, and a TopMetal1 rectangle
+over the Cf PCell, its strap and a 2 um pad carries one TopVia2 up to the
+electrode. The shield has a hole 1.7 um round that rectangle. CL has its top
+plate on VSS, so it sits under the shield and joins it, and its Metal5
+bottom plate is OUT, as is that of Cf. The input device and Mf stand at the
+right end of the CSA, under Cf, so that the IN track is 7 um long.
+
+The nets that swing at a reset (CSA_RST, CSA_RSTB, S_HOLD, S_FB) are kept at
+least two tracks from IN and from OUT where their spans overlap, and the
+comparator keeps INP and INN two tracks from its full-swing nodes b and COMP
+and from each other. The benches probe OUT and G, which are labelled as text
+in the top cell. The extracted coupling of these nets is given in the pixel
+datasheet.

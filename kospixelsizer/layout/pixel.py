@@ -243,7 +243,8 @@ class PixelLayout:
                 continue
             if net in ("PFI", "PFO"):
                 continue
-            if net not in found:
+            # an address line passes a row whose bit is 1 without a pull-down
+            if net not in found and net not in GLOBAL:
                 raise RouteError(f"{self.name}: line {net} meets no cell")
             if net in lines.BIAS or net in GLOBAL:
                 low, high = 0.0, PITCH
@@ -259,7 +260,7 @@ class PixelLayout:
             self.box(layers.METAL4, x - M4_HALF, low, x + M4_HALF, high)
 
             # a row cell draws no Metal4, so its Via3 is drawn here
-            for key, y in found[net]:
+            for key, y in found.get(net, ()):
                 if key == "prio":
                     via(self.top, layers.VIA3, x, y)
         self._draw_chain(found)
