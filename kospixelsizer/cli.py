@@ -4,12 +4,16 @@
 
 import argparse
 import sys
+from datetime import datetime
 from pathlib import Path
 
 from . import sizes as sizes_file
 from .cells import NETLISTS, bias
 from .layout.row import RouteError
 from .tables import TableError
+
+
+STAMP = datetime(2026, 1, 1)
 
 
 def layouts():
@@ -44,7 +48,8 @@ def layout(arguments):
         cell = builders[name](sizes)
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(cell, *cell.dependencies(True))
-        library.write_gds(out / f"{name}.gds")
+        # a fixed time stamp, so that the same sizes give the same bytes
+        library.write_gds(out / f"{name}.gds", timestamp=STAMP)
         (x0, y0), (x1, y1) = cell.bounding_box()
         print(f"layout {out / (name + '.gds')}: {x1 - x0:.2f} um x {y1 - y0:.2f} um")
 

@@ -546,7 +546,7 @@ def document(comparisons, problems, predicted, corners, provenance):
     # runs
     lines += heading("3 Runs")
     lines += paragraph(
-        f"The extracted figures were read on {provenance['date']} from the sign-off run in "
+        f"The extracted figures were read from the sign-off run in "
         f"``{provenance['run']}`` (signoff {provenance['version']}, verdict "
         f"{provenance['verdict']}), at {provenance['commit']}. {provenance['inputs']} The "
         "datasheet was written by the command below.")

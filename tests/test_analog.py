@@ -258,7 +258,7 @@ def test_one_mim_per_decoupled_line(cells, sizes):
 
 def test_sizes_edit_reaches_the_comparator(sizes):
     before = comp_layout.build(sizes).bounding_box()
-    edited = {**sizes, "comp": {**sizes["comp"], "pair": {"w": 8.0, "l": 1.0}}}
+    edited = {**sizes, "comp": {**sizes["comp"], "pair": {"w": 3.8, "l": 1.2}}}
     after = comp_layout.build(edited).bounding_box()
     assert after != before
 
