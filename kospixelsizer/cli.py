@@ -77,7 +77,9 @@ def charts(arguments):
 
 def size(arguments):
     from . import optimise
-    if arguments.check is not None:
+    if arguments.predict:
+        optimise.predict_file(arguments.out, arguments.targets)
+    elif arguments.check is not None:
         optimise.check_file(arguments.check or arguments.out, arguments.targets)
     else:
         optimise.size_file(arguments.out, arguments.targets)
@@ -116,6 +118,8 @@ def main(argv=None):
     command.add_argument("--out", default=str(sizes_file.DEFAULT))
     command.add_argument("--check", nargs="?", const="", metavar="SIZES",
                          help="re-evaluate a sizes file, the --out one unless named")
+    command.add_argument("--predict", action="store_true",
+                         help="rewrite the predicted figures of the --out sizes file only")
     command.set_defaults(function=size, cells=[], known=())
     command = commands.add_parser("compare")
     command.add_argument("--schematic", action="store_true",

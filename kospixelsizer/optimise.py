@@ -42,7 +42,8 @@ COX_LENGTH = 10.0
 COX_VGS    = 3.0
 
 CONDITIONS = ("electrode_ff", "wiring_in_ff", "wiring_out_ff", "cf_wiring_ff", "comparator_in_ff",
-              "comparator_ua", "x_v", "vfb_over_baseline_v", "vrst_v", "release_ns", "slope_n")
+              "comparator_ua", "x_v", "vfb_over_baseline_v", "vrst_v", "release_ns", "slope_n",
+              "gate_devices_ff", "gate_wiring_ff", "gate_in_ff")
 
 # Binding rows: figure, sense
 ROWS = {
@@ -251,7 +252,7 @@ def read_targets(path=TARGETS, limits=LIMITS):
     # conditions
     table = _table(data, "conditions", path)
     conditions = {key: _number(table, key, f"{path} [conditions]") for key in CONDITIONS}
-    for key in ("comparator_ua", "release_ns", "vrst_v", "x_v"):
+    for key in ("comparator_ua", "release_ns", "vrst_v", "x_v", "gate_devices_ff"):
         if conditions[key] <= 0:
             raise OptimiseError(f"{path} [conditions]: {key} must be positive")
 
@@ -428,8 +429,11 @@ class Model:
         channel = equations.channel_charge_fc(feedback["w"], feedback["l"],
                                               self.oxide_ff_um2(corner_name), vrst - baseline,
                                               reset["vth"])
-        share = min(1.0, tau / given["release_ns"])
-        pedestal = equations.reset_pedestal_fc(channel, overlap_ff, vrst, vfb, share)
+        release = equations.release_ns(given["release_ns"], given["gate_devices_ff"],
+                                       given["gate_wiring_ff"])
+        share = min(1.0, tau / release)
+        pedestal = equations.reset_pedestal_fc(channel, overlap_ff + given["gate_in_ff"], vrst,
+                                               vfb, share)
 
         return {
             "gain_mv_fc":  gain,
@@ -780,4 +784,24 @@ def check_file(sizes_path, targets_path=TARGETS, printer=print):
                   for row, corner, value in missed]
         raise OptimiseError("\n".join(lines))
     printer(f"{sizes_path} meets every binding row with its margin")
+    return figures
+
+
+def predict_file(sizes_path, targets_path=TARGETS, printer=print):
+    """Rewrites only the predicted figures of a sizes file, for its own design.
+
+    A condition of the targets that follows the drawn layout (its wiring, the
+    drawn comparator) changes the predictions but not the sizes, so the
+    optimiser is not run again.
+    """
+    from .sizes import load
+    figures = check_file(sizes_path, targets_path, printer)
+    document = dict(load(sizes_path))
+    document["predicted"] = {name: predicted(values) for name, values in figures.items()}
+    text = HEADER.format(targets=Path(targets_path).as_posix()) + "\n\n" + emit(document)
+    path = Path(sizes_path)
+    temporary = path.with_name(path.name + ".part")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+    printer(f"predictions {path}")
     return figures

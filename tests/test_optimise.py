@@ -282,3 +282,23 @@ def test_emitter_round_trip():
     assert tomllib.loads(optimise.emit(document)) == document
     with pytest.raises(ValueError):
         optimise.emit({"table": {"list": [1, 2]}})
+
+
+def test_predict_rewrites_only_the_predictions(tmp_path):
+    committed = ROOT / "designs" / "pixel.sizes.toml"
+    copy = tmp_path / "pixel.sizes.toml"
+    text = committed.read_text().replace("pedestal_fc = ", "pedestal_fc = 9")
+    copy.write_text(text)
+    optimise.predict_file(copy, ROOT / "designs" / "targets.toml", printer=lambda line: None)
+    before = tomllib.loads(committed.read_text())
+    after = tomllib.loads(copy.read_text())
+    assert {key: value for key, value in after.items() if key != "predicted"} == \
+        {key: value for key, value in before.items() if key != "predicted"}
+    assert after["predicted"] == before["predicted"]
+
+
+def test_predict_refuses_a_garbled_sizes_file(tmp_path):
+    copy = tmp_path / "pixel.sizes.toml"
+    copy.write_text("[csa\ncurrent_ua = 1.27\n")
+    with pytest.raises((OptimiseError, sizes.SizesError)):
+        optimise.predict_file(copy, ROOT / "designs" / "targets.toml", printer=lambda line: None)
