@@ -6,7 +6,7 @@ pixel single hit, reset pedestal and start-up testbench
 
 * MASK rises 20 us after the supply ramp, the time that the column keeps it
 * low after power-up.
-.param tramp=2u tmask={tramp + 20u} tinj={tmask + 2u} tend={tinj + 8u}
+.param tramp=2u tmask={tramp + 20u} tinj={tmask + 2u} tend={tinj + 14u}
 .param mask_on=1 vth_level=1.5
 
 * supplies ramp up with MASK low, under the line loads of a 64-row column
@@ -84,8 +84,8 @@ aunit   [d_col_rst d_freeze] [col_rst freeze] unit_out
 .csparam t_ready   = {tinj - 1u}
 .csparam t_inj     = {tinj}
 .csparam t_peak    = {tinj + 1u}
-.csparam t_settle  = {tinj + 5.5u}
-.csparam t_settled = {tinj + 6u}
+.csparam t_settle  = {tinj + 13.5u}
+.csparam t_settled = {tinj + 14u}
 .csparam t_end     = {tend}
 
 .control
@@ -149,7 +149,7 @@ let after = high[1,points-1]
 let rises = (after - before) gt 0.5
 let count = mean(rises) * length(rises)
 
-* pedestal 6 us after the charge, once the release is over
+* pedestal 14 us after the charge, once the Mf gate has settled (about 7 us)
 meas tran ready avg v(xpixel.out) from=$&t_ready to=$&t_inj
 meas tran settled avg v(xpixel.out) from=$&t_settle to=$&t_settled
 let pedestal_fc = abs(settled - ready) / $response

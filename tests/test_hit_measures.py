@@ -20,7 +20,7 @@ GATE     = 1.0
 RAMP   = 2.0
 MASK   = 22.0
 CHARGE = 24.0
-END    = 32.0
+END    = 38.0
 
 
 def block(pattern):

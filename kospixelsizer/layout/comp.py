@@ -14,7 +14,7 @@ FLIPPED = ()
 # also keep away from the full-swing nodes, and from each other, because
 # INP is the CSA output.
 APART = (("b", "COMP"), ("INP", "b"), ("INP", "COMP"), ("INN", "b"), ("INN", "COMP"),
-         ("INP", "INN"))
+         ("INP", "INN"), ("INN", "h"), ("INP", "h"))
 
 
 def build(sizes):

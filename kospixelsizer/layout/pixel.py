@@ -40,9 +40,10 @@ STRAP_WIDTH   = 1.64
 INNER_X = 7.10
 INNER = (("S_FB",), ("S_HOLD",), ("CSA_RST",), ("OUT", "HIT"), ("ADDREN",), ("CSA_RSTB",))
 
-# Band of vertical Metal4 lines right of the cells, left to right. VTH stands
-# next to the quiet VSS column.
-BAND = ("VTH", "COMP", "MASK", "FREEZE", "COL_RST", "PFI",
+# Band of vertical Metal4 lines right of the cells, left to right. VTH is
+# global and driven from outside the column, so it stands next to the quiet
+# VSS column with an empty slot (None) between it and the logic lines.
+BAND = ("VTH", None, "COMP", "MASK", "FREEZE", "COL_RST", "PFI",
         *(f"AB{bit}" for bit in range(pixel.ADDRESS_BITS)))
 GLOBAL = ("VTH", "MASK", "FREEZE", "COL_RST", *(f"AB{bit}" for bit in range(pixel.ADDRESS_BITS)))
 SUPPLIES = ("AVDD", "DVDD", "DVSS")
@@ -113,7 +114,8 @@ class PixelLayout:
         x = snap(self.column["VSS"] + COLUMN_HALF + COLUMN_SPACE + M4_HALF)
         self.line = {}
         for net in BAND:
-            self.line[net] = x
+            if net:
+                self.line[net] = x
             x = snap(x + LINE_PITCH)
         self.line["PFO"] = self.line["PFI"]
         self.inner = {}
