@@ -70,7 +70,7 @@ afreeze d_busy d_freeze hold
 .model both   d_and(rise_delay=1n fall_delay=1n)
 .model hold   d_buffer(rise_delay=1n fall_delay=440n)
 aunit   [d_col_rst d_freeze] [col_rst freeze] unit_out
-.model unit_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+.model unit_out dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
 
 * --------------------------------------------------------------------------
 * Baseline, calibration with MASK low, then the hit

@@ -315,11 +315,125 @@ figures of the table did not change from the layout of commit 60fe13d, whose
 delay at sf was 20.4 ns.
 
 
-4 Not run yet
-=============
+4 Pixel
+=======
 
-The csa and current benches of the pixel, which Design review of the plan
-names in findings 1 and 3, have not been run at the crossings, and the hit
-bench only on the schematic pixel (Section 2). The item stays on the pending
-list of the project (planned:study:crossings). The benches wait for the drawn
-pixel, whose extracted netlist they must run on.
+The csa, current, hit and couple benches were run at every crossing on the
+extracted pixel of commit c8df89c, with ``signoff sim signoff/crossings.toml
+BENCH --corner ss_cold,ff_hot_low,ss_bcs`` and ``--corner ff_wcs,sf,fs``. The
+figures are given below, the mismatch rows at 30 samples over the crossings.
+In that run the hit bench read the pedestal 6 us after the charge, before the
+Mf gate had settled (design review, finding 26), so its figures are those of
+the earlier window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 8 8 8 8 8 6
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+     - sf
+     - fs
+     - Unit
+   * - gain_mv_fc (at least 100)
+     - 127.34
+     - 141.82
+     - 145.62
+     - 125.75
+     - 135.34
+     - 134.84
+     - mV/fC
+   * - rise_ns (at most 50)
+     - 27.28
+     - 42.27
+     - 35.78
+     - 33.91
+     - 34.90
+     - 34.66
+     - ns
+   * - enc_e (at most 100)
+     - 68.7
+     - 85.4
+     - 77.1
+     - 79.9
+     - 78.6
+     - 78.5
+     - e-
+   * - baseline_mv
+     - 683.6
+     - 442.3
+     - 636.5
+     - 493.7
+     - 600.9
+     - 529.5
+     - mV
+   * - tauf_us
+     - 316.6
+     - 48.7
+     - 178.8
+     - 67.4
+     - 140.2
+     - 85.1
+     - us
+   * - cinj_ff
+     - 4.200
+     - 4.235
+     - 4.203
+     - 4.203
+     - 4.202
+     - 4.203
+     - fF
+   * - pixel_ua (at most 5)
+     - 3.848
+     - 3.805
+     - 3.818
+     - 3.830
+     - 3.827
+     - 3.821
+     - uA
+   * - count (exactly 1)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 
+   * - pedestal_fc (at most 0.1)
+     - 0.0422
+     - 0.0415
+     - 0.0296
+     - 0.0272
+     - 0.0189
+     - 0.0133
+     - fC
+   * - gate_us (stretch, at most 20)
+     - 6.99
+     - 10.23
+     - 8.56
+     - 8.73
+     - 8.77
+     - 8.50
+     - us
+   * - coupling_fc (at most 0.05)
+     - 0.0101
+     - 0.0098
+     - 0.0111
+     - 0.0111
+     - 0.0139
+     - 0.0111
+     - fC
+
+Every binding row of the pixel holds at every crossing. The gain is lowest
+at ff_wcs (125.7 mV/fC), where the capacitors are largest, and charge_gain_mc
+reaches 112.5 mV/fC at ss_cold. The pedestal is largest at the cold and the
+low-supply crossings (0.042 fC), four to ten times its value at the corners
+of the specification, and still under its limit. The feedback time
+constant spans 49 us (ff_hot_low) to 317 us (ss_cold).
+
+The bus and busread benches wait for the column layout, so the item stays
+on the pending list of the project (planned:study:crossings), narrowed to
+them.

@@ -570,13 +570,245 @@ those of the table datasheet, Section 9.
        suite took 176 s on two cores.
 
 
-6 Status
+6 Review of the drawn pixel
+===========================
+
+The changes of this release to the plan were examined once, in a review with
+no part in them that was given issue 9, the plan and the locked limits: the
+pixel netlist in four cells with its DVSS port, the pixel layout, the 1 fC
+benches, the current bench in both comparator states, the couple bench, the
+extracted comparison and the four proposals. The review read the code at
+commit 4b41d3a, and the proposals on the comparator current and the Mf gate
+wiring also at commit 245f68a, where they landed during the review. It ran
+hand decks on the extracted pixel of commit c8df89c (the netlist of the
+sign-off run, 706 lines, copied before the next run emptied the folder). The
+findings are listed below, numbered on from the findings above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 22 16 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Part that brings the test
+     - Plan
+   * - 25
+     - DVSS and VSS are apart only in the extraction. DigiBnd (16/0) tells the
+       Magic deck to name the substrate under it as a net of its own, and
+       DigiSub (60/0) does the same in the KLayout deck. Neither isolates
+       anything in silicon, where that needs nBuLay under an NWell ring. The
+       drawn pixel has the DVSS taps of the logic (y 10.44 um to 11.10 um)
+       7.2 um below the VSS taps of the CSA (y 18.26 um to 18.92 um). The VSS
+       taps of the comparator (y 29.5 um) face the DVSS taps of the next
+       row's priority cell (y 51.4 um) across about 15 um of p-substrate
+       with no NWell. The extracted netlist joins the two grounds with
+       8.33 fF and no resistance. So in silicon the grounds meet once in every row, while LVS, pex and
+       every bench see them apart. A 2 mV ground difference equals the
+       0.2 fC threshold (finding 14). The substrate resistance was not
+       estimated, because the kit's substrate resistivity was not read.
+     - serious
+     - Either isolate the logic and the priority cell in an nBuLay tub with
+       its NWell ring, after checking that the kit allows the 3.3 V NMOS
+       there, or accept one substrate and model it. A per-row resistor
+       network joins the DVSS taps, the substrate and the VSS taps, with
+       values from the drawn tap geometry and the kit's resistivity. The
+       layout conventions then drop the sentence that DVSS and VSS meet only
+       outside the pixel. Row 0 ties PFI to DVSS, the ground of the priority
+       cell, and not to VSS.
+     - The busread bench, middle-row case, with the substrate network at
+       every corner: one readout, and bus_disturb printed. A layout test
+       fails when DVSS and VSS taps share a substrate region that has no
+       isolation drawn and no substrate network declared.
+     - the column layout and the busread bench
+     - 2.1, 2.6
+   * - 26
+     - The reset pedestal is read while the Mf gate is still releasing. In
+       hand runs of the hit bench on the extracted pixel, G was still 136 mV
+       (tt) and 134 mV (ss_hot) above its operating point at the start of the
+       window, and came within 10 mV of it only 7.07 us and 7.11 us after the
+       charge. OUT 15 us after the charge was 0.0169 fC (tt) and 0.0156 fC
+       (ss_hot) off its level before the charge, against 0.0039 fC and
+       0.0067 fC printed. By 29 us it was 0.0006 fC and 0.0018 fC off. The
+       row holds, but the printed figure is not the largest pedestal.
+     - moderate
+     - The bench prints the time from COL_RST falling to G within 10 mV of its
+       operating point. The pedestal is the largest excursion of OUT from its
+       level before the charge, from G settling to 30 us after the charge.
+       The run fails when G has not settled by the start of that window.
+     - The hit bench at every corner: pedestal and release time printed.
+       Post-script cases with a slow release (must fail), a pedestal just
+       past 0.1 fC, and a late peak above an early one.
+     - the hit bench (in place)
+     - 2.2
+   * - 27
+     - The predictions were fitted to the run that judges them (commit
+       245f68a). comparator_ua 2.55 uA is the extracted comp bench figure,
+       and gate_wiring_ff 5.8 fF and gate_in_ff 0.36 fF are the extracted
+       wiring of G (5.84 fF in all, 0.3645 fF to IN). pixel_ua now agrees to
+       a ratio of 1.00 by construction, and pedestal_fc went from "off" (2.32
+       and 2.43) to "within 1.5" (1.23, 0.76, 1.23). The new model releases G
+       in 3.3 us, while the extracted pixel took 6.6 us from COL_RST falling
+       (finding 26). cf_wiring_ff stays at 0.2 fF against 1.69 fF of
+       extracted IN to OUT wiring, the cause of the largest gain error (1.26
+       to 1.29), which already passed. ``size --predict`` also takes the
+       present tables, so a0 moved from 815.7 to 1190 at tt with no size
+       changed.
+     - moderate
+     - Conditions come from hand figures of the design. The comparator
+       current comes from its sizes file (2 uA tail and the second stage),
+       and wiring from drawn track lengths times the kit's capacitance per
+       length. Any condition read from an extraction names that run. The
+       comparison lists each figure that uses one as calibrated and does not
+       count it as a second method. Predictions rewritten for new tables go
+       in a commit of their own.
+     - The comparison at every corner, with each condition's source in the
+       sizes file. A compare test with a calibrated figure, which must be
+       listed and not judged.
+     - compare and the targets (in place)
+     - 3.2, 3.4
+   * - 28
+     - VTH runs beside COMP in the band, although the code says that VTH
+       stands next to the quiet VSS column. The extraction gives VTH 5.62 fF
+       to COMP, 2.18 fF to the comparator node h and 1.45 fF to MASK, of
+       20.2 fF in all. Every bench drives VTH from an ideal source, so none
+       sees this. In a column, VTH carries about 1.29 pF. One comparator
+       falling at its reset then moves VTH of every row by about 20 mV, and a
+       MASK edge by about 0.24 V, unless the VTH driver holds it within 1 ns.
+       The threshold of an unhit pixel is 25 mV to 29 mV above its baseline.
+     - moderate
+     - Order the band so that VTH has quiet lines on both sides, with COMP at
+       the far end beside the address lines. Keep MASK away from VTH in the
+       comparator and the priority cell. The plan gives the source impedance
+       and decoupling of VTH, and the column benches drive VTH through it.
+     - The extracted coupling from every switching net to VTH, listed in the
+       pixel datasheet. The busread bench with VTH through its source
+       impedance at every corner: column_single_hit, bus_disturb and the VTH
+       excursion printed.
+     - the pixel layout (in place) and the busread bench
+     - 2.3, 2.6
+   * - 29
+     - Cf is not under the electrode, as the layout conventions say it is.
+       The MIM spans x 11.30 um to 13.14 um, mostly under the 2.5 um gap
+       between the ring (x up to 10.5 um) and the electrode (x from 13.0 um).
+       The shield hole round the IN copper spans x 9.89 um to 17.55 um and
+       opens under the ring's inner edge. The extraction gives 1.69 fF from
+       IN to OUT (0.2 fF in the targets) and 0.109 fF from GRING to OUT. The
+       gain falls from 174.4 mV/fC on the schematic to 135.1 mV/fC at tt,
+       which still meets the row (125.8 mV/fC at ss_hot).
+     - minor
+     - Move Cf and its TopVia2 landing fully under the electrode and shrink
+       the hole, or give cf_wiring_ff from the drawn overlap. The layout
+       conventions state where Cf stands.
+     - The extracted IN to OUT wiring given in the pixel datasheet, and the
+       gain prediction against the extracted gain at every corner.
+     - the pixel layout (in place)
+     - 2.2, 2.7
+   * - 30
+     - The pixel datasheet's schematic figures predate the 1 fC pulse. Its
+       gain of 191.9, 175.3 and 211.7 mV/fC and ENC of 68.4, 76.9 and
+       58.6 e- come from commit fa5ea4d, before commit d92eab5. The schematic
+       run at b1943d0 gave 174.4, 159.3 and 192.4 mV/fC.
+     - minor
+     - The datasheet takes its figures from the extracted sign-off run and a
+       schematic run made after commit d92eab5, each naming its commit.
+     - Each table against spec/values.csv of the run that it names.
+     - the pixel datasheet (in place)
+     - 4.3
+   * - 31
+     - The linear-range proposal needs two more parts to replace the ceiling
+       of 190 mV/fC. The schematic showed a gain 1.5 % higher at 10 fC, so a
+       one-sided limit would pass any expansion. The optimiser also needs a
+       hand constraint, or nothing bounds the gain from above (cf_um may fall
+       to 1.14 um). With the extracted Cf of about 7.4 fF (1/135 mV/fC) and
+       the MIM at about 5.1 fF, a doubled MIM gives about 80 mV/fC at tt by
+       hand. The generator draws the doubled Cf (cf_um 2.609 um, 50 um by
+       50 um, no route error). Its DRC and LVS were not run.
+     - minor
+     - The row limits the ratio of the 10 fC and 1 fC gains to 0.95 to 1.05.
+       The hand equation is baseline + 10 fC times the gain at most the
+       lowest AVDD less the load's saturation voltage and a stated margin,
+       and the optimiser uses it as its constraint. The fault is run alone
+       once.
+     - The linear bench at every corner. The doubled_feedback_cap fault fails
+       spec:charge_gain with a value at every corner where the hand estimate
+       says it will.
+     - the linear bench and the fault
+     - 2.2, 4.4
+   * - 32
+     - comp_delay is judged on the stand-alone comparator. It lacks the lines
+       that cross the comparator in the pixel (bias lines at x 0.5 um to
+       5.5 um, lines between cells at x 7.10 um to 9.85 um) and the band
+       (VTH 5.62 fF to COMP in the pixel). The figure of 20.8 ns at ss_hot
+       (stretch) may be optimistic for the comparator as used. Not run.
+     - minor
+     - Measure the comparator delay once in the extracted pixel as well, from
+       a VTH step to COMP, and give both figures.
+     - A pixel comparator delay at every corner beside comp_delay.
+     - the comp bench or a pixel bench
+     - 2.3
+
+The couple bench was run by hand on the extracted pixel with two extra
+measures. It gave 0.01109 fC at tt and 0.01008 fC at ss_hot, as the sign-off
+run did. The largest transient excursion of OUT within 1 us of any edge was
+1.49 mV (0.0111 fC) at tt and 1.26 mV (0.0101 fC) at ss_hot, both at AB3. So
+the settled step that the bench reads is also the largest excursion, and no
+finding is raised. The bench does not load the shared lines as a column
+would (bias.inc without the column line loads, ideal VTH and GRING). That
+case belongs to finding 28 and issue 10.
+
+Not examined: DRC, LVS and pex of the pixel and of the doubled-Cf layout
+(no sign-off run was made), the substrate resistance of finding 25, the
+charge_gain_mc, enc and current benches beyond their sign-off figures, the
+crossings, the start-up cases of issue 9 item 8, and the unit tests.
+
+The findings were answered in this release as follows, with the sign-off run
+at commit b92c7df.
+
+- Finding 25 stays open. The two grounds are apart in the netlists only. The
+  column issue must bring a substrate estimate from the kit's resistivity
+  between the DVSS and VSS taps of one row and of neighbouring rows into the
+  busread bench, or an isolated well for the logic. The pending row of
+  column_single_hit carries it.
+- Finding 26 is fixed. The hit bench reads the pedestal 13.5 us to 14 us
+  after the charge, once the Mf gate has settled (commit b92c7df). With
+  that window the bench stopped at ff_cold with a time step too small at
+  the COL_RST edge, and the readout unit model now drives COL_RST and
+  FREEZE with 2 ns edges in place of 1 ns, with which it runs at every
+  corner.
+- Finding 27 is accepted in part. The comparator current in the targets is
+  read from the drawn comparator (comp bench), so pixel_ua checks only the
+  CSA model around it. Once the hit bench read the settled pedestal
+  (finding 26), the extracted pedestal was 0.017 fC to 0.020 fC, four times
+  the schematic's 0.0035 fC to 0.0056 fC, so the slower release of the
+  drawn gate node does not lower it. The release scaling was dropped again,
+  and only the extracted wiring from the Mf gate to IN (0.36 fF) enters the
+  model, beside the overlap of Mf. The IN to OUT wiring stays at its hand
+  value of 0.2 fF, so the gain prediction carries the largest error of the
+  hand model (about 1.3).
+- Finding 28 is mended in part. VTH stands beside the VSS column with an
+  empty slot before COMP, and the comparator keeps INN and INP two tracks
+  from h. VTH to COMP fell from 5.62 fF to 2.03 fF and VTH to MASK to
+  0.87 fF. The column bench must still drive VTH from a source of finite
+  impedance to show the effect.
+- Finding 29 is corrected in the layout conventions (Section 5): Cf stands
+  under the ring gap at the electrode's left edge, with its TopVia2 pad
+  under the electrode.
+- Finding 30 is answered by the extracted figures of the pixel datasheet.
+- Finding 31 is taken up by the linear-range row of this release.
+- Finding 32 stays open for the column, where the comparator of a drawn row
+  can be simulated with its crossing lines.
+
+
+7 Status
 ========
 
 The state of each part that brings a test is given below. The priority
-cell, the comparator and the bias cell are drawn and clean in DRC and LVS
-under ``signoff``, and the pixel front end exists as a schematic with its
-testbenches. Every netlist and layout is generated from the sizes file.
+cell, the comparator, the bias cell and the pixel are drawn and clean in DRC
+and LVS under ``signoff``, and the pixel rows are judged on the extracted
+pixel. Every netlist and layout is generated from the sizes file.
 
 .. list-table::
    :header-rows: 1
@@ -593,8 +825,8 @@ testbenches. Every netlist and layout is generated from the sizes file.
      - in place
      - finding 9 in part
    * - Extracted comparison
-     - not built
-     - finding 9
+     - built, run in CI after the sign-off run
+     - findings 9, 27
    * - Device tables
      - built, swept to 3.6 V and VSB 2.2 V at every corner, cubic lookup
        with gated scores
@@ -608,17 +840,20 @@ testbenches. Every netlist and layout is generated from the sizes file.
    * - Bias cell ``bias`` with its start-up path, biaslines bench
      - built and drawn, rows on the extracted netlist
      - findings 3, 12, 16, 17, 20 to 24
-   * - CSA and selector netlists, csa, current and hit benches
-     - built on the schematic, the hit bench with the column line loads
-     - findings 1, 3, 4, 16, 19, case 3
-   * - Pixel and column layouts
+   * - CSA and selector netlists, csa, current, hit and couple benches
+     - built and drawn in the pixel, rows on the extracted netlist
+     - findings 1, 3, 4, 16, 19, 26, 28, case 3
+   * - Pixel layout
+     - built, clean in DRC and LVS, every row N drawable
+     - findings 1, 3, 4, 19, 25, 29
+   * - Column layout
      - not built
-     - findings 1 to 4, 6 to 8, 11, 14, 19, 23, 24, cases 2 and 3
+     - findings 2, 6 to 8, 11, 14, 23 to 25, 32, cases 2 and 3
    * - Bus, busread and scurve benches
      - not built
      - findings 2, 6 to 8, 11, 13 to 15, cases 2 and 3
    * - Crossings run
-     - biaslines and comp benches run, pixel benches not run
+     - biaslines, comp, csa, current, hit and couple benches run, bus benches not built
      - findings 1, 3
    * - Column readout unit co-simulation
      - next release

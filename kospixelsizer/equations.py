@@ -188,19 +188,6 @@ def channel_charge_fc(w_um, l_um, cox_ff_um2, vgs_v, vth_v):
     return cox_ff_um2 * w_um * l_um * max(vgs_v - vth_v, 0.0)
 
 
-def release_ns(devices_ns, devices_ff, wiring_ff):
-    """Release of the Mf gate with the wiring of the drawn gate node.
-
-    The starve device discharges the gate at a fixed current, so the release
-    time grows with the gate's capacitance. devices_ns is the release of the
-    gate with its device capacitance devices_ff alone.
-    """
-    _positive("devices_ns", devices_ns)
-    _positive("devices_ff", devices_ff)
-    _not_negative("wiring_ff", wiring_ff)
-    return devices_ns * (devices_ff + wiring_ff) / devices_ff
-
-
 def reset_pedestal_fc(channel_fc, overlap_ff, vrst_v, vfb_v, share):
     """Charge left at IN by the release of Mf.
 

@@ -43,7 +43,7 @@ COX_VGS    = 3.0
 
 CONDITIONS = ("electrode_ff", "wiring_in_ff", "wiring_out_ff", "cf_wiring_ff", "comparator_in_ff",
               "comparator_ua", "x_v", "vfb_over_baseline_v", "vrst_v", "release_ns", "slope_n",
-              "gate_devices_ff", "gate_wiring_ff", "gate_in_ff")
+              "gate_in_ff")
 
 # Binding rows: figure, sense
 ROWS = {
@@ -252,7 +252,7 @@ def read_targets(path=TARGETS, limits=LIMITS):
     # conditions
     table = _table(data, "conditions", path)
     conditions = {key: _number(table, key, f"{path} [conditions]") for key in CONDITIONS}
-    for key in ("comparator_ua", "release_ns", "vrst_v", "x_v", "gate_devices_ff"):
+    for key in ("comparator_ua", "release_ns", "vrst_v", "x_v"):
         if conditions[key] <= 0:
             raise OptimiseError(f"{path} [conditions]: {key} must be positive")
 
@@ -429,9 +429,8 @@ class Model:
         channel = equations.channel_charge_fc(feedback["w"], feedback["l"],
                                               self.oxide_ff_um2(corner_name), vrst - baseline,
                                               reset["vth"])
-        release = equations.release_ns(given["release_ns"], given["gate_devices_ff"],
-                                       given["gate_wiring_ff"])
-        share = min(1.0, tau / release)
+        # the drawn wiring from the Mf gate to IN adds to the overlap of Mf
+        share = min(1.0, tau / given["release_ns"])
         pedestal = equations.reset_pedestal_fc(channel, overlap_ff + given["gate_in_ff"], vrst,
                                                vfb, share)
 

@@ -251,19 +251,3 @@ def test_enc_total_guard(terms):
 def test_enc_total_takes_a_zero_term():
     assert equations.enc_total_e(0, 4) == 4
 
-
-# --------------------------------------------------------------------------
-# Release of the Mf gate with its drawn wiring
-# --------------------------------------------------------------------------
-
-def test_release_scales_with_the_gate_capacitance():
-    # 2.5 fF of devices and 5.8 fF of wiring at the same starve current
-    assert equations.release_ns(1000.0, 2.5, 5.8) == pytest.approx(1000.0 * 8.3 / 2.5)
-    assert equations.release_ns(1000.0, 2.5, 0.0) == pytest.approx(1000.0)
-
-
-@pytest.mark.parametrize("devices_ns, devices_ff, wiring_ff", [
-    (1000.0, 0.0, 5.8), (0.0, 2.5, 5.8), (1000.0, 2.5, -0.1)])
-def test_release_refuses_impossible_inputs(devices_ns, devices_ff, wiring_ff):
-    with pytest.raises(ValueError):
-        equations.release_ns(devices_ns, devices_ff, wiring_ff)

@@ -16,6 +16,7 @@ x_v                 = 0.25
 vfb_over_baseline_v = 0.3
 vrst_v              = 2.0
 release_ns          = 1000.0
+gate_in_ff          = 0.36
 slope_n             = 1.3
 
 [cap]
