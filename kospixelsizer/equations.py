@@ -71,6 +71,37 @@ def pixel_current_ua(csa_ua, comparator_ua):
 
 
 # ==========================================================================
+# Linear range
+# ==========================================================================
+
+def load_saturation_v(vdd_v, vsg_v, vth_v, n, temp_k):
+    """OUT at which the PMOS load leaves saturation and the open-loop gain collapses.
+
+    The saturation voltage of the load is its overdrive over n in strong
+    inversion, and never less than 4 kT/q, where a load in weak inversion
+    saturates.
+    """
+    _positive("vdd_v", vdd_v)
+    _positive("vsg_v", vsg_v)
+    _positive("vth_v", vth_v)
+    if not n >= 1:
+        raise ValueError(f"slope factor n must be at least 1, got {n}")
+    _positive("temp_k", temp_k)
+    return vdd_v - max((vsg_v - vth_v) / n, 4 * K * temp_k / Q)
+
+
+def linear_range_fc(baseline_v, edge_v, gain_mv_fc):
+    """Charge that takes OUT from its baseline to the saturation edge of the load.
+
+    It is negative when the edge lies below the baseline.
+    """
+    _positive("baseline_v", baseline_v)
+    _positive("edge_v", edge_v)
+    _positive("gain_mv_fc", gain_mv_fc)
+    return 1000 * (edge_v - baseline_v) / gain_mv_fc
+
+
+# ==========================================================================
 # Noise
 # ==========================================================================
 

@@ -42,7 +42,8 @@ COX_LENGTH = 10.0
 COX_VGS    = 3.0
 
 CONDITIONS = ("electrode_ff", "wiring_in_ff", "wiring_out_ff", "cf_wiring_ff", "comparator_in_ff",
-              "comparator_ua", "x_v", "vfb_over_baseline_v", "vrst_v", "release_ns", "slope_n")
+              "comparator_ua", "x_v", "vfb_over_baseline_v", "vrst_v", "release_ns", "slope_n",
+              "load_slope_n")
 
 # Binding rows: figure, sense
 ROWS = {
@@ -55,6 +56,7 @@ ROWS = {
 CSA_ROWS  = ("charge_gain", "csa_rise", "enc")
 PREDICTED = ("gain_mv_fc", "rise_ns", "enc_e", "pixel_ua", "pedestal_fc", "baseline_mv",
              "tau_ns", "a0")
+REPORTED  = PREDICTED + ("linear_fc",)
 
 # --------------------------------------------------------------------------
 # Search settings
@@ -228,13 +230,17 @@ def read_targets(path=TARGETS, limits=LIMITS):
         rows.append(Row(name, figure, sense, limit, own.get(name, binding),
                         str(spec.get("unit", "")), tuple(chosen)))
 
-    # design ceiling on the gain, so that a doubled Cf falls below the limit
-    design = data.get("design", {})
-    if "gain_max_mv_fc" in design:
-        corner_names = tuple(corner.name for corner in corners)
-        rows.append(Row("gain_ceiling", "gain_mv_fc", "max",
-                        _number(design, "gain_max_mv_fc", f"{path} [design]"), 0.0, "mV/fC",
-                        corner_names))
+    # linear range, a row of the design itself, at every corner and without a margin
+    design = _table(data, "design", path)
+    unknown = [key for key in design if key != "linear_fc"]
+    if unknown:
+        raise OptimiseError(f"{path} [design]: unknown {', '.join(unknown)}, "
+                            f"only linear_fc is read")
+    linear_fc = _number(design, "linear_fc", f"{path} [design]")
+    if linear_fc <= 0:
+        raise OptimiseError(f"{path} [design]: linear_fc must be positive")
+    rows.append(Row("linear_range", "linear_fc", "min", linear_fc, 0.0, "fC",
+                    tuple(corner.name for corner in corners)))
 
     # detector capacitance of the CSA rows
     found = {}
@@ -254,6 +260,8 @@ def read_targets(path=TARGETS, limits=LIMITS):
     for key in ("comparator_ua", "release_ns", "vrst_v", "x_v"):
         if conditions[key] <= 0:
             raise OptimiseError(f"{path} [conditions]: {key} must be positive")
+    if conditions["load_slope_n"] < 1:
+        raise OptimiseError(f"{path} [conditions]: load_slope_n must be at least 1")
 
     # variables and starts
     table = _table(data, "variables", path)
@@ -382,7 +390,7 @@ class Model:
         input_point, m1 = device("input", x, 0.0)
         baseline = input_point["vgs"]
         _, m2 = device("cascode", baseline - x, x)
-        _, m3 = device("load", corner.vdd - baseline, 0.0)
+        load_point, m3 = device("load", corner.vdd - baseline, 0.0)
 
         # Mf in hold, gate at VFB, both ends at the baseline
         feedback = design["feedback"]
@@ -421,6 +429,11 @@ class Model:
         )
         enc = equations.enc_total_e(*terms)
 
+        # linear range, up to the saturation edge of the load
+        edge = equations.load_saturation_v(corner.vdd, load_point["vgs"], load_point["vth"],
+                                           given["load_slope_n"], temp_k)
+        linear = equations.linear_range_fc(baseline, edge, gain)
+
         # reset pedestal
         vrst = given["vrst_v"]
         reset = self.look("feedback", corner_name, "at_vgs", feedback["l"], vrst - baseline,
@@ -440,6 +453,8 @@ class Model:
             "baseline_mv": baseline * 1000,
             "tau_ns":      tau,
             "a0":          a0,
+            "linear_fc":   linear,
+            "edge_v":      edge,
             "cin_ff":      cin,
             "cf_ff":       cf,
             "cl_ff":       cl,
@@ -733,7 +748,7 @@ def emit(document):
 def report(figures, printer=print):
     names = list(figures)
     printer(f"{'':<13}" + "".join(f"{name:>10}" for name in names))
-    for figure in PREDICTED:
+    for figure in REPORTED:
         printer(f"{figure:<13}" + "".join(f"{figures[name][figure]:>10.4g}" for name in names))
 
 

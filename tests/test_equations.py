@@ -79,6 +79,29 @@ def test_pixel_current():
     assert equations.pixel_current_ua(csa_ua=8, comparator_ua=2.5) == pytest.approx(8 + 2.5)
 
 
+def test_load_saturation():
+    # M3 at ss_hot: 3.0 V supply, VSG 1.531 V, |Vtp| 0.683 V
+    edge = equations.load_saturation_v(vdd_v=3.0, vsg_v=1.531, vth_v=0.683, n=1.3,
+                                       temp_k=358.15)
+    assert edge == pytest.approx(3.0 - 0.848 / 1.3, rel=TIGHT)   # 2.3477
+
+
+def test_load_saturation_in_weak_inversion():
+    # 17 mV of overdrive over n is below 4 kT/q, which then sets the edge
+    edge = equations.load_saturation_v(vdd_v=3.0, vsg_v=0.7, vth_v=0.683, n=1.3, temp_k=358.15)
+    assert edge == pytest.approx(3.0 - 4 * K * 358.15 / Q, rel=TIGHT)   # 2.8765
+
+
+def test_linear_range():
+    charge = equations.linear_range_fc(baseline_v=0.6, edge_v=2.35, gain_mv_fc=156.5)
+    assert charge == pytest.approx(1000 * 1.75 / 156.5, rel=TIGHT)   # 11.18
+
+
+def test_linear_range_below_the_baseline():
+    charge = equations.linear_range_fc(baseline_v=0.6, edge_v=0.5, gain_mv_fc=150)
+    assert charge == pytest.approx(-100 / 150, rel=TIGHT)
+
+
 def test_comparator_delay():
     delay = equations.comparator_delay_ns(c1_ff=20, v_trip_v=0.5, gm1_us=50, overdrive_mv=10,
                                           output_stage_ns=1.5)
@@ -173,6 +196,8 @@ VALID = {
                                 share=0.1),
     "reset_pedestal_mv":   dict(channel_fc=0.4, overlap_ff=0.15, vrst_v=2.0, vfb_v=0.6,
                                 share=0.1, cf_ff=6.5),
+    "load_saturation_v":   dict(vdd_v=3.0, vsg_v=1.531, vth_v=0.683, n=1.3, temp_k=358.15),
+    "linear_range_fc":     dict(baseline_v=0.6, edge_v=2.35, gain_mv_fc=156.5),
 }
 
 POSITIVE = [(function, argument)
@@ -180,7 +205,7 @@ POSITIVE = [(function, argument)
             for argument in arguments
             if argument not in ("vgs_v", "vth_v", "vrst_v", "vfb_v", "n", "channel_fc",
                                 "flicker_a2_hz_at_1khz", "output_stage_ns", "logic_ns",
-                                "bus_kohm", "share", "high_hz")]
+                                "bus_kohm", "share", "high_hz", "vdd_v", "edge_v")]
 
 NOT_NEGATIVE = [("reset_pedestal_fc", "channel_fc"), ("reset_pedestal_mv", "channel_fc"),
                 ("enc_flicker_e", "flicker_a2_hz_at_1khz"),
@@ -223,13 +248,25 @@ def test_share_guard(function, share, ok):
             call(function, share=share)
 
 
+@pytest.mark.parametrize("function", ["enc_reset_e", "load_saturation_v"])
 @pytest.mark.parametrize("n, ok", [(0.9999, False), (0, False), (1.0, True)])
-def test_slope_factor_guard(n, ok):
+def test_slope_factor_guard(function, n, ok):
     if ok:
-        assert call("enc_reset_e", n=n) > 0
+        assert call(function, n=n) > 0
     else:
         with pytest.raises(ValueError, match="slope factor"):
-            call("enc_reset_e", n=n)
+            call(function, n=n)
+
+
+# The answer of these may be negative, so the guard is tested on its own
+@pytest.mark.parametrize("function, argument", [("load_saturation_v", "vdd_v"),
+                                                ("load_saturation_v", "vth_v"),
+                                                ("linear_range_fc", "edge_v")])
+def test_voltage_guard(function, argument):
+    for value in (0, -1, math.nan):
+        with pytest.raises(ValueError, match=argument):
+            call(function, **{argument: value})
+    assert math.isfinite(call(function, **{argument: 1e-3}))
 
 
 @pytest.mark.parametrize("low_hz, high_hz, ok", [(1e7, 1e7, False), (1e7, 1e3, False),

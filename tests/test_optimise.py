@@ -2,6 +2,7 @@
 # test_optimise.py   CSA optimiser and the size command
 # ==========================================================================
 
+import re
 import subprocess
 import sys
 import tomllib
@@ -171,6 +172,10 @@ def test_limits_are_read_not_retyped(targets):
     assert rows["enc"].target == pytest.approx(100 / 1.15)
     assert rows["pixel_current"].target == pytest.approx(5 / 1.15)
     assert rows["reset_pedestal"].target == pytest.approx(0.1 / 1.15)
+    assert rows["linear_range"].target == pytest.approx(10)
+    assert rows["linear_range"].sense == "min"
+    assert rows["linear_range"].corners == ("tt", "ss_hot", "ff_cold")
+    assert "gain_ceiling" not in rows
     assert targets.cdet_ff == pytest.approx(100)
     assert {corner.name: corner.cap for corner in targets.corners} == {
         "tt": 1.0, "ss_hot": 1.1, "ff_cold": 0.9}
@@ -192,22 +197,80 @@ def test_worst_corner_in_both_orders(values):
 def test_worst_values_pick_per_row(targets):
     figures = {
         "tt":      {"gain_mv_fc": 140, "rise_ns": 30, "enc_e": 70, "pixel_ua": 3,
-                    "pedestal_fc": 0.01},
+                    "pedestal_fc": 0.01, "linear_fc": 12},
         "ss_hot":  {"gain_mv_fc": 150, "rise_ns": 20, "enc_e": 80, "pixel_ua": 3,
-                    "pedestal_fc": 0.02},
+                    "pedestal_fc": 0.02, "linear_fc": 11},
         "ff_cold": {"gain_mv_fc": 120, "rise_ns": 40, "enc_e": 60, "pixel_ua": 3,
-                    "pedestal_fc": 0.03},
+                    "pedestal_fc": 0.03, "linear_fc": 13},
     }
     worst = optimise.worst_values(targets, figures)
     assert worst["charge_gain"] == ("ff_cold", 120)
     assert worst["csa_rise"] == ("ff_cold", 40)
     assert worst["enc"] == ("ss_hot", 80)
     assert worst["reset_pedestal"] == ("ff_cold", 0.03)
+    assert worst["linear_range"] == ("ss_hot", 11)
     assert optimise.misses(targets, figures) == []
 
     figures["ss_hot"]["gain_mv_fc"] = 114.9
     missed = optimise.misses(targets, figures)
     assert [(row.name, corner) for row, corner, _ in missed] == [("charge_gain", "ss_hot")]
+
+
+LINEAR = {"gain_mv_fc": 150, "rise_ns": 30, "enc_e": 70, "pixel_ua": 3, "pedestal_fc": 0.01}
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot", "ff_cold"), ("ff_cold", "ss_hot", "tt")])
+@pytest.mark.parametrize("worst, missed", [(10 * (1 - 1e-6), True), (10 * (1 + 1e-6), False)])
+def test_linear_range_just_past_and_inside(targets, order, worst, missed):
+    values = {"tt": 12.0, "ss_hot": worst, "ff_cold": 11.0}
+    figures = {name: dict(LINEAR, linear_fc=values[name]) for name in order}
+    assert optimise.worst_values(targets, figures)["linear_range"] == ("ss_hot", worst)
+    found = [(row.name, corner) for row, corner, _ in optimise.misses(targets, figures)]
+    assert found == ([("linear_range", "ss_hot")] if missed else [])
+
+
+def test_check_holds_the_linear_range(targets, model, tmp_path):
+    design = optimise.design_from_sizes(sizes.load(ROOT / "designs" / "pixel.sizes.toml"))
+    figures = model.evaluate(design)
+    corner, least = optimise.worst_values(targets, figures)["linear_range"]
+    text = TARGETS.read_text()
+    assert "linear_fc = 10.0\n" in text
+
+    inside = tmp_path / "inside.toml"
+    inside.write_text(text.replace("linear_fc = 10.0\n", f"linear_fc = {least * (1 - 1e-6)!r}\n"))
+    optimise.check_file(ROOT / "designs" / "pixel.sizes.toml", inside, printer=quiet)
+
+    past = tmp_path / "past.toml"
+    past.write_text(text.replace("linear_fc = 10.0\n", f"linear_fc = {least * (1 + 1e-6)!r}\n"))
+    with pytest.raises(OptimiseError) as caught:
+        optimise.check_file(ROOT / "designs" / "pixel.sizes.toml", past, printer=quiet)
+    assert "linear_range" in str(caught.value) and corner in str(caught.value)
+    assert "fC" in str(caught.value)
+
+
+def test_linear_range_follows_the_load_edge(targets, model):
+    design = optimise.design_from_sizes(sizes.load(ROOT / "designs" / "pixel.sizes.toml"))
+    figures = model.figures(design, "ss_hot")
+    want = 1000 * (figures["edge_v"] - figures["baseline_mv"] / 1000) / figures["gain_mv_fc"]
+    assert figures["linear_fc"] == pytest.approx(want, rel=1e-9)
+    assert 0 < targets.corner("ss_hot").vdd - figures["edge_v"] < 1.0
+
+
+@pytest.mark.parametrize("change, message", [
+    (("linear_fc = 10.0", "linear_fc = 0.0"), "linear_fc must be positive"),
+    (("linear_fc = 10.0", "linear_fc = \"ten\""), "linear_fc must be a number"),
+    (("linear_fc = 10.0", "gain_max_mv_fc = 190"), "unknown gain_max_mv_fc"),
+    (("[design]\nlinear_fc = 10.0", ""), "no [design] table"),
+    (("load_slope_n        = 1.3", "load_slope_n        = 0.9"), "load_slope_n"),
+    (("load_slope_n        = 1.3", "# none"), "load_slope_n must be a number"),
+])
+def test_design_row_and_load_slope_are_checked(tmp_path, change, message):
+    text = TARGETS.read_text()
+    assert change[0] in text
+    broken = tmp_path / "broken.toml"
+    broken.write_text(text.replace(change[0], change[1]))
+    with pytest.raises(OptimiseError, match=re.escape(message)):
+        optimise.read_targets(broken)
 
 
 def test_check_fails_just_past_a_margin_and_passes_just_inside(sized, targets, model, tmp_path):

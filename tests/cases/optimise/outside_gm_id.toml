@@ -5,6 +5,9 @@
 [margins]
 binding = 0.15
 
+[design]
+linear_fc = 10.0
+
 [conditions]
 electrode_ff        = 10.0
 wiring_in_ff        = 3.0
@@ -17,6 +20,7 @@ vfb_over_baseline_v = 0.3
 vrst_v              = 2.0
 release_ns          = 1000.0
 slope_n             = 1.3
+load_slope_n        = 1.3
 
 [cap]
 typ = 1.0
