@@ -56,7 +56,7 @@ ROWS = {
 CSA_ROWS  = ("charge_gain", "csa_rise", "enc")
 PREDICTED = ("gain_mv_fc", "rise_ns", "enc_e", "pixel_ua", "pedestal_fc", "baseline_mv",
              "tau_ns", "a0")
-REPORTED  = PREDICTED + ("linear_fc",)
+REPORTED  = PREDICTED + ("edge_v", "linear_fc")
 
 # --------------------------------------------------------------------------
 # Search settings
