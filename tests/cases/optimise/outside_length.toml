@@ -5,6 +5,9 @@
 [margins]
 binding = 0.15
 
+[design]
+linear_fc = 10.0
+
 [conditions]
 electrode_ff        = 10.0
 wiring_in_ff        = 3.0
@@ -18,6 +21,7 @@ vrst_v              = 2.0
 release_ns          = 1000.0
 gate_in_ff          = 0.36
 slope_n             = 1.3
+load_slope_n        = 1.3
 
 [cap]
 typ = 1.0
