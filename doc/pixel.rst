@@ -1,5 +1,5 @@
 .. ==========================================================================
-   pixel.rst   pixel front end datasheet, schematic level
+   pixel.rst   pixel front end datasheet, schematic and extracted
    ==========================================================================
 
 =====================================
@@ -11,12 +11,11 @@ charge-sensitive amplifier (CSA) and compares the CSA output OUT with the
 global threshold VTH. A hit raises COMP, which enters the priority cell. The
 column readout unit reads the address of the row and answers with COL_RST,
 which resets the CSA through the Mf gate selector. Every device is a 3.3 V
-device of the kit. This datasheet covers the schematic of the pixel, which is
-not drawn yet, so the rows of the specification on its benches are still open
-on the pending list and are held to the schematic meanwhile. The project's own
-row digital_coupling cannot be placed on that list, so a full sign-off run
-fails on it until the pixel is drawn. The comparator and the bias cell are
-drawn, and their datasheets give their figures after extraction.
+device of the kit. The pixel is drawn (layout conventions, Section 5), and its
+rows are judged on the extracted netlist. Section 6 gives the extracted
+figures. Sections 3 to 5 hold the schematic figures that the design was
+sized and checked with, some of them from before the 1 fC benches (their
+runs are named).
 
 
 1 Circuit
@@ -563,3 +562,87 @@ listed below against the charge_gain limit of 100 mV/fC.
 On the schematic the fault fails charge_gain at tt and ss_hot and passes at
 ff_cold by 0.6 %. On the extracted pixel it fails at every corner. The gain
 was not shaped to reach this result.
+
+
+6 Figures after extraction
+==========================
+
+The pixel of row 0 was extracted by the sign-off run at commit 0a3b864
+(``signoff run signoff/column.toml``, parasitics "c"), which ended SIGNOFF OPEN
+with every row of the pixel met, and ``kospixelsizer compare`` read it. The
+figures are given below. charge_gain_mc, pixel_current_mc and
+digital_coupling come from ``signoff sim`` runs on the extracted pixel of
+commit c8df89c, before VTH moved away from COMP in the band, and the linear
+range from the same run on commit 5d6de5a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 18
+
+   * - Row (limit)
+     - tt
+     - ss_hot
+     - ff_cold
+     - Unit
+   * - charge_gain (at least 100)
+     - 135.1
+     - 125.8
+     - 145.7
+     - mV/fC
+   * - csa_rise (at most 50)
+     - 34.6
+     - 41.0
+     - 27.5
+     - ns
+   * - enc (at most 100)
+     - 78.8
+     - 88.5
+     - 67.3
+     - e-
+   * - pixel_current (at most 5)
+     - 3.824
+     - 3.794
+     - 3.869
+     - uA
+   * - reset_pedestal (at most 0.1)
+     - 0.0196
+     - 0.0182
+     - 0.0170
+     - fC
+   * - single_hit (exactly 1)
+     - 1
+     - 1
+     - 1
+     -
+   * - injection_cap (no limit)
+     - 4.202
+     - 4.203
+     - 4.201
+     - fF
+   * - digital_coupling (at most 0.05)
+     - 0.0101
+     - 0.0102
+     - 0.0121
+     - fC
+   * - linear_range (at most 5)
+     - 1.01
+     - 1.19
+     - 0.72
+     - %
+
+charge_gain_mc gave 134.5 mV/fC to 135.7 mV/fC over 10 samples and
+pixel_current_mc at most 3.892 uA. The stretch rows enc_low and enc_bare are
+missed (67.3 e- to 88.5 e-, and 41.7 e- to 54.6 e-). The pitch rows read
+50.0 um by 50.0 um.
+
+Extraction lowers the gain by about a quarter from the schematic (174.4,
+159.3 and 192.4 mV/fC). The wiring from IN to OUT, 1.69 fF, adds to the
+5.4 fF of Cf, and the electrode adds its own capacitance to the input. The
+rise time grows by about 10 %, because OUT carries 9.4 fF of wiring beside
+CL. The settled reset pedestal grows from 0.0035 fC to 0.0056 fC on the
+schematic to 0.017 fC to 0.020 fC, mostly from the 0.36 fF of wiring between
+the Mf gate and IN. The test capacitance of the ring, 4.20 fF, lies inside the
+3 fF to 6 fF of the hand estimate (architecture, Section 2.7).
+
+The planted fault doubled_feedback_cap gives 78.5, 72.4 and 85.5 mV/fC on
+the extracted pixel (Section 5), so charge_gain catches it at every corner.

@@ -50,14 +50,15 @@ The sub-commands of `kospixelsizer` are listed below.
 | Command                 | Does                                                              |
 |-------------------------|-------------------------------------------------------------------|
 | `tables`                | device tables at every corner (`--crossings` adds the crossings of `designs/crossings.toml`) |
-| `size`                  | rewrites `designs/pixel.sizes.toml` from `designs/targets.toml`; `--check` only re-evaluates it |
+| `size`                  | rewrites `designs/pixel.sizes.toml` from `designs/targets.toml`; `--check` only re-evaluates it, `--predict` rewrites only its predicted figures |
 | `netlist`, `layout`     | SPICE netlists and GDS layouts of the committed sizes               |
 | `vectors`               | the prio bench's stimulus table                                    |
 | `charts`                | the gm/ID charts under `doc/figures/`                              |
-| `compare --schematic`   | predictions against the schematic benches, into `doc/predictions.rst` |
+| `compare`               | predictions against the extracted figures of the last sign-off run, into `doc/predictions.rst`; fails beyond a factor of 1.5 |
+| `compare --schematic`   | runs the schematic benches at every corner into `doc/predictions_schematic.csv`, outside CI |
 
 `make` runs `size --check` but never `size`, so the sizes change only when `kospixelsizer size` is
-run by hand and its output committed. `compare --schematic` is run outside CI.
+run by hand and its output committed. `make` runs `compare` after the sign-off run, and `compare --schematic` is run outside CI.
 
 The corner crossings of `designs/crossings.toml` are run outside CI through `signoff/crossings.toml`,
 which adds them to the column configuration, one bench and at most three corners at a time:
