@@ -2,12 +2,12 @@
 # test_comp_measures.py   supply with COMP high in comp.sp
 # ==========================================================================
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from decks import printed, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "comp.sp"
@@ -38,15 +38,7 @@ def run(tmp_path, comp):
         measures(),
         ".endc",
         ".end", ""])
-    (tmp_path / "check.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True,
-                          text=True, timeout=120, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    return done.stdout + done.stderr
-
-
-def printed(log, name):
-    match = re.search(rf"^{name} = (\S+)$", log, re.M)
-    return float(match[1]) if match else None
+    return simulate(tmp_path, deck)
 
 
 def test_supply_while_comp_stays_high(tmp_path):

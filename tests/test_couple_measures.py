@@ -2,12 +2,12 @@
 # test_couple_measures.py   OUT steps of couple.sp as charge
 # ==========================================================================
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from decks import printed, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "couple.sp"
@@ -77,15 +77,7 @@ def run(tmp_path, out, end=END):
         measures(),
         ".endc",
         ".end", ""])
-    (tmp_path / "check.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True,
-                          text=True, timeout=120, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    return done.stdout + done.stderr
-
-
-def printed(log, name):
-    match = re.search(rf"^{name} = (\S+)$", log, re.M)
-    return float(match[1]) if match else None
+    return simulate(tmp_path, deck)
 
 
 # --------------------------------------------------------------------------

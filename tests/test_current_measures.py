@@ -2,12 +2,12 @@
 # test_current_measures.py   pixel current of current.sp, COMP high and low
 # ==========================================================================
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from decks import printed, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "current.sp"
@@ -55,15 +55,7 @@ def run(tmp_path, analog=(3.0, 3.0), digital=(0.0, 0.0), end=END, ammeters=True,
         measures(),
         ".endc",
         ".end", ""])
-    (tmp_path / "check.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True,
-                          text=True, timeout=120, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    return done.stdout + done.stderr
-
-
-def printed(log, name):
-    match = re.search(rf"^{name} = (\S+)$", log, re.M)
-    return float(match[1]) if match else None
+    return simulate(tmp_path, deck)
 
 
 # --------------------------------------------------------------------------

@@ -2,12 +2,12 @@
 # test_hit_measures.py   readout count, pedestal and start-up of hit.sp
 # ==========================================================================
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from decks import simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "hit.sp"
@@ -74,10 +74,7 @@ def run(tmp_path, col_rst="pwl(0 0)", out=f"pwl(0 {BASELINE})", gate=f"pwl(0 {GA
         hit_measures(),
         ".endc",
         ".end", ""])
-    (tmp_path / "check.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True,
-                          text=True, timeout=120, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    return done.stdout + done.stderr
+    return simulate(tmp_path, deck)
 
 
 def figure(log, name):

@@ -2,12 +2,12 @@
 # test_linear_measures.py   gain and linearity error of linear.sp
 # ==========================================================================
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from decks import simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "linear.sp"
@@ -46,10 +46,7 @@ def run(tmp_path, out=response(0.0), large=LARGE):
         ".ends fake",
         measures(),
         ".end", ""])
-    (tmp_path / "check.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True,
-                          text=True, timeout=120, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    return done.stdout + done.stderr
+    return simulate(tmp_path, deck)
 
 
 def figure(log, name):
