@@ -767,11 +767,16 @@ crossings, the start-up cases of issue 9 item 8, and the unit tests.
 The findings were answered in this release as follows, with the sign-off run
 at commit b92c7df.
 
-- Finding 25 stays open. The two grounds are apart in the netlists only. The
-  column issue must bring a substrate estimate from the kit's resistivity
-  between the DVSS and VSS taps of one row and of neighbouring rows into the
-  busread bench, or an isolated well for the logic. The pending row of
-  column_single_hit carries it.
+- Finding 25 stays open. The two grounds are apart in the netlists only. By
+  hand, two 30 um tap strips 0.3 um wide and 7 um apart on a p-substrate of
+  resistivity rho are joined by about rho / (pi L) x 2 ln(d / w), 6.8 kOhm
+  at 10 Ohm cm and 34 kOhm at 50 Ohm cm (the kit's resistivity was not read,
+  because its process document could not be read here). The 64 rows of a
+  column then join DVSS and VSS through about 100 Ohm to 500 Ohm, so a DVSS
+  bounce reaches VSS, with its rail under 4 Ohm, at about 1 % to 4 % of
+  itself, which is near the 2 mV threshold for a bounce of 50 mV. The column
+  issue must bring that path into the busread bench, or an isolated well for
+  the logic. The pending row of column_single_hit carries it.
 - Finding 26 is fixed. The hit bench reads the pedestal 13.5 us to 14 us
   after the charge, once the Mf gate has settled (commit b92c7df). With
   that window the bench stopped at ff_cold with a time step too small at
