@@ -560,8 +560,10 @@ listed below against the charge_gain limit of 100 mV/fC.
      - mV/fC
 
 On the schematic the fault fails charge_gain at tt and ss_hot and passes at
-ff_cold by 0.6 %. On the extracted pixel it fails at every corner. The gain
-was not shaped to reach this result.
+ff_cold by 0.6 %. On the extracted pixel it fails at every corner. The faults
+check of ``signoff run signoff/column.toml --only faults -j 2`` at commit
+1d83d84 read the same extracted values and passed. The gain was not shaped to
+reach this result.
 
 
 6 Figures after extraction
