@@ -217,11 +217,13 @@ x from the left edge of the pitch.
      - S_FB, S_HOLD, CSA_RST, OUT and HIT on one x (their cells never overlap),
        ADDREN, CSA_RSTB, each from its lowest to its highest track
    * - Band
-     - 30.17 to 36.77
-     - VTH, COMP, MASK, FREEZE, COL_RST, PFI (PFO on the same x), AB0 to AB6,
-       full height except PFI and PFO
+     - 30.17 to 37.32
+     - VTH, an empty slot, COMP, MASK, FREEZE, COL_RST, PFI (PFO on the same
+       x), AB0 to AB6, full height except PFI and PFO
 
-The band starts 0.8 um right of the comparator's row, the widest cell. PFI
+The band starts 0.8 um right of the comparator's row, the widest cell. VTH
+stands beside the quiet VSS column, with an empty slot between it and COMP,
+because VTH is driven from outside the column. PFI
 enters from the top edge and ends at the PFI track of the priority cell, and
 PFO leaves that cell at a lower track and runs to the bottom edge on the same
 x, so that a stack of rows forms the chain. A cell crossed by a line that it
@@ -242,16 +244,17 @@ TopMetal1 sheet from x = 10.0 um to 39.3 um over the full height, so that the
 shields of a column join into one VSS rail 29.3 um wide, over the cells and
 the band. Its right edge keeps the 1.64 um TopMetal1 space to the AVDD strap.
 
-Cf stands under the electrode. Its top plate is IN, and a TopMetal1 rectangle
-over the Cf PCell, its strap and a 2 um pad carries one TopVia2 up to the
-electrode. The shield has a hole 1.7 um round that rectangle. CL has its top
+Cf stands at the electrode's left edge, mostly under the gap between the
+electrode and the ring (x 11.3 um to 13.15 um, with the electrode from 13 um).
+Its top plate is IN, and a TopMetal1 rectangle over the Cf PCell, its strap and
+a 2 um pad carries one TopVia2, under the electrode, up to it. The shield has a hole 1.7 um round that rectangle. CL has its top
 plate on VSS, so it sits under the shield and joins it, and its Metal5
 bottom plate is OUT, as is that of Cf. The input device and Mf stand at the
 right end of the CSA, under Cf, so that the IN track is 7 um long.
 
 The nets that swing at a reset (CSA_RST, CSA_RSTB, S_HOLD, S_FB) are kept at
 least two tracks from IN and from OUT where their spans overlap, and the
-comparator keeps INP and INN two tracks from its full-swing nodes b and COMP
+comparator keeps INP and INN two tracks from its switching nodes b, COMP and h
 and from each other. The benches probe OUT and G, which are labelled as text
 in the top cell. The extracted coupling of these nets is given in the pixel
 datasheet.
