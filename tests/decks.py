@@ -18,3 +18,10 @@ def simulate(folder, deck):
 def printed(log, name):
     match = re.search(rf"^{name} = (\S+)$", log, re.M)
     return float(match[1]) if match else None
+
+
+def lines_of(deck, pattern):
+    """The lines of a bench deck that a measure test runs on its own waveforms."""
+    match = re.search(pattern, deck.read_text(), re.M | re.S)
+    assert match, f"{deck.name} lost the lines of {pattern!r}"
+    return match[0]

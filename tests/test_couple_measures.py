@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from decks import printed, simulate
+from decks import lines_of, printed, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "couple.sp"
@@ -26,9 +26,7 @@ END    = CHARGE + HALF
 
 
 def block(pattern):
-    match = re.search(pattern, DECK.read_text(), re.M | re.S)
-    assert match, f"couple.sp lost the lines of {pattern!r}"
-    return match[0]
+    return lines_of(DECK, pattern)
 
 
 def timing():

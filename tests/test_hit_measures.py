@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from decks import simulate
+from decks import lines_of, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "hit.sp"
@@ -24,9 +24,7 @@ END    = 38.0
 
 
 def block(pattern):
-    match = re.search(pattern, DECK.read_text(), re.M | re.S)
-    assert match, f"hit.sp lost the lines of {pattern!r}"
-    return match[0]
+    return lines_of(DECK, pattern)
 
 
 def timing():

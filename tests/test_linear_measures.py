@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from decks import simulate
+from decks import lines_of, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "linear.sp"
@@ -18,9 +18,7 @@ LARGE    = 10
 
 
 def block(pattern):
-    match = re.search(pattern, DECK.read_text(), re.M | re.S)
-    assert match, f"linear.sp lost the lines of {pattern!r}"
-    return match[0]
+    return lines_of(DECK, pattern)
 
 
 def measures():

@@ -6,7 +6,7 @@ import gdstk
 
 from ..cells import comp, pixel, prio
 from . import layers, lines
-from .analog import M4_HALF, M5_ISLAND, TM1_HALF, TOPVIA_HALF, AnalogCell
+from .analog import M4_HALF, M5_ISLAND, TOPVIA_HALF, AnalogCell
 from .row import (M2_HALF, M2_LENGTH, M3_HALF, M3_LENGTH, RAIL_HALF, VIA_END, RouteError, Row,
                   label, rectangle, snap, via)
 
@@ -217,7 +217,7 @@ class PixelLayout:
         self._draw_lines()
         self._draw_supplies()
         self._draw_electrode()
-        self._draw_digisub()
+        self._draw_digital_substrate()
         self._draw_labels()
         return top
 
@@ -383,7 +383,7 @@ class PixelLayout:
         self.top.add(*gdstk.boolean(shield, hole, "not", layer=layers.TOPMETAL1[0],
                                     datatype=layers.TOPMETAL1[1]))
 
-    def _draw_digisub(self):
+    def _draw_digital_substrate(self):
         """Logic and pull-downs on a substrate of their own, tied to DVSS.
 
         The kit's Magic extraction reads the digital substrate from DigiBnd
