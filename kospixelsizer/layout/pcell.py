@@ -3,7 +3,9 @@
 # ==========================================================================
 
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -33,7 +35,17 @@ def library():
 
         # The kit's library reports through pya, which the klayout wheel calls klayout.db
         sys.modules.setdefault("pya", db)
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+        # On import the kit writes and deletes fixed file names in the temporary
+        # folder, so two layout builds at once (the fault builds) race on them.
+        # Each process therefore imports it with a temporary folder of its own.
+        private = tempfile.mkdtemp(prefix="kit-pcells-")
+        shared, tempfile.tempdir = tempfile.tempdir, private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = shared
+            shutil.rmtree(private, ignore_errors=True)
         _library = db.Library.library_by_name("SG13_dev")
         if _library is None:
             raise RouteError("the kit's PCell library SG13_dev did not register")
