@@ -2,7 +2,7 @@
 # __init__.py   netlist writers of every cell
 # ==========================================================================
 
-from . import bias, comp, pixel, prio
+from . import bias, column, comp, pixel, prio
 
 NETLISTS = {"prio": prio.netlist, "bias": bias.netlist, "comp": comp.netlist,
-            "pixel": pixel.netlist}
+            "pixel": pixel.netlist, "column": column.netlist}

@@ -1,0 +1,76 @@
+# ==========================================================================
+# test_column.py   netlist of the 64-row column
+# ==========================================================================
+
+import re
+from pathlib import Path
+
+import pytest
+
+from kospixelsizer import sizes as sizes_file
+from kospixelsizer.cells import column, pixel
+from kospixelsizer.sizes import SizesError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return sizes_file.load(ROOT / "designs" / "pixel.sizes.toml")
+
+
+@pytest.fixture(scope="module")
+def text(sizes):
+    return column.netlist(sizes)
+
+
+def instances(text):
+    body = re.search(r"^\.subckt column .*?^\.ends column$", text, re.M | re.S)[0]
+    return {line.split()[0]: line.split()[1:] for line in body.splitlines()[1:-1]}
+
+
+def test_ports_match_the_configuration(text):
+    config = (ROOT / "signoff" / "column.toml").read_text()
+    ports = re.search(r'name\s*=\s*"column".*?ports\s*=\s*"([^"]+)"', config, re.S)[1]
+    assert text.splitlines()[0] == ".subckt column " + ports
+
+
+def test_every_subcircuit_once(text):
+    names = re.findall(r"^\.subckt (\S+)", text, re.M)
+    assert len(names) == len(set(names))
+    used = {line[-1] for line in instances(text).values()}
+    assert used <= set(names)
+    assert {pixel.name(row) for row in range(64)} <= used
+
+
+def test_priority_chain_runs_from_row_0_to_the_port(text):
+    rows = instances(text)
+    at = {port: index for index, port in enumerate(pixel.PORTS)}
+    assert rows["XR0"][at["PFI"]] == "DVSS"
+    for row in range(1, 64):
+        assert rows[f"XR{row}"][at["PFI"]] == rows[f"XR{row - 1}"][at["PFO"]]
+    assert rows["XR63"][at["PFO"]] == "PFO"
+    outputs = [rows[f"XR{row}"][at["PFO"]] for row in range(64)]
+    assert len(set(outputs)) == 64
+
+
+def test_each_row_has_its_own_electrode_and_address(text):
+    rows = instances(text)
+    at = pixel.PORTS.index("IN")
+    assert [rows[f"XR{row}"][at] for row in range(64)] == [f"IN{row}" for row in range(64)]
+    assert [rows[f"XR{row}"][-1] for row in (0, 5, 63)] == ["pixel", "pixel_5", "pixel_63"]
+
+
+def test_pullups_on_vbpu_and_dvdd(text):
+    body = re.search(r"^\.subckt busend .*?^\.ends busend$", text, re.M | re.S)[0]
+    devices = [line.split() for line in body.splitlines() if line.startswith("X")]
+    assert sorted(device[1] for device in devices) == [f"AB{bit}" for bit in range(7)]
+    assert all(device[2:5] == ["VBPU", "DVDD", "DVDD"] for device in devices)
+    assert all("sg13_hv_pmos" in device for device in devices)
+
+
+def test_missing_pullup_size_fails(sizes):
+    broken = {**sizes, "bias": {key: value for key, value in sizes["bias"].items()
+                                if key != "pullup_w"}}
+    with pytest.raises(SizesError):
+        column.netlist(broken)
