@@ -18,10 +18,11 @@ STAMP = datetime(2026, 1, 1)
 
 def layouts():
     import gdstk
-    from .layout import bias as bias_layout, comp as comp_layout, pixel as pixel_layout
-    from .layout import prio as prio_layout
+    from .layout import bias as bias_layout, column as column_layout, comp as comp_layout
+    from .layout import pixel as pixel_layout, prio as prio_layout
     return gdstk, {"prio": prio_layout.build, "comp": comp_layout.build,
-                   "bias": bias_layout.build, "pixel": pixel_layout.build}
+                   "bias": bias_layout.build, "pixel": pixel_layout.build,
+                   "column": column_layout.build}
 
 
 def netlist(arguments):
@@ -95,7 +96,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     for name, function, folder, choices in (
             ("netlist", netlist, "build/spice", NETLISTS),
-            ("layout", layout, "build/gds", ("prio", "comp", "bias", "pixel"))):
+            ("layout", layout, "build/gds", ("prio", "comp", "bias", "pixel", "column"))):
         command = commands.add_parser(name)
         command.add_argument("cells", nargs="*")
         command.add_argument("--sizes", default=str(sizes_file.DEFAULT))

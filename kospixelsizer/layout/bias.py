@@ -7,9 +7,12 @@ from . import lines
 from .analog import AnalogCell
 
 
-def build(sizes):
+def router(sizes):
     exits = {name: lines.X[name] for name in lines.BIAS}
-    cell = AnalogCell(bias.NAME, bias.netlist(sizes), bias.PORTS, "AVDD", "VSS",
+    return AnalogCell(bias.NAME, bias.netlist(sizes), bias.PORTS, "AVDD", "VSS",
                       finger=15.0, exits=exits, mim_columns=2, mim_origin=(lines.RIGHT, 0.0),
                       stacked=("MBP",))
-    return cell.draw()
+
+
+def build(sizes):
+    return router(sizes).draw()

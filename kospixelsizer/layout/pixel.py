@@ -93,8 +93,10 @@ class Placed:
 class PixelLayout:
     """One pixel of a given row: cells stacked on the left, lines in a band on the right."""
 
-    def __init__(self, sizes, row=0):
+    def __init__(self, sizes, row=0, shared=None):
         self.sizes = sizes
+        # cells that every row draws alike, built once for a whole column
+        self.shared = {} if shared is None else shared
         self.row = row
         self.name = pixel.name(row)
         self.logic_name = pixel.logic_name(row)
@@ -153,6 +155,27 @@ class PixelLayout:
                           order=ORDER, finger=4.0, fingers=FINGERS, flipped=FLIPPED,
                           apart=APART, exits=exits, keepout=keepout, exit_to_edge=False)
 
+    _comp_router = comp_router
+
+    def _csa_router(self):
+        exits, keepout = self._local({}, pixel.CSA_PORTS)
+        return AnalogCell(pixel.CSA, self.netlist, pixel.CSA_PORTS, "AVDD", "VSS",
+                          order=CSA_ORDER, finger=3.1, mim_columns=1,
+                          mim_origin=(CSA_MIMS, 0.0), exits=exits, keepout=keepout,
+                          apart=CSA_APART, slide=False, exit_to_edge=False)
+
+    def _logic_router(self):
+        exits, keepout = self._local({}, self.logic_ports)
+        return AnalogCell(self.logic_name, self.netlist, self.logic_ports, "DVDD", "DVSS",
+                          finger=4.0, exits=exits, keepout=keepout, slide=False,
+                          exit_to_edge=False)
+
+    def _prio_router(self):
+        every = {**self.inner, **self.line}
+        reach = {port: snap(every[PRIO_NETS.get(port, port)] - CELL_X)
+                 for port in prio.PORTS if PRIO_NETS.get(port, port) in every}
+        return Row(prio.gates(self.sizes), prio.PORTS, prio.SUPPLY, prio.GROUND, reach=reach)
+
     def _local(self, nets, ports):
         """Exits and keep-outs of a cell at x of its own, for its pixel nets."""
         exits, keepout = {}, []
@@ -167,36 +190,22 @@ class PixelLayout:
         return exits, sorted(set(keepout))
 
     def _build_cells(self):
-        prio_nets = PRIO_NETS
-        comp_router = self.comp_router()
-
-        exits, keepout = self._local({}, pixel.CSA_PORTS)
-        csa_router = AnalogCell(pixel.CSA, self.netlist, pixel.CSA_PORTS, "AVDD", "VSS",
-                                order=CSA_ORDER, finger=3.1, mim_columns=1,
-                                mim_origin=(CSA_MIMS, 0.0), exits=exits, keepout=keepout,
-                                apart=CSA_APART, slide=False, exit_to_edge=False)
-
-        exits, keepout = self._local({}, self.logic_ports)
-        logic_router = AnalogCell(self.logic_name, self.netlist, self.logic_ports, "DVDD",
-                                  "DVSS", finger=4.0, exits=exits, keepout=keepout, slide=False,
-                                  exit_to_edge=False)
-
-        every = {**self.inner, **self.line}
-        reach = {port: snap(every[prio_nets.get(port, port)] - CELL_X)
-                 for port in prio.PORTS if prio_nets.get(port, port) in every}
-        prio_router = Row(prio.gates(self.sizes), prio.PORTS, prio.SUPPLY, prio.GROUND,
-                          reach=reach)
-
         # stacked from the bottom edge: priority cell, logic, CSA, comparator
         y = 0.0
-        for key, router, ports, nets in (("prio", prio_router, prio.PORTS, prio_nets),
-                                         ("logic", logic_router, self.logic_ports, {}),
-                                         ("csa", csa_router, pixel.CSA_PORTS, {}),
-                                         ("comp", comp_router, comp.PORTS, COMP_NETS)):
-            if isinstance(router, Row):
-                cell = router.draw(prio.NAME, labels=False)
+        for key, ports, nets in (("prio", prio.PORTS, PRIO_NETS),
+                                 ("logic", self.logic_ports, {}),
+                                 ("csa", pixel.CSA_PORTS, {}),
+                                 ("comp", comp.PORTS, COMP_NETS)):
+            if key == "logic" or key not in self.shared:
+                router = getattr(self, f"_{key}_router")()
+                if isinstance(router, Row):
+                    cell = router.draw(prio.NAME, labels=False)
+                else:
+                    cell = router.draw(labels=False)
+                if key != "logic":
+                    self.shared[key] = router, cell
             else:
-                cell = router.draw(labels=False)
+                router, cell = self.shared[key]
             (x0, y0), (x1, y1) = cell.bounding_box()
             origin = snap(y + CELL_GAP / 2 - y0)
             self.cells[key] = Placed(router, cell, CELL_X, origin, ports, nets)
@@ -208,7 +217,7 @@ class PixelLayout:
     # Drawing
     # ----------------------------------------------------------------------
 
-    def draw(self):
+    def draw(self, labels=True):
         self._build_cells()
         top = gdstk.Cell(self.name)
         self.top = top
@@ -218,7 +227,8 @@ class PixelLayout:
         self._draw_supplies()
         self._draw_electrode()
         self._draw_digital_substrate()
-        self._draw_labels()
+        if labels:
+            self._draw_labels()
         return top
 
     def box(self, layer, x0, y0, x1, y1):
