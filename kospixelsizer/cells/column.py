@@ -72,3 +72,46 @@ def netlist(sizes):
     text += "".join(pixel_subckt(sizes, row) for row in range(ROWS))
     text += pixel.csa_netlist(sizes) + comp.netlist(sizes) + prio.netlist(sizes)
     return text + busend_netlist(sizes) + bias.netlist(sizes)
+
+
+# --------------------------------------------------------------------------
+# First guess of the operating point
+# --------------------------------------------------------------------------
+
+# From zero, the operating point of 64 rows does not converge (32 rows did
+# not either, 16 did), so the benches give ngspice a first guess of every
+# node: one pixel's operating point at tt from an 8-row cut of the column
+# with VTH out of reach, the same for every row. Nodes at the logic supply
+# follow vdd. The MIM plates inside cap_cmim have no name after extraction
+# and are left out.
+HIGH = "{vdd}"
+PIXEL_GUESS = {
+    "out": 0.584, "g": 1.005, "xcsa.x": 0.171, "xcsa.rel": 1.005,
+    "xcomp.a1": 1.219, "xcomp.a2": 0, "xcomp.b": HIGH, "xcomp.h": 1.274, "xcomp.tail": 1.93,
+    "comp": 0, "hit": 0, "addren": 0, "csa_rst": 0, "csa_rstb": HIGH, "s_fb": HIGH,
+    "s_hold": 0, "xlogic.fb_p": HIGH, "xlogic.hitb": HIGH, "xlogic.hold_p": 0.899,
+    "xprio.addrenb": HIGH, "xprio.csa_rstb": HIGH, "xprio.freezeb": HIGH, "xprio.hitb": HIGH,
+    "xprio.hold_n1": 2.713, "xprio.hold_n2": 2.74, "xprio.hold_p1": HIGH,
+    "xprio.mask_n": 0.057, "xprio.pfib": HIGH, "xprio.pfo_n": 0, "xprio.rstb_n": 0.057,
+}
+BIAS_GUESS = {
+    "vbn": 2.317, "vbp": 1.874, "vbpu": 2.085, "vbr": 1.681, "vcas": 0.986, "vfb": 1.005,
+    "vrep": 0.576, "vrst": 1.947,
+    "xdut.xbias.cas": 0.186, "xdut.xbias.charge": HIGH, "xdut.xbias.low": HIGH,
+    "xdut.xbias.rel": 1.005, "xdut.xbias.rst1": 1.188, "xdut.xbias.rst2": 0.537,
+    "xdut.xbias.running": HIGH, "xdut.xbias.starting": 0, "xdut.xbias.timer": HIGH,
+}
+
+
+def nodesets(per_line=8):
+    """.nodeset lines for a bench that names the column xdut, its electrodes inN
+    and its bias lines after their ports."""
+    entries = []
+    for row in range(ROWS):
+        entries += [f"v(xdut.xr{row}.{node})={value}" for node, value in PIXEL_GUESS.items()]
+        entries.append(f"v(in{row})={PIXEL_GUESS['out']}")
+        if row < ROWS - 1:
+            entries.append(f"v(xdut.pfo{row})=0")
+    entries += [f"v({node})={value}" for node, value in BIAS_GUESS.items()]
+    return "".join(".nodeset " + " ".join(entries[start:start + per_line]) + "\n"
+                   for start in range(0, len(entries), per_line))
