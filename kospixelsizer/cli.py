@@ -79,6 +79,8 @@ def size(arguments):
     from . import optimise
     if arguments.predict:
         optimise.predict_file(arguments.out, arguments.targets)
+    elif arguments.pulldown:
+        optimise.pulldown_file(arguments.out, arguments.targets)
     elif arguments.check is not None:
         optimise.check_file(arguments.check or arguments.out, arguments.targets)
     else:
@@ -120,6 +122,8 @@ def main(argv=None):
                          help="re-evaluate a sizes file, the --out one unless named")
     command.add_argument("--predict", action="store_true",
                          help="rewrite the predicted figures of the --out sizes file only")
+    command.add_argument("--pulldown", action="store_true",
+                         help="rewrite the [pulldown] table of the --out sizes file only")
     command.set_defaults(function=size, cells=[], known=())
     command = commands.add_parser("compare")
     command.add_argument("--schematic", action="store_true",

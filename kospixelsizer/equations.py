@@ -191,6 +191,21 @@ def comparator_delay_ns(c1_ff, v_trip_v, gm1_us, overdrive_mv, output_stage_ns):
     return first_stage_ns + output_stage_ns
 
 
+def bus_discharge_ns(bus_pf, dvdd_v, pulldown_ua):
+    """Time for a net pull-down current to take a bus line down by 0.7 DVDD."""
+    _positive("bus_pf", bus_pf)
+    _positive("dvdd_v", dvdd_v)
+    _positive("pulldown_ua", pulldown_ua)
+    return bus_pf * PICO * 0.7 * dvdd_v / (pulldown_ua * MICRO) / NANO
+
+
+def bus_wire_ns(bus_kohm, bus_pf):
+    """Lag of the far end of a distributed RC line."""
+    _not_negative("bus_kohm", bus_kohm)
+    _positive("bus_pf", bus_pf)
+    return 0.4 * bus_kohm * KILO * bus_pf * PICO / NANO
+
+
 def bus_valid_ns(logic_ns, bus_pf, dvdd_v, pulldown_ua, bus_kohm):
     """Time for a bus line to fall by 0.7 DVDD after the hit reaches the logic.
 
@@ -198,14 +213,32 @@ def bus_valid_ns(logic_ns, bus_pf, dvdd_v, pulldown_ua, bus_kohm):
     be subtracted by the caller.
     """
     _not_negative("logic_ns", logic_ns)
-    _positive("bus_pf", bus_pf)
-    _positive("dvdd_v", dvdd_v)
-    _positive("pulldown_ua", pulldown_ua)
-    _not_negative("bus_kohm", bus_kohm)
+    return (logic_ns + bus_discharge_ns(bus_pf, dvdd_v, pulldown_ua)
+            + bus_wire_ns(bus_kohm, bus_pf))
 
-    discharge_ns = bus_pf * PICO * 0.7 * dvdd_v / (pulldown_ua * MICRO) / NANO
-    wire_ns = 0.4 * bus_kohm * KILO * bus_pf * PICO / NANO
-    return logic_ns + discharge_ns + wire_ns
+
+def discharge_current_ua(drain_v, net_ua):
+    """Constant current that takes a fixed capacitance over the same swing in the same time.
+
+    drain_v must rise strictly and net_ua holds the current at each voltage.
+    The time is C times the integral of dV / I, taken by the trapezoid rule, so
+    the result is the harmonic mean of the current over the swing. A current
+    that is not positive somewhere never finishes the swing and is refused.
+    """
+    if len(drain_v) != len(net_ua) or len(drain_v) < 2:
+        raise ValueError(f"need two or more voltages with a current each, got "
+                         f"{len(drain_v)} voltages and {len(net_ua)} currents")
+    for volt in drain_v:
+        if not math.isfinite(volt):
+            raise ValueError(f"drain_v must be finite, got {volt}")
+    for current in net_ua:
+        _positive("net_ua", current)
+    steps = [high - low for low, high in zip(drain_v, drain_v[1:])]
+    if not all(step > 0 for step in steps):
+        raise ValueError("drain_v must rise strictly")
+    inverse = sum(step * (1 / first + 1 / second) / 2
+                  for step, first, second in zip(steps, net_ua, net_ua[1:]))
+    return (drain_v[-1] - drain_v[0]) / inverse
 
 
 # ==========================================================================

@@ -58,6 +58,9 @@ PREDICTED = ("gain_mv_fc", "rise_ns", "enc_e", "pixel_ua", "pedestal_fc", "basel
              "tau_ns", "a0")
 REPORTED  = PREDICTED + ("edge_v", "linear_fc")
 
+# Sized by the pull-down step, apart from the CSA
+BUS_ROW = ("address_valid", "valid_ns", "max")
+
 # --------------------------------------------------------------------------
 # Search settings
 # --------------------------------------------------------------------------
@@ -87,6 +90,7 @@ class Corner:
     vdd: float
     temp_k: float
     cap: float
+    res: str = "typ"
 
 
 @dataclass(frozen=True)
@@ -134,6 +138,7 @@ class Targets:
     bounds: dict
     starts: dict
     fixed: dict
+    bus: object = None
 
     @property
     def variables(self):
@@ -191,9 +196,9 @@ def read_targets(path=TARGETS, limits=LIMITS):
     for key in margins:
         if key == "binding":
             continue
-        if key not in ROWS:
+        if key not in ROWS and key != BUS_ROW[0]:
             raise OptimiseError(f"{path} [margins]: {key} is not a binding row "
-                                f"({', '.join(ROWS)})")
+                                f"({', '.join((*ROWS, BUS_ROW[0]))})")
         own[key] = _number(margins, key, f"{path} [margins]")
         if own[key] < binding:
             raise OptimiseError(f"{path} [margins]: {key} = {own[key]:g} is below the binding "
@@ -212,13 +217,14 @@ def read_targets(path=TARGETS, limits=LIMITS):
             raise OptimiseError(f"{path} [cap]: no factor for the {kind} capacitors of {where}")
         corners.append(Corner(str(entry.get("name")), _number(entry, "vdd", where),
                               _number(entry, "temp", where) + 273.15,
-                              _number(capacitors, kind, f"{path} [cap]")))
+                              _number(capacitors, kind, f"{path} [cap]"),
+                              str(entry.get("res", "typ"))))
 
     # rows
     specs = {spec.get("name"): spec for spec in specification.get("spec", [])
              if isinstance(spec, dict)}
-    rows = []
-    for name, (figure, sense) in ROWS.items():
+
+    def spec_row(name, figure, sense):
         spec = specs.get(name)
         if spec is None:
             raise OptimiseError(f"{limits}: no [[spec]] row {name}")
@@ -227,8 +233,10 @@ def read_targets(path=TARGETS, limits=LIMITS):
         unknown = [corner for corner in chosen if corner not in [c.name for c in corners]]
         if unknown:
             raise OptimiseError(f"{limits} row {name}: unknown corner {', '.join(unknown)}")
-        rows.append(Row(name, figure, sense, limit, own.get(name, binding),
-                        str(spec.get("unit", "")), tuple(chosen)))
+        return Row(name, figure, sense, limit, own.get(name, binding),
+                   str(spec.get("unit", "")), tuple(chosen))
+
+    rows = [spec_row(name, figure, sense) for name, (figure, sense) in ROWS.items()]
 
     # linear range, a row of the design itself, at every corner and without a margin
     design = _table(data, "design", path)
@@ -297,10 +305,17 @@ def read_targets(path=TARGETS, limits=LIMITS):
         raise OptimiseError(f"{path}: no starting point in [starts]")
 
     fixed = _table(data, "fixed", path)
-    for name in ("csa", "predicted"):
+    for name in ("csa", "pulldown", "predicted"):
         if name in fixed:
             raise OptimiseError(f"{path}: [fixed.{name}] would clash with the generated [{name}]")
-    return Targets(path, tuple(rows), tuple(corners), conditions, cdet_ff, bounds, starts, fixed)
+
+    # address bus, read only where the targets hold it
+    bus = None
+    if "bus" in data:
+        from .pulldown import read_bus
+        bus = read_bus(data["bus"], path, spec_row(*BUS_ROW), tuple(corners))
+    return Targets(path, tuple(rows), tuple(corners), conditions, cdet_ff, bounds, starts, fixed,
+                   bus)
 
 
 # ==========================================================================
@@ -658,16 +673,29 @@ def predicted(figures):
     return {name: float(f"{figures[name]:.4g}") for name in PREDICTED}
 
 
-def sizes_document(result, targets):
+def sizes_document(result, targets, pulldown):
     document = {"csa": result.design}
     document.update(targets.fixed)
+    document["pulldown"] = pulldown
     document["predicted"] = {name: predicted(values) for name, values in result.figures.items()}
     return document
 
 
-def sizes_text(result, targets):
-    header = HEADER.format(targets=Path(targets.path).as_posix())
-    return header + "\n\n" + emit(sizes_document(result, targets))
+def sizes_text(result, targets, pulldown):
+    return _text(sizes_document(result, targets, pulldown), targets.path)
+
+
+def _text(document, targets_path):
+    return HEADER.format(targets=Path(targets_path).as_posix()) + "\n\n" + emit(document)
+
+
+def _write(path, text):
+    # written beside the target and moved over it, so a failed write leaves no half file
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".part")
+    temporary.write_text(text)
+    os.replace(temporary, path)
 
 
 def design_from_sizes(sizes):
@@ -754,18 +782,32 @@ def report(figures, printer=print):
         printer(f"{figure:<13}" + "".join(f"{figures[name][figure]:>10.4g}" for name in names))
 
 
+def _bus(targets):
+    if targets.bus is None:
+        raise OptimiseError(f"{targets.path}: no [bus] table, so the pull-down cannot be sized")
+    return targets.bus
+
+
+def bus_figures(targets, model, entry, pullup_ua, where):
+    from . import pulldown
+    try:
+        return pulldown.evaluate(_bus(targets), model, entry["w"], entry["l"], pullup_ua)
+    except RangeError as error:
+        raise OptimiseError(f"{where}: the pull-down cannot be evaluated inside the device "
+                            f"tables: {error}") from None
+
+
 def size_file(out=None, targets_path=TARGETS, printer=print):
+    from . import pulldown
     from .sizes import DEFAULT
     out = Path(out or DEFAULT)
     targets = read_targets(targets_path)
-    result = optimise(targets, progress=printer)
-    text = sizes_text(result, targets)
-
-    # written beside the target and moved over it, so a failed write leaves no half file
-    out.parent.mkdir(parents=True, exist_ok=True)
-    temporary = out.with_name(out.name + ".part")
-    temporary.write_text(text)
-    os.replace(temporary, out)
+    bus = _bus(targets)
+    pullup_ua = pulldown.pullup_ua(targets.fixed.get("bias"), "fixed.bias")
+    model = Model(targets)
+    result = optimise(targets, model, progress=printer)
+    entry = pulldown.entry(bus, pulldown.narrowest(bus, model, pullup_ua))
+    _write(out, sizes_text(result, targets, entry))
 
     design = result.design
     printer(f"start {result.start} is best: {result.pixel_ua:.2f} uA per pixel")
@@ -774,29 +816,42 @@ def size_file(out=None, targets_path=TARGETS, printer=print):
             + ", ".join(f"{LABELS[role]} {design[role]['w']:g}/{design[role]['l']:g} um"
                         for role in ROLES))
     report(result.figures, printer)
+    pulldown.report(entry, bus_figures(targets, model, entry, pullup_ua, out), printer)
     printer(f"sizes {out}")
     return result
 
 
 def check_file(sizes_path, targets_path=TARGETS, printer=print):
+    from . import pulldown
     from .sizes import load
     targets = read_targets(targets_path)
-    design = design_from_sizes(load(sizes_path))
+    bus = _bus(targets)
+    sizes = load(sizes_path)
+    design = design_from_sizes(sizes)
+    entry = pulldown.from_sizes(sizes)
+    pullup_ua = pulldown.pullup_ua(sizes.get("bias"), "bias")
+    model = Model(targets)
     try:
-        figures = Model(targets).evaluate(design)
+        figures = model.evaluate(design)
     except RangeError as error:
         raise OptimiseError(f"{sizes_path}: cannot be evaluated inside the device tables: "
                             f"{error}") from None
     except ValueError as error:
         raise OptimiseError(f"{sizes_path}: cannot be evaluated ({error})") from None
     report(figures, printer)
-    missed = misses(targets, figures)
+    found = bus_figures(targets, model, entry, pullup_ua, sizes_path)
+    pulldown.report(entry, found, printer)
+
+    missed = [(row.name, row.unit, corner, value, row.describe())
+              for row, corner, value in misses(targets, figures)]
+    missed += [(bus.row.name, bus.row.unit, corner, value, f"<= {bus.aim_ns:g} ns, the aim")
+               for corner, value in pulldown.misses(bus, found)]
     if missed:
-        lines = [f"{sizes_path} misses its target margin on {len(missed)} binding row(s):"]
-        lines += [f"  {row.name:<15} {value:.4g} {row.unit} at {corner}, target {row.describe()}"
-                  for row, corner, value in missed]
+        lines = [f"{sizes_path} misses its target margin on {len(missed)} row(s):"]
+        lines += [f"  {name:<15} {value:.4g} {unit} at {corner}, target {target}"
+                  for name, unit, corner, value, target in missed]
         raise OptimiseError("\n".join(lines))
-    printer(f"{sizes_path} meets every binding row with its margin")
+    printer(f"{sizes_path} meets every binding row with its margin, and the pull-down its aim")
     return figures
 
 
@@ -811,10 +866,26 @@ def predict_file(sizes_path, targets_path=TARGETS, printer=print):
     figures = check_file(sizes_path, targets_path, printer)
     document = dict(load(sizes_path))
     document["predicted"] = {name: predicted(values) for name, values in figures.items()}
-    text = HEADER.format(targets=Path(targets_path).as_posix()) + "\n\n" + emit(document)
-    path = Path(sizes_path)
-    temporary = path.with_name(path.name + ".part")
-    temporary.write_text(text)
-    os.replace(temporary, path)
-    printer(f"predictions {path}")
+    _write(sizes_path, _text(document, targets_path))
+    printer(f"predictions {sizes_path}")
     return figures
+
+
+def pulldown_file(sizes_path, targets_path=TARGETS, printer=print):
+    """Rewrites only the [pulldown] table of a sizes file, with the narrowest width that
+    meets the aim of the bus, and leaves the CSA and its predictions as they are."""
+    from . import pulldown
+    from .sizes import load
+    targets = read_targets(targets_path)
+    bus = _bus(targets)
+    sizes = load(sizes_path)
+    pullup_ua = pulldown.pullup_ua(sizes.get("bias"), "bias")
+    model = Model(targets)
+    entry = pulldown.entry(bus, pulldown.narrowest(bus, model, pullup_ua))
+    found = bus_figures(targets, model, entry, pullup_ua, sizes_path)
+    document = dict(sizes)
+    document["pulldown"] = entry
+    _write(sizes_path, _text(document, targets_path))
+    pulldown.report(entry, found, printer)
+    printer(f"pull-down {sizes_path}")
+    return entry, found

@@ -115,6 +115,50 @@ def test_bus_valid():
     discharge = 1.2e-12 * 0.7 * 3.3 / 200e-6 / 1e-9   # 13.86
     wire = 0.4 * 2e3 * 1.2e-12 / 1e-9                 # 0.96
     assert valid == pytest.approx(0.8 + discharge + wire, rel=TIGHT)   # 15.62
+    assert equations.bus_discharge_ns(bus_pf=1.2, dvdd_v=3.3, pulldown_ua=200) == \
+        pytest.approx(discharge, rel=TIGHT)
+    assert equations.bus_wire_ns(bus_kohm=2, bus_pf=1.2) == pytest.approx(wire, rel=TIGHT)
+
+
+def test_discharge_current_of_a_constant_current():
+    volts = [0.9, 1.5, 2.2, 3.0]
+    assert equations.discharge_current_ua(volts, [120.0] * 4) == pytest.approx(120, rel=TIGHT)
+
+
+def test_discharge_current_is_the_harmonic_mean():
+    # I = a V takes a constant C from 3 V to 0.9 V in C ln(3 / 0.9) / a, so the
+    # constant current of the same time is a (3 - 0.9) / ln(3 / 0.9)
+    volts = [0.9 + 2.1 * step / 2000 for step in range(2001)]
+    found = equations.discharge_current_ua(volts, [50 * volt for volt in volts])
+    assert found == pytest.approx(50 * 2.1 / math.log(3 / 0.9), rel=1e-6)   # 87.22
+
+    # two points: the trapezoid of 1 / I
+    assert equations.discharge_current_ua([1.0, 2.0], [100.0, 300.0]) == \
+        pytest.approx(1 / ((1 / 100 + 1 / 300) / 2), rel=TIGHT)   # 150
+
+
+@pytest.mark.parametrize("current, ok", [(0.0, False), (-1e-9, False), (math.nan, False),
+                                         (1e-9, True)])
+def test_discharge_current_just_past_zero(current, ok):
+    volts, currents = [0.9, 2.0, 3.0], [80.0, current, 120.0]
+    if ok:
+        assert equations.discharge_current_ua(volts, currents) > 0
+    else:
+        with pytest.raises(ValueError, match="net_ua"):
+            equations.discharge_current_ua(volts, currents)
+
+
+@pytest.mark.parametrize("volts, currents, message", [
+    ([], [], "two or more"),
+    ([3.0], [100.0], "two or more"),
+    ([0.9, 3.0], [100.0], "two or more"),
+    ([0.9, math.nan, 3.0], [100.0, 100.0, 100.0], "finite"),
+    ([0.9, 0.9, 3.0], [100.0, 100.0, 100.0], "rise strictly"),
+    ([3.0, 0.9], [100.0, 100.0], "rise strictly"),
+])
+def test_discharge_current_refuses_missing_and_garbled_swings(volts, currents, message):
+    with pytest.raises(ValueError, match=message):
+        equations.discharge_current_ua(volts, currents)
 
 
 def test_channel_charge():
@@ -191,6 +235,8 @@ VALID = {
                                 output_stage_ns=1.5),
     "bus_valid_ns":        dict(logic_ns=0.8, bus_pf=1.2, dvdd_v=3.3, pulldown_ua=200,
                                 bus_kohm=2),
+    "bus_discharge_ns":    dict(bus_pf=1.2, dvdd_v=3.3, pulldown_ua=200),
+    "bus_wire_ns":         dict(bus_kohm=2, bus_pf=1.2),
     "channel_charge_fc":   dict(w_um=0.3, l_um=0.45, cox_ff_um2=4.9, vgs_v=2.0, vth_v=0.7),
     "reset_pedestal_fc":   dict(channel_fc=0.4, overlap_ff=0.15, vrst_v=2.0, vfb_v=0.6,
                                 share=0.1),
@@ -210,7 +256,7 @@ POSITIVE = [(function, argument)
 NOT_NEGATIVE = [("reset_pedestal_fc", "channel_fc"), ("reset_pedestal_mv", "channel_fc"),
                 ("enc_flicker_e", "flicker_a2_hz_at_1khz"),
                 ("comparator_delay_ns", "output_stage_ns"), ("bus_valid_ns", "logic_ns"),
-                ("bus_valid_ns", "bus_kohm")]
+                ("bus_valid_ns", "bus_kohm"), ("bus_wire_ns", "bus_kohm")]
 
 SHARE = ["reset_pedestal_fc", "reset_pedestal_mv"]
 

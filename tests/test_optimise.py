@@ -1,7 +1,8 @@
 # ==========================================================================
-# test_optimise.py   CSA optimiser and the size command
+# test_optimise.py   CSA optimiser, pull-down step and the size command
 # ==========================================================================
 
+import dataclasses
 import re
 import subprocess
 import sys
@@ -11,12 +12,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kospixelsizer import cli, optimise, sizes
+from kospixelsizer import cli, optimise, pulldown, sizes
 from kospixelsizer.optimise import OptimiseError
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases" / "optimise"
 TARGETS = ROOT / "designs" / "targets.toml"
+SIZES   = ROOT / "designs" / "pixel.sizes.toml"
 
 # Two free variables at tt, the others held near the full optimum
 FREE  = ("current_ua", "input_gm_id")
@@ -63,7 +65,7 @@ def run(*arguments):
 
 
 def write_sizes(path, design, targets):
-    document = {"csa": design, **targets.fixed}
+    document = {"csa": design, **targets.fixed, "pulldown": sizes.load(SIZES)["pulldown"]}
     path.write_text(optimise.HEADER.format(targets="test") + "\n" + optimise.emit(document))
     return path
 
@@ -320,6 +322,7 @@ def test_written_file_reads_back(sized, targets):
     assert back["prio"] == targets.fixed["prio"]
     for name in targets.fixed:
         assert back[name] == targets.fixed[name]
+    assert back["pulldown"] == sizes.load(SIZES)["pulldown"]
     assert back["csa"]["feedback"] == {"w": 0.3, "l": 0.45}
     assert set(back["predicted"]) == {"tt", "ss_hot", "ff_cold"}
     assert set(back["predicted"]["ss_hot"]) == set(optimise.PREDICTED)
@@ -365,3 +368,209 @@ def test_predict_refuses_a_garbled_sizes_file(tmp_path):
     copy.write_text("[csa\ncurrent_ua = 1.27\n")
     with pytest.raises((OptimiseError, sizes.SizesError)):
         optimise.predict_file(copy, ROOT / "designs" / "targets.toml", printer=lambda line: None)
+
+
+# ==========================================================================
+# Address pull-down
+# ==========================================================================
+
+@pytest.fixture(scope="module")
+def committed():
+    return sizes.load(SIZES)
+
+
+@pytest.fixture(scope="module")
+def pullup(committed):
+    return pulldown.pullup_ua(committed["bias"], "bias")
+
+
+def bus_time(targets, model, width, pullup, length=None):
+    bus = targets.bus
+    return pulldown.worst(pulldown.evaluate(bus, model, width, length or bus.length_um, pullup,
+                                            terms=False))
+
+
+def changed_targets(tmp_path, old, new, name="changed.toml"):
+    text = TARGETS.read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / name
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_pulldown_is_the_narrowest_on_the_grid(targets, model, committed, pullup):
+    bus = targets.bus
+    found = pulldown.narrowest(bus, model, pullup)
+    assert committed["pulldown"] == {"w": found, "l": bus.length_um}
+    corner, value = bus_time(targets, model, found, pullup)
+    assert corner == "ss_hot" and value <= bus.aim_ns
+    _, value = bus_time(targets, model, round(found - sizes.GRID, 3), pullup)
+    assert value > bus.aim_ns
+
+
+def test_bus_terms_add_up(targets, model, committed, pullup):
+    bus = targets.bus
+    entry = committed["pulldown"]
+    found = pulldown.evaluate(bus, model, entry["w"], entry["l"], pullup)
+    assert set(found) == {"tt", "ss_hot", "ff_cold"}
+    for corner in targets.corners:
+        values = found[corner.name]
+        assert values["valid_ns"] == pytest.approx(
+            values["logic_ns"] + values["discharge_ns"] + values["wire_ns"], rel=1e-12)
+        assert values["logic_ns"] == bus.logic_ns[corner.name]
+        assert values["bus_ff"] == pytest.approx(
+            bus.wiring_ff * corner.cap + values["drains_ff"] + bus.end_ff, rel=1e-12)
+        assert values["discharge_ns"] == pytest.approx(
+            values["bus_ff"] * 1e-15 * 0.7 * corner.vdd / (values["current_ua"] * 1e-6) / 1e-9,
+            rel=1e-12)
+        assert values["wire_ns"] == pytest.approx(
+            0.4 * bus.line_ohm[corner.res] * values["bus_ff"] * 1e-15 / 1e-9, rel=1e-12)
+        assert 0 < values["ground_ns"] < values["discharge_ns"]
+        assert 0 < values["ground_mv"] < 100
+    assert {corner.name: corner.res for corner in targets.corners} == {
+        "tt": "typ", "ss_hot": "wcs", "ff_cold": "bcs"}
+
+
+def test_wider_pulldown_is_faster_and_loads_the_bus_more(targets, model, pullup):
+    narrow = pulldown.evaluate(targets.bus, model, 0.3, 0.45, pullup, terms=False)["ss_hot"]
+    wide = pulldown.evaluate(targets.bus, model, 0.6, 0.45, pullup, terms=False)["ss_hot"]
+    assert wide["valid_ns"] < narrow["valid_ns"]
+    assert wide["drains_ff"] == pytest.approx(2 * narrow["drains_ff"], rel=0.05)
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot", "ff_cold"), ("ff_cold", "ss_hot", "tt")])
+def test_worst_bus_corner_in_both_orders(order):
+    values = {"tt": 6.5, "ss_hot": 9.9, "ff_cold": 4.6}
+    found = {name: {"valid_ns": values[name]} for name in order}
+    assert pulldown.worst(found) == ("ss_hot", 9.9)
+
+
+@pytest.mark.parametrize("share, missed", [(1 - 1e-6, True), (1 + 1e-6, False)])
+def test_check_holds_the_pulldown_aim_just_past_and_inside(targets, model, committed, pullup,
+                                                          tmp_path, share, missed):
+    corner, value = bus_time(targets, model, committed["pulldown"]["w"], pullup)
+    changed = changed_targets(tmp_path, "aim_ns     = 10.0", f"aim_ns     = {value * share!r}")
+    if not missed:
+        optimise.check_file(SIZES, changed, printer=quiet)
+        return
+    with pytest.raises(OptimiseError) as caught:
+        optimise.check_file(SIZES, changed, printer=quiet)
+    assert "address_valid" in str(caught.value) and corner in str(caught.value)
+    assert "ns" in str(caught.value)
+    done = run("size", "--check", str(SIZES), "--targets", str(changed))
+    assert done.returncode != 0 and "address_valid" in done.stderr
+    assert "Traceback" not in done.stderr
+
+
+def test_check_fails_one_grid_step_narrower(committed, tmp_path):
+    narrower = round(committed["pulldown"]["w"] - sizes.GRID, 3)
+    text = SIZES.read_text()
+    old = f"[pulldown]\nw = {committed['pulldown']['w']:g}\n"
+    assert text.count(old) == 1
+    path = tmp_path / "narrower.sizes.toml"
+    path.write_text(text.replace(old, f"[pulldown]\nw = {narrower:g}\n"))
+    done = run("size", "--check", str(path))
+    assert done.returncode != 0
+    assert "address_valid" in done.stderr and "ss_hot" in done.stderr
+    assert "Traceback" not in done.stderr
+
+
+def test_pulldown_rewrites_only_its_table(committed, tmp_path):
+    text = SIZES.read_text()
+    old = f"[pulldown]\nw = {committed['pulldown']['w']:g}\n"
+    copy = tmp_path / "pixel.sizes.toml"
+    copy.write_text(text.replace(old, "[pulldown]\nw = 0.3\n"))
+    assert copy.read_text() != text
+    # the header names the targets as given
+    entry, found = optimise.pulldown_file(copy, "designs/targets.toml", printer=quiet)
+    assert copy.read_text() == text
+    assert entry == committed["pulldown"]
+    assert pulldown.worst(found)[1] <= 10.0
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[pulldown]\nw = 0.435\nl = 0.45\n", "", "no [pulldown] table"),
+    ("[pulldown]\nw = 0.435\n", "[pulldown]\nw = \"wide\"\n", "pulldown.w"),
+    ("[pulldown]\nw = 0.435\n", "[pulldown]\nw = 0.25\n", "below the kit minimum"),
+    ("[pulldown]\nw = 0.435\nl = 0.45\n", "[pulldown]\nw = 0.435\nl = 0.4\n",
+     "below the kit minimum"),
+    ("pullup_ua      = 20.0\n", "", "bias.pullup_ua"),
+])
+def test_check_refuses_a_missing_or_garbled_pulldown(tmp_path, old, new, message):
+    text = SIZES.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "broken.sizes.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(sizes.SizesError, match=re.escape(message)):
+        optimise.check_file(path, TARGETS, printer=quiet)
+
+
+@pytest.mark.parametrize("name, content, message", [
+    ("missing.sizes.toml", None, "cannot read the sizes file"),
+    ("garbled.sizes.toml", "[pulldown\nw = 0.435\n", "not a valid sizes file"),
+])
+def test_pulldown_command_refuses_missing_and_garbled_files(tmp_path, capsys, name, content,
+                                                            message):
+    path = tmp_path / name
+    if content is not None:
+        path.write_text(content)
+    assert cli.main(["size", "--pulldown", "--out", str(path)]) == 1
+    assert message in capsys.readouterr().err
+    assert content is None or path.read_text() == content
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("aim_ns     = 10.0", "aim_ns     = 17.4", "would ease the binding margin"),
+    ("aim_ns     = 10.0", "aim_ns     = 0.0", "aim_ns = 0 must be positive"),
+    ("aim_ns     = 10.0", "aim_ns     = \"soon\"", "aim_ns must be a number"),
+    ("width_um   = [0.3, 2.0]", "width_um   = [0.2, 2.0]", "width_um must be [low, high]"),
+    ("width_um   = [0.3, 2.0]", "width_um   = [0.6, 0.5]", "width_um must be [low, high]"),
+    ("length_um  = 0.45", "length_um  = 0.452", "off the 0.005 um grid"),
+    ("wiring_ff  = 480.0", "wiring_ff  = \"lots\"", "wiring_ff must be a number"),
+    ("drains     = 64", "drains     = 0", "drains must be a whole number"),
+    ("lines      = 7", "lines      = 7.0", "lines must be a whole number"),
+    ("return_ohm = 30.0", "return_ohm = -1.0", "return_ohm = -1 must be zero or more"),
+    ("return_ohm = 30.0", "return_ohm = 30.0\nrows       = 64", "unknown rows"),
+    ("wcs = 1099.0\n", "", "no line_ohm for the wcs wiring of corner ss_hot"),
+    ("[bus.logic_ns]\ntt      = 0.619\n", "[bus.logic_ns]\n", "no logic_ns for corner tt"),
+    ("ss_hot  = 0.881", "ss_hot  = nan", "logic_ns: ss_hot must be a number"),
+    ("binding = 0.15", "binding = 0.15\naddress_valid = 0.1", "only tighten"),
+    ("[fixed.bias]", "[fixed.pulldown]\nw = 0.3\n\n[fixed.bias]", "would clash"),
+])
+def test_bus_targets_are_checked(tmp_path, old, new, message):
+    with pytest.raises(OptimiseError, match=re.escape(message)):
+        optimise.read_targets(changed_targets(tmp_path, old, new))
+
+
+def test_aim_just_inside_the_binding_target(tmp_path):
+    # 20 ns over 1.15 is 17.3913 ns
+    targets = optimise.read_targets(changed_targets(tmp_path, "aim_ns     = 10.0",
+                                                    "aim_ns     = 17.391"))
+    assert targets.bus.aim_ns == 17.391
+    assert targets.bus.row.target == pytest.approx(20 / 1.15)
+
+
+def test_check_and_sizing_need_the_bus_table(tmp_path, capsys):
+    text = TARGETS.read_text()
+    start = text.index("[bus]")
+    path = tmp_path / "no_bus.toml"
+    path.write_text(text[:start])
+    assert optimise.read_targets(path).bus is None
+    with pytest.raises(OptimiseError, match=re.escape("no [bus] table")):
+        optimise.check_file(SIZES, path, printer=quiet)
+    out = tmp_path / "pixel.sizes.toml"
+    assert cli.main(["size", "--targets", str(path), "--out", str(out)]) == 1
+    assert "no [bus] table" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_pulldown_that_cannot_beat_the_pullup(targets, model):
+    with pytest.raises(pulldown.WeakPulldown, match="never reaches 30% of DVDD"):
+        pulldown.evaluate(targets.bus, model, 0.3, 0.45, 1000.0)
+    with pytest.raises(OptimiseError, match="the widest never gets there"):
+        pulldown.narrowest(targets.bus, model, 10000.0)
+
+
+def test_pulldown_outside_the_tables_is_reported(targets, model, pullup):
+    with pytest.raises(OptimiseError, match=re.escape("L (um) = 12 is outside")):
+        pulldown.narrowest(dataclasses.replace(targets.bus, length_um=12.0), model, pullup)

@@ -50,3 +50,26 @@ load_l        = 3.0
 
 [fixed.prio]
 l = 0.45
+
+[fixed.bias]
+pullup_ua = 20.0
+
+[bus]
+aim_ns     = 10.0
+width_um   = [0.3, 2.0]
+length_um  = 0.45
+wiring_ff  = 480.0
+end_ff     = 10.0
+drains     = 64
+lines      = 7
+return_ohm = 30.0
+
+[bus.line_ohm]
+typ = 939.0
+wcs = 1099.0
+bcs = 779.0
+
+[bus.logic_ns]
+tt      = 0.619
+ss_hot  = 0.881
+ff_cold = 0.431

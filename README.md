@@ -50,7 +50,7 @@ The sub-commands of `kospixelsizer` are listed below.
 | Command                 | Does                                                              |
 |-------------------------|-------------------------------------------------------------------|
 | `tables`                | device tables at every corner (`--crossings` adds the crossings of `designs/crossings.toml`) |
-| `size`                  | rewrites `designs/pixel.sizes.toml` from `designs/targets.toml`; `--check` only re-evaluates it, `--predict` rewrites only its predicted figures |
+| `size`                  | rewrites `designs/pixel.sizes.toml` from `designs/targets.toml`; `--check` only re-evaluates it, `--predict` rewrites only its predicted figures, `--pulldown` only the address pull-down |
 | `netlist`, `layout`     | SPICE netlists and GDS layouts of the committed sizes               |
 | `vectors`               | the prio bench's stimulus table                                    |
 | `charts`                | the gm/ID charts under `doc/figures/`                              |
