@@ -68,6 +68,11 @@ sizes file, which ``kospixelsizer size`` writes (Section 4).
      - 0.3 / 0.45
      - gate G
      - feedback and reset device
+   * - MA0 to MA6
+     - sg13_hv_nmos
+     - 0.435 / 0.45
+     - gate ADDREN
+     - address pull-downs on DVSS, one for each bit of the row that is 0
 
 The Mf gate selector drives G from one of three sources. While CSA_RST is
 high a transmission gate connects G to VRST (about 2 V), which discharges Cf
@@ -374,7 +379,8 @@ a constraint at its worst corner with the 15 % margin of
 bound on the gain. The figures come from the hand
 equations and the device tables. Mf is fixed at the kit minimum. The sizes of
 the priority cell, the selector, the comparator and the bias cell are copied
-from the targets file.
+from the targets file. The address pull-down is sized after the CSA in a step
+of its own (Section 4.1).
 
 The predictions are set against the schematic benches at tt by
 ``kospixelsizer compare --schematic`` in the predictions datasheet, and every
@@ -393,6 +399,169 @@ Its rise prediction was 1.73 times the simulated one. With a capacitor of
 10 fF added on OUT in a copy of the csa bench, the rise time grew by 17.7 ns
 at tt, which gave the real load on OUT and showed the error. The tables now
 hold the drain node load (cdd), and the optimiser uses it.
+
+
+4.1 Address pull-down
+---------------------
+
+The pull-down width is the narrowest on the 5 nm grid, at L 0.45 um, at which
+row 0 brings AB6 to 30 % of DVDD at the bus end within 10 ns at every corner
+(aim_ns in the targets file). AB6 is the line with a drain in every row, so
+it is the last to fall. The aim is the design target of the plan and lies
+under the 17.4 ns that the binding margin of 15 % leaves of the 20 ns of
+address_valid. A targets file whose aim exceeds that target is refused. The
+width is found by bisection over the grid between 0.3 um and 2 um.
+``kospixelsizer size`` runs this step after the optimiser, and ``kospixelsizer
+size --pulldown`` runs it alone and rewrites only the [pulldown] table of the
+sizes file, so the CSA sizes stay as they are. ``kospixelsizer size --check``
+fails when the committed pull-down misses its aim at any corner.
+
+The time from the MASK edge at the column port to the valid address is
+
+.. math::
+
+   t_\mathrm{valid} = t_\mathrm{logic}
+   + \frac{0.7\,V_\mathrm{DD}\,C_\mathrm{bus}}{I_\mathrm{eff}}
+   + 0.4\,R_\mathrm{line}\,C_\mathrm{bus},
+   \qquad
+   \frac{0.7\,V_\mathrm{DD}}{I_\mathrm{eff}} =
+   \int_{0.3 V_\mathrm{DD}}^{V_\mathrm{DD}} \frac{dV}{I_\mathrm{D}(V) - I_\mathrm{pu}}
+
+I_D is the drain current of the pull-down in the device tables of the corner
+at VGS = DVDD, read at 29 drain voltages from DVDD down to 30 % of it, and
+I_pu is the 20 uA of a pull-up (bias.pullup_ua), taken as constant. The
+seven pull-downs of row 0 return their current through the DVSS resistance,
+which raises their sources and lowers VGS and VDS of each. This rise is
+found at each drain voltage by a few fixed-point steps. C_bus is the wiring,
+scaled by the cap factor of the corner, the drains of the 64 rows (cdd from
+the tables, 63 devices off and one on, averaged over the swing) and the load
+at the bus end. The terms given by hand in the targets file are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 50
+
+   * - Term
+     - Value
+     - Source
+   * - t_logic
+     - 0.619, 0.881, 0.431 ns (tt, ss_hot, ff_cold)
+     - MASK to ADDREN, priodelay bench on the extracted priority cell
+       (priority cell datasheet, Section 5)
+   * - Wiring
+     - 480 fF
+     - 3.2 mm of Metal4 at about 0.15 fF/um with its neighbours
+   * - Bus end
+     - 10 fF
+     - load of each line in the row address_valid
+   * - R_line
+     - 939, 1099, 779 Ohm (typ, wcs, bcs)
+     - 3.2 mm of 0.3 um Metal4 at 88, 103 and 73 mOhm per square, from the
+       kit's Magic extraction rules
+   * - DVSS return
+     - 30 Ohm
+     - row 0 to the bus end
+
+The figures of the committed pull-down are given below. They are printed by
+``kospixelsizer size --check`` at commit 19de154. ground_ns is the part of
+the discharge that the DVSS return adds, against an ideal ground.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 10
+
+   * - Pull-down 0.435 / 0.45 um
+     - tt
+     - ss_hot
+     - ff_cold
+     - Unit
+   * - t_valid (valid_ns, aim at most 10)
+     - 6.65
+     - 9.92
+     - 4.62
+     - ns
+   * - t_logic (logic_ns)
+     - 0.62
+     - 0.88
+     - 0.43
+     - ns
+   * - Discharge (discharge_ns)
+     - 5.84
+     - 8.79
+     - 4.05
+     - ns
+   * - Share of the discharge due to DVSS (ground_ns)
+     - 0.15
+     - 0.20
+     - 0.11
+     - ns
+   * - Wire (wire_ns)
+     - 0.19
+     - 0.24
+     - 0.14
+     - ns
+   * - C_bus (bus_ff)
+     - 506
+     - 555
+     - 457
+     - fF
+   * - Drains in C_bus (drains_ff)
+     - 16.0
+     - 16.7
+     - 15.3
+     - fF
+   * - I_eff (current_ua)
+     - 200
+     - 133
+     - 285
+     - uA
+   * - Largest DVSS rise (ground_mv)
+     - 49
+     - 34
+     - 67
+     - mV
+
+The discharge of the line sets 89 % of the time at ss_hot, and the wiring
+makes 95 % of C_bus. The logic, the line resistance and the DVSS return add
+1.3 ns together at ss_hot. The kit-minimum pull-down (0.3 / 0.45 um) gives
+9.51 ns, 14.57 ns and 6.52 ns, so it meets the binding target of 17.4 ns but
+misses the aim. One grid step narrower than the committed width (0.43 um)
+gives 10.03 ns at ss_hot. Both come from ``kospixelsizer size --check`` at
+commit 19de154 on a copy of the sizes file with that width.
+
+The hand equation was compared once with a transient deck run by hand with
+ngspice and the kit's models, which is not part of the project. The deck
+holds the seven lines as ladders of 64 RC sections with the same wiring,
+resistance and bus-end load, the 256 pull-down drains of the column, the
+drawn 4 / 1 um pull-ups biased at 20 uA, the 30 Ohm return and an ideal
+ADDREN step. It gave 9.54 ns (ss_hot), 6.20 ns (tt) and 4.14 ns (ff_cold)
+from the ADDREN step to AB6 at 30 % of DVDD, against 9.03 ns, 6.03 ns and
+4.19 ns for the discharge and wire terms by hand. At ss_hot the hand figure
+is 5 % short, mostly because the current density of the kit's model at
+W 0.435 um is 4 % below that of the 10 um device of the tables (at VGS and
+VDS 3.0 V), which the tables cannot show. With the logic delay the deck
+gives 10.42 ns at ss_hot, past the aim of 10 ns and inside the binding
+target. The bus bench of the column gives the figure that is judged.
+
+The hand wiring of 0.15 fF/um covers the case of the row, in which every
+line falls. The extracted pixel of row 0 (``signoff run signoff/column.toml
+--only lvs,pex`` at commit 19de154) gives AB6 3.98 fF to the fixed nets and
+13.1 fF to AB5 in each 50 um row, and AB0 to AB5 give 10.7 fF to 13.6 fF to
+each neighbouring address line. When row 0 pulls, the neighbours fall together and this
+coupling carries little charge. When a row pulls a line whose neighbour is
+a 1, the line carries the full coupling, about 1.1 pF for AB6 over the
+column, and drags down the neighbour, which only its 20 uA pull-up brings
+back. The row address_valid does not cover that case.
+
+The planted fault narrowed_bus_pulldown sets the pull-down to 0.3 / 1.245 um
+in the sizes file, 0.249 of the sized W/L. Half the width would lie below the
+kit minimum, so the length takes the rest. By hand it gives 22.4 ns (tt),
+48.0 ns (ss_hot) and 11.2 ns (ff_cold) (``kospixelsizer size --check`` on a
+copy of the sizes file with the patch applied, at commit 19de154), so
+address_valid must fail at tt and ss_hot. The deck above gave 50.4 ns at
+ss_hot from the ADDREN step, so a bench must run for more than about 60 ns
+after the MASK edge at ss_hot to read the fault with a value. The fault has
+not been run through the sign-off yet.
 
 
 5 Linear range
