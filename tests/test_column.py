@@ -74,3 +74,18 @@ def test_missing_pullup_size_fails(sizes):
                                 if key != "pullup_w"}}
     with pytest.raises(SizesError):
         column.netlist(broken)
+
+
+def test_first_guess_names_every_inner_node_of_every_row():
+    text = column.nodesets()
+    assert all(line.startswith(".nodeset v(") for line in text.splitlines())
+    entries = text.split()
+    for row in (0, 31, 63):
+        assert f"v(xdut.xr{row}.out)=0.584" in entries
+        assert f"v(in{row})=0.584" in entries
+        assert f"v(xdut.xr{row}.xcsa.x)=0.171" in entries
+    assert "v(xdut.pfo62)=0" in entries and "v(xdut.pfo63)=0" not in entries
+    # plates inside cap_cmim have no name after extraction
+    assert not any(".xcf." in entry or ".xcl." in entry for entry in entries)
+    rows = sum(entry.startswith("v(xdut.xr") for entry in entries)
+    assert rows == column.ROWS * len(column.PIXEL_GUESS)
