@@ -131,7 +131,8 @@ doc/figures/column_busend.png -1 -1 51 106 700`` from the layout of commit
 =================
 
 The figures below are from ``signoff run signoff/column.toml --only
-drc,lvs,pex`` on this machine.
+drc,lvs,pex -v`` at commit e5cbb38 on this machine, which took 29 s with
+the five cells checked in parallel.
 
 .. list-table::
    :header-rows: 1
@@ -140,11 +141,13 @@ drc,lvs,pex`` on this machine.
    * - Check
      - Result
    * - drc
-     - to be filled from the run
+     - no violation in the kit's KLayout deck (28 s for all five cells)
    * - lvs
-     - to be filled from the run
+     - 4488 devices and 89 ports match, flattened (26 s)
    * - pex
-     - to be filled from the run
+     - 23291 fF of wiring capacitance, no resistor (27 s)
+   * - size
+     - 1.648e5 um2 (area_um2), 50.62 x 3255.72 um
 
 The column is extracted with capacitance only. With the resistance extraction
 (parasitics "rc") Magic joins DVSS and VSS, which DigiBnd keeps apart in the
