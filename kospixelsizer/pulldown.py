@@ -250,11 +250,15 @@ def from_sizes(sizes):
 
 
 def pullup_ua(bias, where):
-    """Current of each bus-end pull-up, from a [bias] table."""
-    current = bias.get("pullup_ua") if isinstance(bias, dict) else None
-    if isinstance(current, bool) or not isinstance(current, (int, float)) or not current > 0:
-        raise SizesError(f"{where}.pullup_ua: expected a positive number, found {current!r}")
-    return float(current)
+    """Current of each bus-end pull-up, from a [bias] table: the master's current
+    times the number of master widths in one pull-up."""
+    values = []
+    for key in ("pullup_ua", "bus_ratio"):
+        value = bias.get(key) if isinstance(bias, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise SizesError(f"{where}.{key}: expected a positive number, found {value!r}")
+        values.append(float(value))
+    return values[0] * values[1]
 
 
 def misses(bus, found):

@@ -68,10 +68,14 @@ def test_narrowed_pulldown_takes_a_quarter_of_w_over_l(tmp_path):
 def test_narrowed_pulldown_misses_the_limit_by_hand(tmp_path):
     targets = optimise.read_targets()
     bus = targets.bus
+    model = optimise.Model(targets)
     patched, _ = apply(tmp_path, "narrowed_bus_pulldown")
     entry = pulldown.from_sizes(patched)
     current = pulldown.pullup_ua(patched["bias"], "bias")
-    corner, value = pulldown.worst(pulldown.evaluate(bus, optimise.Model(targets), entry["w"],
-                                                     entry["l"], current, terms=False))
-    assert corner == "ss_hot"
-    assert bus.row.limit < value < 100
+    corners = {corner.name: corner for corner in bus.corners}
+    valid = pulldown.figures(bus, model, corners["tt"], entry["w"], entry["l"], current)
+    assert bus.row.limit < valid["valid_ns"] < 100
+
+    # at ss_hot the narrowed pull-down sinks less than the pull-up sources
+    with pytest.raises(pulldown.WeakPulldown, match="never reaches"):
+        pulldown.figures(bus, model, corners["ss_hot"], entry["w"], entry["l"], current)

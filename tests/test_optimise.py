@@ -426,7 +426,7 @@ def test_bus_terms_add_up(targets, model, committed, pullup):
         assert values["wire_ns"] == pytest.approx(
             0.4 * bus.line_ohm[corner.res] * values["bus_ff"] * 1e-15 / 1e-9, rel=1e-12)
         assert 0 < values["ground_ns"] < values["discharge_ns"]
-        assert 0 < values["ground_mv"] < 100
+        assert 0 < values["ground_mv"] < 100 * corner.vdd
     assert {corner.name: corner.res for corner in targets.corners} == {
         "tt": "typ", "ss_hot": "wcs", "ff_cold": "bcs"}
 
@@ -489,12 +489,13 @@ def test_pulldown_rewrites_only_its_table(committed, tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("[pulldown]\nw = 0.435\nl = 0.45\n", "", "no [pulldown] table"),
-    ("[pulldown]\nw = 0.435\n", "[pulldown]\nw = \"wide\"\n", "pulldown.w"),
-    ("[pulldown]\nw = 0.435\n", "[pulldown]\nw = 0.25\n", "below the kit minimum"),
-    ("[pulldown]\nw = 0.435\nl = 0.45\n", "[pulldown]\nw = 0.435\nl = 0.4\n",
+    ("[pulldown]\nw = 0.56\nl = 0.45\n", "", "no [pulldown] table"),
+    ("[pulldown]\nw = 0.56\n", "[pulldown]\nw = \"wide\"\n", "pulldown.w"),
+    ("[pulldown]\nw = 0.56\n", "[pulldown]\nw = 0.25\n", "below the kit minimum"),
+    ("[pulldown]\nw = 0.56\nl = 0.45\n", "[pulldown]\nw = 0.56\nl = 0.4\n",
      "below the kit minimum"),
     ("pullup_ua      = 20.0\n", "", "bias.pullup_ua"),
+    ("bus_ratio      = 3\n", "", "bias.bus_ratio"),
 ])
 def test_check_refuses_a_missing_or_garbled_pulldown(tmp_path, old, new, message):
     text = SIZES.read_text()
@@ -507,7 +508,7 @@ def test_check_refuses_a_missing_or_garbled_pulldown(tmp_path, old, new, message
 
 @pytest.mark.parametrize("name, content, message", [
     ("missing.sizes.toml", None, "cannot read the sizes file"),
-    ("garbled.sizes.toml", "[pulldown\nw = 0.435\n", "not a valid sizes file"),
+    ("garbled.sizes.toml", "[pulldown\nw = 0.56\n", "not a valid sizes file"),
 ])
 def test_pulldown_command_refuses_missing_and_garbled_files(tmp_path, capsys, name, content,
                                                             message):
@@ -529,8 +530,8 @@ def test_pulldown_command_refuses_missing_and_garbled_files(tmp_path, capsys, na
     ("wiring_ff  = 480.0", "wiring_ff  = \"lots\"", "wiring_ff must be a number"),
     ("drains     = 64", "drains     = 0", "drains must be a whole number"),
     ("lines      = 7", "lines      = 7.0", "lines must be a whole number"),
-    ("return_ohm = 30.0", "return_ohm = -1.0", "return_ohm = -1 must be zero or more"),
-    ("return_ohm = 30.0", "return_ohm = 30.0\nrows       = 64", "unknown rows"),
+    ("return_ohm = 37.1", "return_ohm = -1.0", "return_ohm = -1 must be zero or more"),
+    ("return_ohm = 37.1", "return_ohm = 37.1\nrows       = 64", "unknown rows"),
     ("wcs = 1099.0\n", "", "no line_ohm for the wcs wiring of corner ss_hot"),
     ("[bus.logic_ns]\ntt      = 0.619\n", "[bus.logic_ns]\n", "no logic_ns for corner tt"),
     ("ss_hot  = 0.881", "ss_hot  = nan", "logic_ns: ss_hot must be a number"),

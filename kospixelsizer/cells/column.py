@@ -2,7 +2,7 @@
 # column.py   64 pixels, the priority chain, the bus end and the bias cell
 # ==========================================================================
 
-from ..spice import mos, table
+from ..spice import mos, number, table
 from . import bias, comp, pixel, prio
 
 NAME = "column"
@@ -15,7 +15,11 @@ PORTS = (*BITS, "PFO", "COL_RST", "FREEZE", "MASK", "GRING", "VTH", *BIAS_LINES,
          "AVDD", "DVDD", "VSS", "DVSS")
 
 # The seven pull-ups at the bus end, on DVDD like the logic that they serve.
-# Their gate line VBPU comes from its own master in the bias cell.
+# Their gate line VBPU comes from its own master in the bias cell, and each is
+# bus_ratio masters wide. Neighbouring address lines couple by about 0.7 pF
+# over the column, so a line that stays high between two falling ones dips to
+# about 0.5 V, and a pull-up of one master (20 uA) brought it back to 70 % of
+# DVDD only as the readout unit sampled, 160 ns after the MASK edge.
 BUSEND_PORTS = (*BITS, "VBPU", "DVDD", "DVSS")
 
 
@@ -36,8 +40,9 @@ def pixel_nets(row):
 
 
 def busend_netlist(sizes):
-    pullup = table(sizes, "bias")
-    entry = {"w": pullup.get("pullup_w"), "l": pullup.get("pullup_l")}
+    bias_table = table(sizes, "bias")
+    ratio = number(bias_table, "bus_ratio", "bias")
+    entry = {"w": number(bias_table, "pullup_w", "bias") * ratio, "l": bias_table.get("pullup_l")}
     lines = [f".subckt {BUSEND} {' '.join(BUSEND_PORTS)}"]
     for bit in BITS:
         lines.append(mos(f"MPU{bit[2:]}", "p", bit, "VBPU", "DVDD", "DVDD", entry,

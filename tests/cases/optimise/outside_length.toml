@@ -53,6 +53,7 @@ l = 0.45
 
 [fixed.bias]
 pullup_ua = 20.0
+bus_ratio = 3
 
 [bus]
 aim_ns     = 10.0
