@@ -155,3 +155,233 @@ capacitance extraction, and the sign-off refuses the changed circuit (2080
 nets against 2081 in the schematic). The item stays open on the pending list
 with a reason starting 'tool:', and the resistances of the rails and lines
 are given by hand in Section 6.
+
+
+6 Supplies and grounds
+======================
+
+AVDD, DVDD, DVSS and VSS run the full height of the column on TopMetal1,
+each over a Metal4 column 1 um wide, and reach their ports under row 63.
+The resistance of each rail is given from its port to the top edge of row 0,
+the far end. The hand figures integrate the drawn width of each layer over
+its length in the layout of the committed sizes file, with TopMetal1 and
+Metal4 in parallel at every height. A joint of the two layers (Via4, Metal5
+and TopVia1) has about 11 Ohm, and the joints stand 8.3 um (VSS) and 10 um
+(straps) apart, so the layers share the current within about 35 um, which
+is short against the 3.2 mm of the rails. The sheet resistances come from
+the kit's Magic extraction rules: TopMetal1 18, 21 and 15 mOhm/sq and
+Metal4 88, 103 and 73 mOhm/sq (typ, wcs, bcs), where wcs and bcs are the
+high- and low-resistance variants (hrhc, lrlc).
+
+The rails are listed below. The VSS width is that of the shield, which is
+21.76 um wide over the 5.4 um of the hole round IN in every row. The
+extracted figures come from Magic's resistance extraction described below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 10 10 11 11 11 11
+
+   * - Rail
+     - TopMetal1 width (um)
+     - TopMetal1 squares
+     - Metal4 squares
+     - Hand typ (Ohm)
+     - Hand wcs (Ohm)
+     - Extracted typ (Ohm)
+     - Extracted wcs (Ohm)
+   * - VSS
+     - 29.30
+     - 113.4
+     - 3200
+     - 2.03
+     - 2.36
+     - 2.05
+     - 2.39
+   * - DVSS
+     - 1.64
+     - 1984
+     - 3199
+     - 31.8
+     - 37.1
+     - 32.2
+     - 37.6
+   * - DVDD
+     - 1.64
+     - 1984
+     - 3202
+     - 31.8
+     - 37.1
+     - 32.2
+     - 37.6
+   * - AVDD
+     - 1.64
+     - 1984
+     - 3229
+     - 31.8
+     - 37.1
+     - 32.2
+     - 37.5
+
+At bcs the hand figures are 1.69 Ohm for VSS and 26.5 Ohm for the straps.
+The VSS rail meets the 4 Ohm of kospixelsizer architecture, Section 2.6, at
+every corner. The DVSS rail is 37.1 Ohm at wcs, above the 30 Ohm return
+with which the pull-down was sized at every corner (pixel front end
+datasheet, Section 4.1).
+
+The extraction was run with Magic 8.3.629, the kit's magicrc and the
+project's own script (``scripts/rails.tcl``), on a cut of the column that
+holds its wiring only (Metal1 to TopMetal1 with their vias). The whole
+column extracts in about 50 s, but its resistance network joins VSS and
+DVSS through the pwell sheet, as described below, so the rails are
+compared on the cut. A port gives its net a node where its label stands.
+The row end of each rail gets its node from a small cap_cmim under a
+TopMetal1 stub on the top edge of row 0, which the cut adds. Two labels of
+one name give two nodes of the same name, and extresist stopped with a
+segmentation fault both on a second label of another name and on a metal
+resistor marker. The resistance between the two nodes is solved from the
+resistor network of the .res.ext file. The extracted figures lie 1.1 % to
+1.3 % above the hand figures at both corners.
+
+All figures of this section come from ``.venv/bin/python scripts/rails.py
+--extract --pulldown --substrate`` at commit c618474, after ``make netlist
+layout`` at that commit. The run takes about 95 s.
+
+6.1 Pull-down current in DVSS
+-----------------------------
+
+Row 0 has a pull-down on every address line, so a hit in row 0 discharges
+all seven lines into DVSS at once. The current was taken from a transient
+run of ngspice with the kit's models. The deck holds seven sg13_hv_nmos of
+W 0.435 um and L 0.45 um (the sizes file), each discharging 0.6 pF from
+DVDD against a 20 uA pull-up, with the gates stepped to DVDD in 0.2 ns and
+the sources joined through the hand DVSS resistance of the corner (typ at
+tt, wcs at ss_hot, bcs at ff_cold). The peak comes at the gate step. The
+ideal step makes it an upper bound, since the logic drives the gates more
+slowly. The results are listed below, where the fall time runs from the
+gate step to half of DVDD on a line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 16 18 16
+
+   * - Corner
+     - DVSS (Ohm)
+     - Peak current (mA)
+     - DVSS rise in row 0 (mV)
+     - Line fall (ns)
+   * - tt
+     - 31.8
+     - 1.68
+     - 53.5
+     - 5.05
+   * - ss_hot
+     - 37.1
+     - 1.16
+     - 42.9
+     - 7.12
+   * - ff_cold
+     - 26.5
+     - 2.37
+     - 62.9
+     - 3.73
+
+6.2 Substrate between DVSS and VSS
+----------------------------------
+
+DigiBnd marks the substrate of the logic, the pull-downs and the pull-ups
+for the extraction only. In silicon one p-substrate lies under both
+grounds, which therefore meet in every row (design review table, finding
+25). The ptap strips (Activ in pSD outside NWell) of rows 0 and 1 that face
+a strip of the other ground are listed below, with y from the bottom edge
+of row 0. Each pair is taken as a straight path across the pwell sheet of
+3 kOhm/sq that the kit's Magic extraction rules give, over the length the
+two strips face each other.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 12 12 12
+
+   * - DVSS strip, y (um)
+     - VSS strip, y (um)
+     - Gap (um)
+     - Facing length (um)
+     - Resistance (kOhm)
+   * - logic, 10.62 to 10.92
+     - CSA, 18.57 to 18.88
+     - 7.65
+     - 15.93
+     - 1.44
+   * - priority cell, 1.20 to 1.50
+     - comparator of row 1, -21.02 to -20.72
+     - 21.92
+     - 20.10
+     - 3.27
+
+The two pairs in parallel give 1.00 kOhm for one row, and the 64 rows
+15.6 Ohm. The estimate leaves out the NWells between the strips (the logic
+PMOS at y 13.05 to 16.44 um and the comparator PMOS at 31.28 to 35.87 um),
+which lengthen the path, and the deeper substrate. The substrate
+resistivity is 50 Ohm cm (37.5 to 62.5, SG13G2 Process Specification
+Rev. 1.2, Section 2.13), which gives 65 kOhm and 68 kOhm for the two pairs
+by the two-strip formula of the design review table (Section 7, finding
+25) and would lower the row figure by about 3 %.
+
+Magic's resistance extraction of the whole column (all layers, typ, with
+the probes of the rails cut on VSS and DVSS) joins the two grounds through
+the same pwell sheet, and its network gives 26.5 Ohm from the VSS port to
+the DVSS port. A ladder of 64 rows with the hand rails gives that figure
+with 1.04 kOhm for each row, 4 % above the hand estimate. In that network
+the VSS rail measures 2.03 Ohm from its port to row 0, and with both ports
+at 0 V a current into DVSS in row 0 raises VSS in row 0 by 3.2 % of the
+DVSS rise there.
+
+The rise of VSS in the unhit rows was solved on the ladder, with both
+ports at 0 V, the hand rails of the corner, 1.00 kOhm for each row and the
+peak current of Section 6.1 drawn into DVSS in the hit row. The results are
+listed below. The hit in row 32 stands for the case that shows a ground
+fault, where every row above the hit is unhit. The DVSS rise is lower than
+in Section 6.1, because the substrate and the VSS rail carry part of the
+current to the VSS port.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 22 34
+
+   * - Corner
+     - Hit row
+     - DVSS rise in the hit row (mV)
+     - Largest VSS rise of an unhit row (mV)
+   * - tt
+     - 0
+     - 33.6
+     - 1.26 (row 1)
+   * - tt
+     - 32
+     - 16.9
+     - 0.85 (row 0)
+   * - ss_hot
+     - 0
+     - 25.7
+     - 1.10 (row 1)
+   * - ss_hot
+     - 32
+     - 12.9
+     - 0.73 (row 0)
+   * - ff_cold
+     - 0
+     - 41.8
+     - 1.34 (row 1)
+   * - ff_cold
+     - 32
+     - 21.0
+     - 0.90 (row 0)
+
+The largest rise, 1.34 mV at ff_cold, is 67 % of the 2 mV that equals the
+0.2 fC threshold (kospixelsizer architecture, Section 2.6). With the link
+fitted to Magic's network it is 1.31 mV. These are static figures from the
+peak current. The rise lasts about the line fall time (4 ns to 7 ns), and
+the response of the CSA to so short a step, the substrate under the CSA
+devices, and the substrate shared with other columns of a chip were not
+estimated. Finding 25 therefore stays open, and the busread bench must
+carry a link of about 1 kOhm per row between DVSS and VSS, or the logic an
+isolated well.

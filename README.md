@@ -43,7 +43,7 @@ every open item of the design, including the parts that are not built yet.
 | `signoff/`              | sign-off configuration, the locked limits and the pending list |
 | `tests/`                | pytest, with `cases/` and `faults/` (planted test bugs)  |
 | `doc/`                  | design review table and datasheets (reStructuredText)   |
-| `scripts/`              | the table build benchmark                               |
+| `scripts/`              | the table build benchmark, the layout picture and the rail study (rails.py) |
 
 The sub-commands of `kospixelsizer` are listed below.
 
