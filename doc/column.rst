@@ -55,10 +55,17 @@ to the bottom edge. The bias lines VBP, VCAS, VFB, VBR, VRST and VBN leave the
 top edge of the bias cell at the x of the pixel (0.5 to 5.5 um) and run
 straight up through every row. VBPU (6.5 um) ends at the pull-ups.
 
-The pull-ups are PMOS current sources of 4.0/1.0 um on DVDD, one for each
-address line, with their gates on VBPU, whose master is in the bias cell. They
-stand on the digital substrate with the logic of the rows, so their taps are
-DVSS.
+The pull-ups are PMOS current sources on DVDD, one for each address line,
+with their gates on VBPU, whose 4.0/1.0 um master in the bias cell takes
+20 uA. Each pull-up is three masters wide (12.0/1.0 um, 60 uA). Neighbouring
+address lines lie 0.25 um apart over 3.2 mm and couple by about 0.7 pF (pex
+of the column), against about 0.15 pF from a line to the supplies. A line
+that stays high between two falling ones, as AB5 does for row 32, therefore
+dips to about 0.5 V. With pull-ups of one master width it came back to 70 %
+of DVDD (2.32 V) only 160 ns after the MASK edge, when the readout unit
+samples the address (hand run of the extracted column at tt, commit
+e5cbb38). The pull-ups stand on the digital substrate with the logic of the
+rows, so their taps are DVSS.
 
 
 2 Ports
@@ -110,8 +117,9 @@ edge. AVDD reaches the upper rail of the bias cell through a via stack at x
 The VSS shields of the rows abut into one TopMetal1 rail 29.3 um wide from row
 0 to the strip under row 63, which holds the VSS port. A Metal4 strap at x
 38.40 um takes VSS down to the lower rail of the bias cell. The logic, the
-priority cells, the pull-downs and the pull-ups return on DVSS, and DVSS and
-VSS meet only outside the column.
+priority cells, the pull-downs and the pull-ups return on DVSS. DVSS and VSS
+meet in metal only outside the column, while the substrate joins them in
+every row (Section 6).
 
 
 4 Layout
