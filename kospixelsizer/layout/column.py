@@ -29,6 +29,8 @@ M5_HALF     = 0.15
 STRIP_GAP   = 1.00
 CAP         = 1.50    # above row 0, where PFI turns to DVSS
 VSS_STRAP   = 38.40   # Metal4 from the shield down to the VSS rail of the bias cell
+VSS_VIA     = 0.60    # its TopVia1 to the shield, above the bias cell and under the jogs
+JOG_GAP     = 2.00    # bias cell to the lowest jog
 BIAS_RAILS  = {"VSS": 0.0, "AVDD": 25.04}   # Metal1 rails of the bias cell, its own y
 TM1_BIAS_TOP = 34.64  # highest TopMetal1 of the bias cell, its own y
 AVDD_VIAS    = 27.00  # lowest TopVia1 of the AVDD strap over the bias cell, its own y
@@ -56,7 +58,7 @@ class ColumnLayout:
         exits["VBPU"] = snap(lines.X["VBPU"] - CELL_X)
         crossing = [lines.X[net] for net in lines.BIAS if net != "VBPU"]
         crossing += [self.band[net] for net in GLOBAL if net not in column.BITS]
-        crossing += [VSS_STRAP, self.columns["AVDD"]]
+        crossing += [self.columns["AVDD"]]
         keepout = [snap(x - CELL_X) for x in crossing]
         return AnalogCell(column.BUSEND, column.netlist(self.sizes), column.BUSEND_PORTS,
                           "DVDD", "DVSS", finger=4.0, exits=exits, keepout=keepout, slide=False,
@@ -69,7 +71,7 @@ class ColumnLayout:
         self.bias_y = snap(-low)
         self.bias_top = snap(high - low)
 
-        self.jog = [snap(self.bias_top + STRIP_GAP + index * JOG_PITCH)
+        self.jog = [snap(self.bias_top + JOG_GAP + index * JOG_PITCH)
                     for index in range(len(GLOBAL))]
 
         router = self._busend_router()
@@ -172,11 +174,13 @@ class ColumnLayout:
         low = snap(self.bias_y + TM1_BIAS_TOP + TM1_SPACE + 0.02)
         self.box(layers.TOPMETAL1, self.shield[0], low, self.shield[1], self.strip_top)
         y = snap(self.bias_y + BIAS_RAILS["VSS"])
+        top = snap(self.bias_top + VSS_VIA)
         self._stack(VSS_STRAP, y)
         self.box(layers.METAL4, VSS_STRAP - M4_HALF, y - VIA_END, VSS_STRAP + M4_HALF,
-                 self.strip_top - 1.0)
-        for index in range(3):
-            self._up(VSS_STRAP, snap(self.jog[-1] + 1.5 + index * 1.5))
+                 top + M5_ISLAND)
+        self._up(VSS_STRAP, top)
+        if top + M5_ISLAND + 0.21 > self.jog[0] - M5_HALF:
+            raise RouteError(f"{column.NAME}: the VSS via runs into the lowest jog")
 
         # straps of AVDD, DVDD and DVSS down to the bottom edge
         for net in ("AVDD", "DVDD", "DVSS"):

@@ -43,8 +43,12 @@ INNER = (("S_FB",), ("S_HOLD",), ("CSA_RST",), ("OUT", "HIT"), ("ADDREN",), ("CS
 # Band of vertical Metal4 lines right of the cells, left to right. VTH is
 # global and driven from outside the column, so it stands next to the quiet
 # VSS column with an empty slot (None) between it and the logic lines.
-BAND = ("VTH", None, "COMP", "MASK", "FREEZE", "COL_RST", "PFI",
-        *(f"AB{bit}" for bit in range(pixel.ADDRESS_BITS)))
+# Neighbouring address lines coupled by 0.7 pF over the column at one slot's
+# pitch, so an empty slot stands between every two of them. COL_RST, which
+# rests during a hit, keeps AB0 off the priority chain, whose rising PFO
+# segments held AB0 up until the ripple had passed.
+BAND = ("VTH", None, "COMP", "MASK", "FREEZE", "PFI", "COL_RST",
+        *sum(((f"AB{bit}", None) for bit in range(pixel.ADDRESS_BITS)), ())[:-1])
 GLOBAL = ("VTH", "MASK", "FREEZE", "COL_RST", *(f"AB{bit}" for bit in range(pixel.ADDRESS_BITS)))
 SUPPLIES = ("AVDD", "DVDD", "DVSS")
 STRAP_VIAS = 5          # TopVia1 joints of each supply column to its strap
