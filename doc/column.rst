@@ -32,23 +32,23 @@ their y in um, as drawn from the committed sizes file.
      - 0 to 36.90
      - the cell ``bias`` of the bias datasheet, lines leaving its top edge
    * - Jogs
-     - 37.90 to 44.50
+     - 38.90 to 45.50
      - the twelve lines of the band turn right on Metal5, one every 0.6 um
    * - Bus end
-     - 45.50 to 54.02
+     - 46.50 to 55.02
      - cell ``busend``: the seven pull-ups on VBPU, under DigiBnd
    * - Rows 63 to 0
-     - 54.82 to 3254.82
-     - row N at 54.82 + (63 - N) x 50
+     - 55.82 to 3255.82
+     - row N at 55.82 + (63 - N) x 50
    * - Chain start
-     - 3254.82 to 3255.72
+     - 3255.82 to 3256.72
      - PFI of row 0 turned to the DVSS column on Metal4
 
 The column is 50 um wide. The bias cell's NWell reaches 0.62 um past the
-left edge, so the drawn box is 50.62 x 3255.72 um.
+left edge, so the drawn box is 50.62 x 3256.72 um.
 
-The band of the pixel (VTH, MASK, FREEZE, COL_RST, PFO and AB0 to AB6 at x
-30.17 to 37.32 um) lies over the MIMs of the bias cell. Under row 63 each of
+The band of the pixel (VTH, MASK, FREEZE, PFO, COL_RST and AB0 to AB6 at x
+30.17 to 40.62 um) lies over the MIMs of the bias cell. Under row 63 each of
 these lines therefore turns right on Metal5 and runs down at x 42.70 to
 48.75 um, on a 0.55 um pitch, where the bias cell has no metal above Metal3,
 to the bottom edge. The bias lines VBP, VCAS, VFB, VBR, VRST and VBN leave the
@@ -116,7 +116,8 @@ edge. AVDD reaches the upper rail of the bias cell through a via stack at x
 
 The VSS shields of the rows abut into one TopMetal1 rail 29.3 um wide from row
 0 to the strip under row 63, which holds the VSS port. A Metal4 strap at x
-38.40 um takes VSS down to the lower rail of the bias cell. The logic, the
+38.40 um, joined to that rail by a TopVia1 just above the bias cell, takes VSS
+down to the lower rail of the bias cell. The logic, the
 priority cells, the pull-downs and the pull-ups return on DVSS. DVSS and VSS
 meet in metal only outside the column, while the substrate joins them in
 every row (Section 6).

@@ -217,13 +217,20 @@ x from the left edge of the pitch.
      - S_FB, S_HOLD, CSA_RST, OUT and HIT on one x (their cells never overlap),
        ADDREN, CSA_RSTB, each from its lowest to its highest track
    * - Band
-     - 30.17 to 37.32
-     - VTH, an empty slot, COMP, MASK, FREEZE, COL_RST, PFI (PFO on the same
-       x), AB0 to AB6, full height except PFI and PFO
+     - 30.17 to 40.62
+     - VTH, an empty slot, COMP, MASK, FREEZE, PFI (PFO on the same x),
+       COL_RST, AB0 to AB6 with an empty slot between every two, full height
+       except PFI and PFO
 
 The band starts 0.8 um right of the comparator's row, the widest cell. VTH
 stands beside the quiet VSS column, with an empty slot between it and COMP,
-because VTH is driven from outside the column. PFI
+because VTH is driven from outside the column. Address lines one slot apart
+coupled by about 0.7 pF over the 64 rows of the column, which let a line held
+high dip under 30 % of DVDD when both its neighbours fell, so every two
+address lines have an empty slot between them. COL_RST, which rests while a
+hit takes the bus, stands between the priority chain and AB0, because the
+rising PFO segments of a ripple held AB0 up beside them (column datasheet).
+PFI
 enters from the top edge and ends at the PFI track of the priority cell, and
 PFO leaves that cell at a lower track and runs to the bottom edge on the same
 x, so that a stack of rows forms the chain. A cell crossed by a line that it
