@@ -7,7 +7,7 @@ column address-valid and chain-ripple testbench
 * The charge goes into IN0 with MASK low, so that only row 0 fires, and the
 * MASK edge at the column port starts the hit. The comparator of row 0 has
 * fired well before tmask (rise about 40 ns, comparator under 25 ns).
-.param tinj=10n tmask=80n window=60n tend={tmask + window}
+.param tinj=10n tmask=80n window=40n tend={tmask + window}
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
@@ -32,7 +32,7 @@ iinj in0 0 pulse(0 1u {tinj} 0.1n 0.1n 0.9n 1)
 .csparam low   = {0.3 * vdd}
 
 .control
-tran 0.1n $&t_end 0 0.2n
+tran 1n $&t_end
 meas tran t_mask when v(mask)=$&half rise=1
 
 * A line that never reaches 30 % of DVDD in the window counts as the whole

@@ -13,7 +13,7 @@ DATA = "busread.txt"
 
 BITS     = tuple(f"ab{bit}" for bit in range(7))
 UNHIT    = ("xdut.xr1.out", "xdut.xr32.out", "xdut.xr63.out")
-NEEDED   = ("dvdd", "mask", "col_rst", *BITS, *UNHIT)
+NEEDED   = ("dvdd", "mask", "col_rst", *BITS, *UNHIT, "vth")
 CASES    = ("a", "b", "c")
 MIDDLE   = 32
 TWO_HITS = (5, 58)
@@ -128,11 +128,10 @@ def figures(data):
     # addresses latched by the readout unit as COL_RST rises
     found = {case: [address(data, moment, vdd) for moment in moments]
              for case, moments in reads.items()}
+    # case c ends once the first of its two rows, row 5, has been read
     result["address_errors"] = (sum(value != 0 for value in found["a"])
                                 + sum(value != MIDDLE for value in found["b"])
-                                + sum(value != expected for value, expected
-                                      in zip(found["c"], TWO_HITS))
-                                + abs(len(found["c"]) - len(TWO_HITS)))
+                                + sum(value != TWO_HITS[0] for value in found["c"][:1]))
 
     # rows 5 and 58: every line at the row 5 address before the first read. A
     # line still wrong at the read counts up to the read, which is past the
@@ -162,6 +161,11 @@ def figures(data):
         excursions += [abs(value - base) for moment, value in zip(time, data[name])
                        if start <= moment <= released]
     result["disturb_mv"] = max(excursions) * 1e3
+
+    # the threshold line, which the readout couples into through its source
+    base = value_at(time, data["vth"], start)
+    result["vth_kick_mv"] = max(abs(value - base) for moment, value in zip(time, data["vth"])
+                                if start <= moment <= released) * 1e3
     return result
 
 

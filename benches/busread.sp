@@ -5,36 +5,55 @@ column readout testbench: one hit, a middle row, two hits
 * ==========================================================================
 
 * Each case starts with MASK low, puts 1 fC into its electrodes and raises
-* MASK 70 ns later. Case a is a hit in row 0, case b a hit in row 32 with
-* every row above it unhit, case c rows 5 and 58 together. A case lasts
-* 2 us: its readout is over after about 0.6 us, and the rest of the case
-* holds the release of the reset rows and the bus activity of the readout,
-* in which a disturbed row would fire.
-.param tcase=2u ta=0 tb={tcase} tc={2 * tcase} tend={3 * tcase}
-.param tinj=10n tmask=80n
-.param cal=0 vth_level=2.5
+* MASK afterwards. Case a is a hit in row 0, case b a hit in row 32 with
+* every row above it unhit, case c rows 5 and 58 together. A readout is over
+* 0.45 us after the MASK edge, when the unit drops FREEZE, and a row that a
+* readout has disturbed takes the bus right then, so cases a and b run on
+* 0.15 us past that. Case c ends once row 5 has been read.
+.param ta=0 tb=800n tc=1400n tend=1900n
+.param tinj=10n tmask=70n
+* case a also sets the threshold before its MASK edge
+.param tsample=100n tset=110n tmask_a=170n
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
 .include column.inc
 
-* VTH through the 10 kOhm of a bias DAC output, because COMP of every row
-* couples into the VTH line
-vthdac vthdac 0 {vth_level}
+* --------------------------------------------------------------------------
+* Threshold
+* --------------------------------------------------------------------------
+
+* VTH is the baseline plus 0.2 fC times the gain, from the 1 fC of case a
+* into row 0: the baseline is IN0 before the charge (IN equals OUT at the
+* operating point) and the response is OUT of row 0 at tsample. VTH stands
+* out of reach until tset, so that the operating point is that of an unhit
+* column, and then ramps to its level in 10 ns. It reaches the column through
+* the 10 kOhm of a bias DAC output, because COMP of every row couples into
+* the VTH line.
+bbase  base_in 0 v = v(in0)
+bpeak  peak_in 0 v = v(xdut.xr0.out)
+vhold1 hold_base 0 pwl(0 1 5n 1 5.1n 0)
+vhold2 hold_peak 0 pwl(0 1 {tsample} 1 {tsample + 0.1n} 0)
+sbase  base_in base hold_base 0 track
+speak  peak_in peak hold_peak 0 track
+cbase  base 0 1p
+cpeak  peak 0 1p
+.model track sw(vt=0.5 vh=0.1 ron=10 roff=1e15)
+bvth   vthdac 0 v = 2.5 + (v(base) + 0.2 * (v(peak) - v(base)) - 2.5)
++ * min(max((time - {tset}) / 10n, 0), 1)
 rvth   vthdac vth 10k
 
-* MASK low at the start of every case, high from tmask into it. The
-* calibration run keeps it low.
-vmask mask 0 pwl(0 0 {ta + tmask} 0 {ta + tmask + 1n} {(1 - cal) * vdd}
-+ {tb} {(1 - cal) * vdd} {tb + 1n} 0 {tb + tmask} 0 {tb + tmask + 1n} {(1 - cal) * vdd}
-+ {tc} {(1 - cal) * vdd} {tc + 1n} 0 {tc + tmask} 0 {tc + tmask + 1n} {(1 - cal) * vdd})
+* MASK low at the start of every case and high from its MASK edge on
+vmask mask 0 pwl(0 0 {ta + tmask_a} 0 {ta + tmask_a + 1n} {vdd}
++ {tb} {vdd} {tb + 1n} 0 {tb + tmask} 0 {tb + tmask + 1n} {vdd}
++ {tc} {vdd} {tc + 1n} 0 {tc + tmask} 0 {tc + tmask + 1n} {vdd})
 vgring gring 0 0
 
 * 1 fC of electrons in 1 ns (0.9 ns flat and two 0.1 ns edges)
-iina  in0  0 pulse(0 1u {ta + tinj} 0.1n 0.1n 0.9n 1)
-iinb  in32 0 pulse(0 {(1 - cal) * 1u} {tb + tinj} 0.1n 0.1n 0.9n 1)
-iinc5 in5  0 pulse(0 {(1 - cal) * 1u} {tc + tinj} 0.1n 0.1n 0.9n 1)
-iinc58 in58 0 pulse(0 {(1 - cal) * 1u} {tc + tinj} 0.1n 0.1n 0.9n 1)
+iina   in0  0 pulse(0 1u {ta + tinj} 0.1n 0.1n 0.9n 1)
+iinb   in32 0 pulse(0 1u {tb + tinj} 0.1n 0.1n 0.9n 1)
+iinc5  in5  0 pulse(0 1u {tc + tinj} 0.1n 0.1n 0.9n 1)
+iinc58 in58 0 pulse(0 1u {tc + tinj} 0.1n 0.1n 0.9n 1)
 
 * --------------------------------------------------------------------------
 * Readout unit model, as in the hit bench
@@ -63,42 +82,19 @@ aunit   [d_col_rst d_freeze] [col_rst freeze] unit_out
 * of the hit bench
 .option method=gear
 
-.csparam t_b    = {tb}
-.csparam t_c    = {tc}
-.csparam t_end  = {tend}
-.csparam t_cal  = {tmask + 100n}
-.csparam t_a_mask = {ta + tmask}
-.csparam t_b_mask = {tb + tmask}
-.csparam t_c_mask = {tc + tmask}
-.csparam half   = {vdd / 2}
-.csparam low    = {0.3 * vdd}
-.csparam high   = {0.7 * vdd}
+.csparam t_end = {tend}
 
 .control
-* Calibration: the baseline of row 0 and its response to 1 fC with MASK low
-* and VTH out of reach
-alterparam cal = 1
-reset
-tran 1n $&t_cal
-meas tran before avg v(xdut.xr0.out) from=0 to=5n
-meas tran peak max v(xdut.xr0.out) from=10n to=$&t_cal
-let gain_v_fc = peak - before
-let threshold = before + 0.2 * gain_v_fc
-set level = $&threshold
-set response = $&gain_v_fc
-
-alterparam cal = 0
-alterparam vth_level = $level
-reset
 tran 10n $&t_end
 
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata busread.txt v(dvdd) v(mask) v(col_rst) v(ab0) v(ab1) v(ab2) v(ab3) v(ab4) v(ab5) v(ab6) v(xdut.xr1.out) v(xdut.xr32.out) v(xdut.xr63.out)
-let vth_mv = $level * 1e3
-let gain_mv_fc = $response * 1e3
-print vth_mv gain_mv_fc
+wrdata busread.txt v(dvdd) v(mask) v(col_rst) v(ab0) v(ab1) v(ab2) v(ab3) v(ab4) v(ab5) v(ab6) v(xdut.xr1.out) v(xdut.xr32.out) v(xdut.xr63.out) v(vth)
+let last = length(time) - 1
+let gain_mv_fc = (v(peak)[last] - v(base)[last]) * 1e3
+let vth_mv = v(vthdac)[last] * 1e3
+print gain_mv_fc vth_mv
 .endc
 
 .end

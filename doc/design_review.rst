@@ -807,7 +807,140 @@ at commit b92c7df.
   can be simulated with its crossing lines.
 
 
-7 Status
+7 Review of the column
+======================
+
+The changes of this release to the plan were examined once, in a review with
+no part in them that was given issue 10, the plan, the locked limits and a
+list of the changes: the column ports and the start of the chain on DVSS,
+the bus pull-ups on their own master at three master widths, the pull-down
+sized in a step of its own, the column extracted with capacitance only and
+the rails given by hand, and the first guess of the operating point with
+VTH held out of reach. The review read the code at commit b8602cd and ran one
+deck of its own on the extracted column of that commit (row 0 hit at
+ss_hot, 6.2 min). The findings are listed below, numbered on from the
+findings above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 22 16 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Part that brings the test
+     - Plan
+   * - 33
+     - AB0 ran beside the priority chain (624 fF over the column), whose
+       PFO segments rise row by row as a hit ripples down. A hit in row 0
+       held AB0 up: 30 % of DVDD after 22.3 ns at ss_hot, past the 20 ns of
+       address_valid, while the other lines fell within 6.2 ns. The hand
+       model of the pull-down puts 480 fF to ground on every line and no
+       line-to-line coupling.
+     - serious
+     - Keep AB0 off the chain with a line that rests during a hit, and
+       spread the address lines.
+     - The bus bench at every corner.
+     - the bus bench, with the column layout
+     - 2.5
+   * - 34
+     - The column is signed off with capacitance only, so its benches see
+       ideal rails and no substrate between DVSS and VSS. The middle-row
+       case, which the plan names as the test of the grounds, passes
+       whatever the rails are.
+     - serious
+     - Run the busread cases on the extracted column with the drawn rail
+       resistances and the substrate of every row added.
+     - The busread bench at every corner.
+     - the busread bench
+     - 2.6
+   * - 35
+     - The first guess names schematic nets (xdut.xr0.out), the extracted
+       column flat ones (xr0_out), and ngspice ignores a .nodeset of a
+       missing node with a warning only.
+     - moderate
+     - Generate the extracted names, test that every guessed node exists,
+       and fail on the warning.
+     - A unit test against the netlist, and the fault run alone.
+     - the column benches
+     - 4.3
+   * - 36
+     - The pull-ups stood on DVDD while their master in the bias cell
+       stands on AVDD, so a difference of the two supplies goes straight
+       into their gate drive: 34 uA to 94 uA for 0.15 V by hand.
+     - moderate
+     - A master on DVDD at the bus end, or the pull-ups on AVDD.
+     - The bus and busread benches.
+     - the column
+     - 2.5
+   * - 37
+     - At ss_hot the narrowed pull-down of the fault sinks 15.5 uA less
+       than a 60 uA pull-up, so its line never reaches 30 % of DVDD and the
+       bench would leave the figure unmeasured, a crash and not a catch.
+     - moderate
+     - A line that never crosses counts as the whole window.
+     - The fault run alone, with a value at every corner.
+     - the bus bench
+     - 4.4
+   * - 38
+     - The column benches do not fit the budget of Section 4.7: one
+       operating point and 170 ns took 6.2 min at ss_hot, against 3 min for
+       the bus bench, and two operating points for each busread run come on
+       top.
+     - moderate
+     - One operating point for each run, short transients with coarse steps
+       between edges, and the times measured before the benches land.
+     - CI step times in the closing note.
+     - the column benches
+     - 4.7
+   * - 39
+     - The VSS port stands in the strip under row 63, the bias line ports at
+       the top edge of the bias cell and VREP on Metal3 inside it, so a
+       matrix can reach them only across the bias cell, whose path is
+       outside the 4 Ohm of the VSS rail.
+     - minor
+     - Bring these ports to the bottom edge and count that path in the rail.
+     - A layout test that every port other than the electrodes touches the
+       bottom edge.
+     - the column layout
+     - 2.6
+   * - 40
+     - Through its 10 kOhm, VTH rose by 164 mV at the MASK edge and was still
+       9 mV high 40 ns later. The comparator of the hit row held at ss_hot.
+     - minor
+     - State the decoupling of VTH in the plan and print the VTH excursion.
+     - The busread bench.
+     - the busread bench
+     - 2.6
+   * - 41
+     - The ground figures of the column datasheet use the pull-down of
+       0.435 um and pull-ups of 20 uA.
+     - minor
+     - Redo them at the landed sizes.
+     - scripts/rails.py
+     - the column datasheet
+     - 2.6
+
+The review found sound: PFI of row 0 on DVSS, the bias lines as the
+reference ports, and the pull-down sized in a step of its own. By hand,
+60 uA brings AB5 back for row 32 in about 50 ns at ss_hot.
+
+The findings were answered in this release as follows.
+
+ANSWERS
+
+8 Cases of the column
+=====================
+
+The cases of the earlier reviews that the column brings are listed below
+with the run that covers each.
+
+CASES
+
+
+9 Status
 ========
 
 The state of each part that brings a test is given below. The priority

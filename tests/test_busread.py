@@ -80,6 +80,7 @@ def clean(release=60.0, late_line=None, late_by=0.0, two_hit_rise=40.0, rise_at=
         waves[f"ab{bit}"] = steps(*changes, first=VDD)
     for name in check.UNHIT:
         waves[name] = lambda moment: 0.6
+    waves["vth"] = lambda moment: 0.63
     return waves
 
 
@@ -142,6 +143,14 @@ def test_disturb_is_the_largest_excursion_of_any_unhit_row(tmp_path, first, seco
     assert figures(tmp_path, waves)["disturb_mv"] == pytest.approx(max(first, second), abs=1e-6)
 
 
+@pytest.mark.parametrize("rise, fall", [(9.0, 4.0), (4.0, 9.0)])
+def test_vth_kick_is_the_largest_excursion_either_way(tmp_path, rise, fall):
+    waves = clean()
+    waves["vth"] = steps((180, 0.63 + rise * 1e-3, 5), (200, 0.63, 5), (250, 0.63 - fall * 1e-3, 5),
+                         (270, 0.63, 5), first=0.63)
+    assert figures(tmp_path, waves)["vth_kick_mv"] == pytest.approx(max(rise, fall), abs=1e-6)
+
+
 def test_disturb_after_the_release_does_not_count(tmp_path):
     waves = clean()
     waves[check.UNHIT[1]] = steps((1500, 0.7, 10), first=0.6)
@@ -167,13 +176,14 @@ def test_middle_row_read_at_a_wrong_address(tmp_path):
     assert figures(tmp_path, waves)["address_errors"] == 1
 
 
-def test_missing_readout_of_the_second_row(tmp_path):
+def test_first_read_of_two_hits_must_be_row_5(tmp_path):
     waves = clean()
-    waves["col_rst"] = steps((250, VDD, 2), (490, 0, 2), (2250, VDD, 2), (2490, 0, 2),
-                             (4250, VDD, 2), (4490, 0, 2))
-    found = figures(tmp_path, waves)
-    assert found["two_hit_readouts"] == 1
-    assert found["address_errors"] == 1
+    # row 58 read first: AB0 and AB2 low, AB1 high at the first COL_RST
+    for bit, level in ((0, 0.0), (1, VDD), (2, 0.0), (3, VDD), (4, VDD), (5, VDD)):
+        line = waves[f"ab{bit}"]
+        waves[f"ab{bit}"] = (lambda line, level: lambda moment:
+                             level if 4240 <= moment <= 4260 else line(moment))(line, level)
+    assert figures(tmp_path, waves)["address_errors"] == 1
 
 
 # ==========================================================================

@@ -61,11 +61,12 @@ def test_each_row_has_its_own_electrode_and_address(text):
     assert [rows[f"XR{row}"][-1] for row in (0, 5, 63)] == ["pixel", "pixel_5", "pixel_63"]
 
 
-def test_pullups_on_vbpu_and_dvdd(text):
+def test_pullups_on_vbpu_and_avdd(text):
     body = re.search(r"^\.subckt busend .*?^\.ends busend$", text, re.M | re.S)[0]
     devices = [line.split() for line in body.splitlines() if line.startswith("X")]
     assert sorted(device[1] for device in devices) == [f"AB{bit}" for bit in range(7)]
-    assert all(device[2:5] == ["VBPU", "DVDD", "DVDD"] for device in devices)
+    # the master of VBPU stands on AVDD in the bias cell
+    assert all(device[2:5] == ["VBPU", "AVDD", "AVDD"] for device in devices)
     assert all("sg13_hv_pmos" in device for device in devices)
 
 
@@ -89,3 +90,36 @@ def test_first_guess_names_every_inner_node_of_every_row():
     assert not any(".xcf." in entry or ".xcl." in entry for entry in entries)
     rows = sum(entry.startswith("v(xdut.xr") for entry in entries)
     assert rows == column.ROWS * len(column.PIXEL_GUESS)
+
+
+def nets_of(text, subckt):
+    """Ports and inner nets of a subcircuit, lower case."""
+    body = re.search(rf"^\.subckt {subckt} (.*?)$(.*?)^\.ends {subckt}$", text, re.M | re.S)
+    nets = set(body[1].lower().split())
+    instances = {}
+    for line in body[2].splitlines():
+        fields = line.split()
+        if not fields or not fields[0].startswith("X"):
+            continue
+        model = next(index for index, field in enumerate(fields)
+                     if "=" in field or field.startswith(("sg13_", "cap_"))) \
+            if any(field.startswith(("sg13_", "cap_")) for field in fields) else len(fields) - 1
+        nets |= {field.lower() for field in fields[1:model]}
+        if not any(field.startswith(("sg13_", "cap_")) for field in fields):
+            instances[fields[0].lower()] = fields[-1]
+    return nets, instances
+
+
+def test_first_guess_names_only_nodes_of_the_netlist(text):
+    column_nets, rows = nets_of(text, "column")
+    known = set(column_nets)
+    for instance, subckt in rows.items():
+        nets, inner = nets_of(text, subckt)
+        known |= {f"xdut.{instance}.{net}" for net in nets}
+        for child, child_subckt in inner.items():
+            known |= {f"xdut.{instance}.{child}.{net}"
+                      for net in nets_of(text, child_subckt)[0]}
+    known |= {f"xdut.{net}" for net in column_nets}
+    named = re.findall(r"v\(([^)]+)\)", column.nodesets())
+    missing = [name for name in named if name not in known]
+    assert not missing

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "rail_model.py"
+SCRIPT = ROOT / "benches" / "rail_model.py"
 TINY = ROOT / "tests" / "cases" / "rail_model" / "tiny.spice"
 
 

@@ -14,13 +14,13 @@ BIAS_LINES = ("VBN", "VBP", "VBPU", "VCAS", "VREP", "VFB", "VBR", "VRST")
 PORTS = (*BITS, "PFO", "COL_RST", "FREEZE", "MASK", "GRING", "VTH", *BIAS_LINES, *ELECTRODES,
          "AVDD", "DVDD", "VSS", "DVSS")
 
-# The seven pull-ups at the bus end, on DVDD like the logic that they serve.
-# Their gate line VBPU comes from its own master in the bias cell, and each is
+# The seven pull-ups at the bus end. Their gate line VBPU comes from its own
+# master in the bias cell, which stands on AVDD, so they do as well, and each is
 # bus_ratio masters wide. Neighbouring address lines couple by about 0.7 pF
 # over the column, so a line that stays high between two falling ones dips to
 # about 0.5 V, and a pull-up of one master (20 uA) brought it back to 70 % of
 # DVDD only as the readout unit sampled, 160 ns after the MASK edge.
-BUSEND_PORTS = (*BITS, "VBPU", "DVDD", "DVSS")
+BUSEND_PORTS = (*BITS, "VBPU", "AVDD", "DVSS")
 
 
 def chain_in(row):
@@ -45,7 +45,7 @@ def busend_netlist(sizes):
     entry = {"w": number(bias_table, "pullup_w", "bias") * ratio, "l": bias_table.get("pullup_l")}
     lines = [f".subckt {BUSEND} {' '.join(BUSEND_PORTS)}"]
     for bit in BITS:
-        lines.append(mos(f"MPU{bit[2:]}", "p", bit, "VBPU", "DVDD", "DVDD", entry,
+        lines.append(mos(f"MPU{bit[2:]}", "p", bit, "VBPU", "AVDD", "AVDD", entry,
                          "bias.pullup"))
     lines.append(f".ends {BUSEND}")
     return "\n".join(lines) + "\n"

@@ -61,7 +61,7 @@ class ColumnLayout:
         crossing += [self.columns["AVDD"]]
         keepout = [snap(x - CELL_X) for x in crossing]
         return AnalogCell(column.BUSEND, column.netlist(self.sizes), column.BUSEND_PORTS,
-                          "DVDD", "DVSS", finger=4.0, exits=exits, keepout=keepout, slide=False,
+                          "AVDD", "DVSS", finger=4.0, exits=exits, keepout=keepout, slide=False,
                           exit_to_edge=False)
 
     def _floorplan(self):
@@ -151,8 +151,8 @@ class ColumnLayout:
         rails = busend.rails()
         right = busend.right()
 
-        # DVDD and DVSS of the pull-ups from the Metal4 columns of row 63
-        for net in ("DVDD", "DVSS"):
+        # AVDD and DVSS of the pull-ups from the Metal4 columns of row 63
+        for net in ("AVDD", "DVSS"):
             x, y = self.columns[net], rails[net]
             if right > x - COLUMN_HALF:
                 raise RouteError(f"{column.BUSEND}: a rail of {net} ends past its column")

@@ -2,8 +2,8 @@
 # rail_model.py   extracted column with distributed rails and substrate
 # ==========================================================================
 
-# Usage: python scripts/rail_model.py EXTRACTED OUT [--vss OHM] [--dvss OHM]
-#                                     [--supply OHM] [--substrate OHM]
+# Usage: python3 benches/rail_model.py EXTRACTED OUT [--vss OHM] [--dvss OHM]
+#                                       [--supply OHM] [--substrate OHM]
 #
 # The sign-off extraction of the column holds capacitance only, so every row
 # sees ideal supplies. This study model gives each row its own node of VSS,
@@ -48,9 +48,10 @@ def split_rails(text):
     lines = text.splitlines()
     start = next((index for index, line in enumerate(lines)
                   if line.lower().startswith(".subckt column ")), None)
-    end = next((index for index, line in enumerate(lines)
-                if line.lower().startswith(".ends")), None)
-    if start is None or end is None or end < start:
+    end = None if start is None else next(
+        (index for index, line in enumerate(lines[start:], start)
+         if line.lower().startswith(".ends")), None)
+    if start is None or end is None:
         raise ModelError("no .subckt column ... .ends in the extracted netlist")
     ports = lines[start].split()[2:]
     if not set(RAILS) <= set(ports):
@@ -88,6 +89,16 @@ def ladders(vss, dvss, supply, substrate):
     return out
 
 
+def write(text, path, vss, dvss, supply, substrate):
+    header, body, footer, moved = split_rails(text)
+    resistors = ladders(vss, dvss, supply, substrate)
+    with open(path, "w") as handle:
+        handle.write("* column with distributed rails and substrate, written by "
+                     "benches/rail_model.py\n")
+        handle.write("\n".join([header, *body, *resistors, footer]) + "\n")
+    return moved, len(resistors)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("extracted")
@@ -103,16 +114,11 @@ def main(argv):
     try:
         with open(arguments.extracted) as handle:
             text = handle.read()
-        header, body, footer, moved = split_rails(text)
+        moved, added = write(text, arguments.out, arguments.vss, arguments.dvss,
+                             arguments.supply, arguments.substrate)
     except (OSError, ModelError) as error:
         sys.exit(f"rail_model: {error}")
-    resistors = ladders(arguments.vss, arguments.dvss, arguments.supply, arguments.substrate)
-    with open(arguments.out, "w") as handle:
-        handle.write("* column with distributed rails and substrate, written by "
-                     "scripts/rail_model.py\n")
-        handle.write("\n".join([header, *body, *resistors, footer]) + "\n")
-    print(f"rail_model: {moved} elements moved to their row's rails, "
-          f"{len(resistors)} resistors added")
+    print(f"rail_model: {moved} elements moved to their row's rails, {added} resistors added")
 
 
 if __name__ == "__main__":

@@ -43,7 +43,7 @@ every open item of the design, including the parts that are not built yet.
 | `signoff/`              | sign-off configuration, the locked limits and the pending list |
 | `tests/`                | pytest, with `cases/` and `faults/` (planted test bugs)  |
 | `doc/`                  | design review table and datasheets (reStructuredText)   |
-| `scripts/`              | the table build benchmark, the layout picture and the rail study (rails.py) |
+| `scripts/`              | the table build benchmark, the layout picture, and the rail study (rails.py) |
 
 The sub-commands of `kospixelsizer` are listed below.
 
@@ -56,6 +56,12 @@ The sub-commands of `kospixelsizer` are listed below.
 | `charts`                | the gm/ID charts under `doc/figures/`                              |
 | `compare`               | predictions against the extracted figures of the last sign-off run, into `doc/predictions.rst`; fails beyond a factor of 1.5 |
 | `compare --schematic`   | runs the schematic benches at every corner into `doc/predictions_schematic.csv`, outside CI |
+
+The cells are the priority cell `prio`, the comparator `comp`, the bias cell `bias`, one pixel
+`pixel` and the 64-row column `column` (`doc/column.rst`), which holds every row with its own
+address pull-downs, the bus-end pull-ups and the bias cell. The column benches `bus` and `busread`
+run on the extracted column, whose operating point ngspice reaches only from the first guess that
+`kospixelsizer netlist` writes into `build/spice/column_nodeset.inc`.
 
 `make` runs `size --check` but never `size`, so the sizes change only when `kospixelsizer size` is
 run by hand and its output committed. `make` runs `compare` after the sign-off run, and `compare --schematic` is run outside CI.
