@@ -63,6 +63,12 @@ else
 end
 let ripple_ns = (t_pfo - t_mask) * 1e9
 print valid_ns ripple_ns capped
+
+* waveforms of the bus end, for the plot of the column datasheet
+set wr_singlescale
+set wr_vecnames
+option numdgt=6
+wrdata bus.txt v(mask) v(ab0) v(ab1) v(ab2) v(ab3) v(ab4) v(ab5) v(ab6) v(pfo)
 .endc
 
 .end
