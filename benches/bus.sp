@@ -14,10 +14,11 @@ vdvdd dvdd 0 {vdd}
 .include column.inc
 
 * Threshold 0.2 fC at the lowest allowed gain (100 mV/fC) over the baseline
-* replica VREP, through the 10 kOhm of a bias DAC output, because COMP of
-* every row couples into the VTH line.
+* replica VREP, through the 1 kOhm of a buffered bias DAC output, because
+* MASK and COMP of every row couple into the VTH line. Through 10 kOhm the
+* MASK edge lifted VTH by 164 mV (design review table, finding 40).
 bvth  vthdac 0 v = v(vrep) + 0.02
-rvth  vthdac vth 10k
+rvth  vthdac vth 1k
 
 vmask    mask    0 pwl(0 0 {tmask} 0 {tmask + 1n} {vdd})
 vfreeze  freeze  0 0

@@ -31,6 +31,9 @@ class BusReadError(Exception):
 def read(path):
     """Columns of the wrdata file by vector name, with time as 'time'."""
     names, rows = wrdata.read(path, BusReadError, scale="time")
+    # the extraction names inner nets flat: xdut.xr1_out for xdut.xr1.out
+    names = [name if not name.startswith("xdut.") else "xdut." + name[5:].replace("_", ".", 1)
+             if "." not in name[5:] else name for name in names]
     missing = [name for name in NEEDED if name not in names]
     if missing:
         raise BusReadError(f"{path}: no column for {' '.join(missing)}")

@@ -28,8 +28,8 @@ vdvdd dvdd 0 {vdd}
 * operating point) and the response is OUT of row 0 at tsample. VTH stands
 * out of reach until tset, so that the operating point is that of an unhit
 * column, and then ramps to its level in 10 ns. It reaches the column through
-* the 10 kOhm of a bias DAC output, because COMP of every row couples into
-* the VTH line.
+* the 1 kOhm of a buffered bias DAC output, because MASK and COMP of every
+* row couple into the VTH line.
 bbase  base_in 0 v = v(in0)
 bpeak  peak_in 0 v = v(xdut.xr0.out)
 vhold1 hold_base 0 pwl(0 1 5n 1 5.1n 0)
@@ -41,7 +41,7 @@ cpeak  peak 0 1p
 .model track sw(vt=0.5 vh=0.1 ron=10 roff=1e15)
 bvth   vthdac 0 v = 2.5 + (v(base) + 0.2 * (v(peak) - v(base)) - 2.5)
 + * min(max((time - {tset}) / 10n, 0), 1)
-rvth   vthdac vth 10k
+rvth   vthdac vth 1k
 
 * MASK low at the start of every case and high from its MASK edge on
 vmask mask 0 pwl(0 0 {ta + tmask_a} 0 {ta + tmask_a + 1n} {vdd}

@@ -74,10 +74,18 @@ def flat(line):
     return PROBE.sub(lambda found: "v(xdut." + found[1].replace(".", "_") + ")", line)
 
 
+def supply_guess(per_line=8):
+    """First guess of the rail nodes of every row: the supplies at vdd."""
+    entries = [f"v(xdut.{rail}_{row})={{vdd}}" for rail in ("AVDD", "DVDD")
+               for row in range(rail_model.ROWS)]
+    return [".nodeset " + " ".join(entries[start:start + per_line])
+            for start in range(0, len(entries), per_line)]
+
+
 def deck(header, netlist):
     lines = inline(DECK.resolve())
     title, body = lines[0], lines[1:]
-    return "\n".join([title, f".include {header}", f".include {netlist}",
+    return "\n".join([title, f".include {header}", f".include {netlist}", *supply_guess(),
                       *(flat(line) for line in body)]) + "\n"
 
 

@@ -394,3 +394,61 @@ devices, and the substrate shared with other columns of a chip were not
 estimated. Finding 25 therefore stays open, and the busread bench must
 carry a link of about 1 kOhm per row between DVSS and VSS, or the logic an
 isolated well.
+
+
+7 Benches
+=========
+
+Both column benches run on the column as extracted by the sign-off, with the
+reference currents on the bias line ports, 100 fF from every electrode to the
+bench ground (a detector returns outside the chip's rails) and 10 fF on every
+bus line at the bus end in place of the readout unit's input. VTH is driven
+through 10 kOhm, the output of a bias DAC, because COMP of every row couples
+into the VTH line (design review table, finding 28). The benches include a
+first guess of the operating point (``build/spice/column_nodeset.inc``),
+because ngspice does not reach the operating point of 64 rows from zero:
+gmin stepping, source stepping and the transient operating point all failed
+with 32 rows and more, with VTH out of reach as well, while 16 rows
+converged. Every time is measured from a port.
+
+7.1 Bus bench
+-------------
+
+The bus bench (``benches/bus.sp``) puts 1 fC into IN0 with MASK low, so that
+only the comparator of row 0 fires, and raises MASK at the column port 70 ns
+later. VTH stands at 20 mV over the baseline replica VREP, which is 0.2 fC at
+the lowest gain that the specification allows (100 mV/fC). address_valid runs
+from MASK crossing DVDD/2 to the last bus line crossing 30 % of DVDD at the
+bus end, chain_ripple from the same edge to PFO crossing DVDD/2. A line that
+has not crossed by the end of the 40 ns window counts as the whole window,
+which is past the limit, so that a weak pull-down fails with a value; the
+bench prints how many lines or outputs were counted so (capped).
+
+BUSFIGURES
+
+7.2 Busread bench
+-----------------
+
+The busread bench (``benches/busread.sp``) answers the hits with a model of
+the readout unit: FREEZE follows AB6 low at once, COL_RST comes after the
+four-cycle wait of 25 MHz (160 ns) and lasts its minimum width of 240 ns, and
+FREEZE drops 40 ns after COL_RST. It runs three cases in one transient, each
+starting with MASK low and the charge, and raising MASK afterwards: row 0
+alone, row 32 alone with every row above it unhit, and rows 5 and 58
+together. VTH is set in the run from the response of row 0 to its charge:
+the baseline is IN0 before the charge (IN equals OUT at the operating point),
+the response is OUT of row 0 90 ns after the charge, and VTH ramps from out
+of reach to the baseline plus 0.2 fC times the gain before the MASK edge of
+the first case. A readout is a rising COL_RST, and the address of each
+readout is read at that edge. A row that a readout disturbs would take the
+bus when the unit drops FREEZE, so the first two cases run on 150 ns past
+that. The third case ends once row 5 has been read.
+
+The sign-off extraction holds no resistance, so the bench runs as a command
+(``benches/busread_rails.py``) on the extracted column with its rails added:
+every row has its own VSS, DVSS, AVDD and DVDD node on a resistor ladder with
+the hand resistances of Section 6 at the corner's resistance entry, and VSS
+and DVSS of every row are joined by 1.01 kOhm of substrate
+(``benches/rail_model.py``).
+
+BUSREADFIGURES

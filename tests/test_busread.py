@@ -243,3 +243,10 @@ def test_missing_or_garbled_file_fails(tmp_path, content, message):
                           text=True)
     assert done.returncode == 1
     assert message in done.stderr
+
+
+def test_flat_names_of_the_extraction_are_read(tmp_path):
+    waves = clean()
+    for name in check.UNHIT:
+        waves[name.replace(".out", "_out")] = waves.pop(name)
+    assert figures(tmp_path, waves)["readouts"] == 1

@@ -36,11 +36,14 @@ def test_deck_writes_out_its_includes_and_flat_probes():
     assert lines[0].startswith("column readout testbench")
     assert lines[1:3] == [".include header.spice", ".include rails.spice"]
     assert not any(line.lower().startswith(".include") for line in lines[3:])
+    assert lines[3].startswith(".nodeset v(xdut.AVDD_0)={vdd}")
     # the first guess and the probes name the extracted nets
     assert "v(xdut.xr0_out)=0.584" in text
     assert "v(xdut.xr32_out)" in text and "v(xdut.xr32.out)" not in text
     assert "v(xdut.pfo0)=0" in text
     assert "cdet63 in63 0 100f" in text
+    # the supply nodes of the rows start at vdd
+    assert "v(xdut.AVDD_63)={vdd}" in text and "v(xdut.DVDD_0)={vdd}" in text
 
 
 def test_include_loop_fails(tmp_path):
