@@ -55,9 +55,10 @@ to the bottom edge. The bias lines VBP, VCAS, VFB, VBR, VRST and VBN leave the
 top edge of the bias cell at the x of the pixel (0.5 to 5.5 um) and run
 straight up through every row. VBPU (6.5 um) ends at the pull-ups.
 
-The pull-ups are PMOS current sources on DVDD, one for each address line,
+The pull-ups are PMOS current sources on AVDD, one for each address line,
 with their gates on VBPU, whose 4.0/1.0 um master in the bias cell takes
-20 uA. Each pull-up is three masters wide (12.0/1.0 um, 60 uA). Neighbouring
+20 uA. They stand on AVDD with their master, so that a difference of the two
+supplies does not enter their gate drive (design review table, finding 36). Each pull-up is three masters wide (12.0/1.0 um, 60 uA). Neighbouring
 address lines lie 0.25 um apart over 3.2 mm and couple by about 0.7 pF (pex
 of the column), against about 0.15 pF from a line to the supplies. A line
 that stays high between two falling ones, as AB5 does for row 32, therefore
@@ -112,7 +113,7 @@ benches do with ideal sources (bias datasheet).
 AVDD, DVDD and DVSS run on the 1.64 um TopMetal1 straps and 1 um Metal4
 columns of the rows, and the straps go on over the bias cell to the bottom
 edge. AVDD reaches the upper rail of the bias cell through a via stack at x
-41.78 um. The pull-ups take DVDD and DVSS from the Metal4 columns of row 63.
+41.78 um. The pull-ups take AVDD and DVSS from the Metal4 columns of row 63.
 
 The VSS shields of the rows abut into one TopMetal1 rail 29.3 um wide from row
 0 to the strip under row 63, which holds the VSS port. A Metal4 strap at x
@@ -403,8 +404,10 @@ Both column benches run on the column as extracted by the sign-off, with the
 reference currents on the bias line ports, 100 fF from every electrode to the
 bench ground (a detector returns outside the chip's rails) and 10 fF on every
 bus line at the bus end in place of the readout unit's input. VTH is driven
-through 10 kOhm, the output of a bias DAC, because COMP of every row couples
-into the VTH line (design review table, finding 28). The benches include a
+through 1 kOhm, the output of a buffered bias DAC, because MASK and COMP of
+every row couple into the VTH line (design review table, findings 28 and
+40). Through 10 kOhm the MASK edge lifted VTH by 164 mV, with a time constant
+of about 15 ns, so the column needs VTH from a source of 1 kOhm or less. The benches include a
 first guess of the operating point (``build/spice/column_nodeset.inc``),
 because ngspice does not reach the operating point of 64 rows from zero:
 gmin stepping, source stepping and the transient operating point all failed

@@ -929,7 +929,49 @@ reference ports, and the pull-down sized in a step of its own. By hand,
 
 The findings were answered in this release as follows.
 
-ANSWERS
+- Finding 33 is fixed. The band of the pixel now has an empty slot between
+  every two address lines and COL_RST, which rests during a hit, between the
+  chain and AB0 (commit f435e8d). The bus bench on the extracted column gave
+  8.55 ns, 13.62 ns and 5.85 ns (tt, ss_hot, ff_cold) in a run of ``signoff
+  sim signoff/column.toml bus`` at that commit, inside the 17.4 ns that the
+  binding margin leaves. The hand model still puts 480 fF to ground on every
+  line and no coupling, and gives 9.91 ns at ss_hot, 0.73 of the extracted
+  figure. chain_ripple (stretch) stays missed: 21.6 ns, 31.1 ns and 15.1 ns
+  in the same run.
+- Finding 34 stays open. A command bench that ran the busread cases on the
+  extracted column with the rail ladder and the substrate of
+  ``benches/rail_model.py`` did not reach its operating point at tt, and was
+  dropped. A hand run of the model (row 32 hit, tt, 20 uA pull-ups, commit
+  b8602cd) moved OUT of row 0 by 6.1 mV against 3.2 mV with ideal rails, under
+  the 27 mV of the 0.2 fC threshold. The column datasheet, Section 6, gives
+  the static estimate at the landed sizes: at most 1.67 mV of VSS rise
+  against the 2 mV of the plan.
+- Finding 35 is answered. The sign-off writes the included first guess into
+  each run deck with the extracted names (run deck of the bus bench:
+  ``v(xdut.xr0_out)=0.584``, and no warning of a missing node in its log).
+  The review's deck had included the schematic names itself. A unit test
+  checks every guessed node against the netlist of the column. The busread
+  bench takes its baseline from IN0 and its gain from its own row 0.
+- Finding 36 is fixed: the pull-ups stand on AVDD with their master (commit
+  9b7f1de).
+- Finding 37 is fixed: a line that has not crossed counts as the whole
+  window, and the bench prints how many did not (capped). The fault run
+  alone at commit fc21a5a (``signoff run signoff/column.toml --only faults``)
+  gave 59.5 ns at tt and ss_hot from the 60 ns window of that commit, with
+  one line and seven lines counted so. That run could not judge the catch,
+  because the clean column of the same run had been rebuilt during it.
+- Finding 38 is measured and stays open. A run of the bus deck by hand at tt
+  took 4.1 min (447 time points, 2019 iterations, 0.115 s each), against
+  3 min. A relative tolerance of 3e-3 halved the iterations but moved the
+  chain ripple from 21.5 ns to 13.1 ns, so it was not taken. The busread
+  bench now needs one operating point. Its run time is in the closing note
+  of issue 10.
+- Finding 39 stays open (minor). The ports of the bias lines, VREP and VSS
+  were not moved in this release.
+- Finding 40 is taken up: VTH is driven through 1 kOhm, and busread prints
+  the VTH excursion (vth_kick_mv).
+- Finding 41 is redone in the column datasheet, Section 6, at the landed
+  sizes (0.56 um pull-down, 60 uA pull-ups).
 
 8 Cases of the column
 =====================
