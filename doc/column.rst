@@ -131,7 +131,7 @@ The figure below shows the bottom 106 um of the column: the bias cell with
 its MIMs, the jogs, the bus end and the lowest rows. It was made by
 ``$PYTHON_EXE scripts/layout_picture.py build/gds/column.gds
 doc/figures/column_busend.png -1 -1 51 106 700`` from the layout of commit
-2b06456.
+a672f0b.
 
 .. image:: figures/column_busend.png
    :width: 60 %
@@ -252,9 +252,13 @@ resistor marker. The resistance between the two nodes is solved from the
 resistor network of the .res.ext file. The extracted figures lie 1.1 % to
 1.3 % above the hand figures at both corners.
 
-All figures of this section come from ``.venv/bin/python scripts/rails.py
---extract --pulldown --substrate`` at commit c618474, after ``make netlist
-layout`` at that commit. The run takes about 95 s.
+The rail figures of this section come from ``.venv/bin/python
+scripts/rails.py --extract --pulldown --substrate`` at commit c618474, after
+``make netlist layout`` at that commit (about 95 s). The pull-down current
+and the VSS rise of Sections 6.1 and 6.2 come from ``scripts/rails.py
+--pulldown --substrate`` on the sizes of commit fc21a5a (0.56 um pull-down,
+60 uA pull-ups); that run gave 1.01 kOhm of substrate for each row and the
+same rail figures.
 
 6.1 Pull-down current in DVSS
 -----------------------------
@@ -262,8 +266,8 @@ layout`` at that commit. The run takes about 95 s.
 Row 0 has a pull-down on every address line, so a hit in row 0 discharges
 all seven lines into DVSS at once. The current was taken from a transient
 run of ngspice with the kit's models. The deck holds seven sg13_hv_nmos of
-W 0.435 um and L 0.45 um (the sizes file), each discharging 0.6 pF from
-DVDD against a 20 uA pull-up, with the gates stepped to DVDD in 0.2 ns and
+W 0.56 um and L 0.45 um (the sizes file), each discharging 0.6 pF from
+DVDD against a 60 uA pull-up, with the gates stepped to DVDD in 0.2 ns and
 the sources joined through the hand DVSS resistance of the corner (typ at
 tt, wcs at ss_hot, bcs at ff_cold). The peak comes at the gate step. The
 ideal step makes it an upper bound, since the logic drives the gates more
@@ -281,19 +285,19 @@ gate step to half of DVDD on a line.
      - Line fall (ns)
    * - tt
      - 31.8
-     - 1.68
-     - 53.5
-     - 5.05
+     - 2.12
+     - 67.4
+     - 4.84
    * - ss_hot
      - 37.1
-     - 1.16
-     - 42.9
-     - 7.12
+     - 1.47
+     - 54.4
+     - 7.44
    * - ff_cold
      - 26.5
-     - 2.37
-     - 62.9
-     - 3.73
+     - 2.97
+     - 78.7
+     - 3.42
 
 6.2 Substrate between DVSS and VSS
 ----------------------------------
@@ -363,38 +367,38 @@ current to the VSS port.
      - Largest VSS rise of an unhit row (mV)
    * - tt
      - 0
-     - 33.6
-     - 1.26 (row 1)
+     - 42.5
+     - 1.58 (row 1)
    * - tt
      - 32
-     - 16.9
-     - 0.85 (row 0)
+     - 21.4
+     - 1.06 (row 0)
    * - ss_hot
      - 0
-     - 25.7
-     - 1.10 (row 1)
+     - 32.6
+     - 1.38 (row 1)
    * - ss_hot
      - 32
-     - 12.9
-     - 0.73 (row 0)
+     - 16.4
+     - 0.92 (row 0)
    * - ff_cold
      - 0
-     - 41.8
-     - 1.34 (row 1)
+     - 52.5
+     - 1.67 (row 1)
    * - ff_cold
      - 32
-     - 21.0
-     - 0.90 (row 0)
+     - 26.4
+     - 1.12 (row 0)
 
-The largest rise, 1.34 mV at ff_cold, is 67 % of the 2 mV that equals the
+The largest rise, 1.67 mV at ff_cold, is 84 % of the 2 mV that equals the
 0.2 fC threshold (kospixelsizer architecture, Section 2.6). With the link
-fitted to Magic's network it is 1.31 mV. These are static figures from the
+fitted to Magic's network it is 1.64 mV. These are static figures from the
 peak current. The rise lasts about the line fall time (4 ns to 7 ns), and
 the response of the CSA to so short a step, the substrate under the CSA
 devices, and the substrate shared with other columns of a chip were not
 estimated. Finding 25 therefore stays open, and the busread bench must
 carry a link of about 1 kOhm per row between DVSS and VSS, or the logic an
-isolated well.
+isolated well (Section 7.2).
 
 
 7 Benches

@@ -979,16 +979,54 @@ The findings were answered in this release as follows.
 The cases of the earlier reviews that the column brings are listed below
 with the run that covers each.
 
-CASES
+.. list-table::
+   :header-rows: 1
+   :widths: 14 60
+
+   * - Case
+     - Run that covers it
+   * - Finding 2
+     - The pull-ups stand on VBPU with their own master in the bias cell
+       (cell ``busend``). bus_disturb and column_single_hit are printed by
+       the busread bench, which does not yet complete on the extracted
+       column (signoff/pending, the busread rows). A hand run with row 32
+       hit (tt, commit b8602cd) moved the unhit OUTs by at most 3.2 mV with
+       ideal rails.
+   * - Finding 6
+     - The narrowed fault (0.3/0.965 um) is drawn and extracted in its own
+       build, and the bus bench gave 59.5 ns at tt and ss_hot, where the
+       lines never reached 30 % of DVDD in the window (faults run at commit
+       fc21a5a). The CI run gives the catch at every corner.
+   * - Finding 7
+     - The bus bench times everything from MASK at the column port to the
+       bus end and PFO ports, and probes no inner net. The busread bench
+       probes OUT of rows 1, 32 and 63 and row 0, which no fault run
+       simulates.
+   * - Finding 11
+     - two_hit_ns of the busread bench, not measured yet (busread rows in
+       signoff/pending). The pull-ups are 60 uA, and AB5 of row 32 came back
+       to 70 % of DVDD 48 ns after the MASK edge (hand run, tt, commit
+       b8602cd).
+   * - Finding 14
+     - DVSS and VSS are apart up to the bus end, and the VSS rail is 2.03 Ohm
+       (typ) and 2.36 Ohm (wcs) from row 0 to its port (column datasheet,
+       Section 6). The middle-row case of the busread bench does not complete
+       yet.
+   * - Finding 15
+     - The pull-down is sized in a step of its own (0.56 um at L 0.45 um), and
+       the bus bench runs at every corner (address_valid).
+   * - Case 2 of Section 2
+     - Every electrode of the column has 100 fF to the bench ground in the
+       bus and busread benches (``benches/column.inc``).
 
 
 9 Status
 ========
 
 The state of each part that brings a test is given below. The priority
-cell, the comparator, the bias cell and the pixel are drawn and clean in DRC
-and LVS under ``signoff``, and the pixel rows are judged on the extracted
-pixel. Every netlist and layout is generated from the sizes file.
+cell, the comparator, the bias cell, the pixel and the column are drawn and
+clean in DRC and LVS under ``signoff``, the pixel rows are judged on the
+extracted pixel and the bus rows on the extracted column. Every netlist and layout is generated from the sizes file.
 
 .. list-table::
    :header-rows: 1
@@ -1027,13 +1065,17 @@ pixel. Every netlist and layout is generated from the sizes file.
      - built, clean in DRC and LVS, every row N drawable
      - findings 1, 3, 4, 19, 25, 29
    * - Column layout
+     - built, clean in DRC and LVS, extracted with capacitance only
+     - findings 2, 6, 7, 11, 14, 15, 23 to 25, 32 to 41, cases 2 and 3
+   * - Bus and busread benches
+     - bus built and run at every corner; busread built, stopped by the
+       simulator after the first reset (signoff/pending)
+     - findings 2, 6, 7, 11, 14, 15, 34, 37, 38, 40, case 2
+   * - Scurve bench
      - not built
-     - findings 2, 6 to 8, 11, 14, 23 to 25, 32, cases 2 and 3
-   * - Bus, busread and scurve benches
-     - not built
-     - findings 2, 6 to 8, 11, 13 to 15, cases 2 and 3
+     - findings 8, 13
    * - Crossings run
-     - biaslines, comp, csa, current, hit and couple benches run, bus benches not built
+     - biaslines, comp, csa, current, hit and couple benches run, bus and busread benches not run
      - findings 1, 3
    * - Column readout unit co-simulation
      - next release
