@@ -6,11 +6,10 @@ import gdstk
 
 from ..cells import column
 from . import bias as bias_layout, layers, lines
-from .analog import M4_HALF, M5_ISLAND, TOPVIA_HALF, AnalogCell
+from .analog import M4_HALF, M5_ISLAND, AnalogCell
 from .pixel import (CELL_GAP, CELL_X, CENTRE, COLUMN_HALF, PITCH, RING_WIDTH, STRAP_WIDTH,
-                    TM1_SPACE, PixelLayout, Placed)
-from .row import M2_HALF, M2_LENGTH, M3_HALF, M3_LENGTH, RAIL_HALF, VIA_END, RouteError, label
-from .row import rectangle, snap, via
+                    TM1_SPACE, PixelLayout, Placed, rail_stack, up_to_topmetal)
+from .row import M3_HALF, RAIL_HALF, VIA_END, RouteError, label, rectangle, snap, via
 
 # --------------------------------------------------------------------------
 # Floorplan, um
@@ -132,19 +131,10 @@ class ColumnLayout:
             self.box(layers.METAL4, right - M4_HALF, 0.0, right + M4_HALF, y + VIA_END)
 
     def _stack(self, x, y):
-        """Metal1 at (x, y) up to Metal4."""
-        via(self.top, layers.VIA1, x, y)
-        self.box(layers.METAL2, x - M2_LENGTH / 2, y - M2_HALF, x + M2_LENGTH / 2, y + M2_HALF)
-        via(self.top, layers.VIA2, x, y)
-        self.box(layers.METAL3, x - M3_LENGTH / 2, y - M3_HALF, x + M3_LENGTH / 2, y + M3_HALF)
-        via(self.top, layers.VIA3, x, y)
+        rail_stack(self.top, x, y)
 
     def _up(self, x, y):
-        """Metal4 at (x, y) up to TopMetal1."""
-        via(self.top, layers.VIA4, x, y)
-        self.box(layers.METAL5, x - M5_ISLAND, y - M5_ISLAND, x + M5_ISLAND, y + M5_ISLAND)
-        self.box(layers.TOPVIA1, x - TOPVIA_HALF, y - TOPVIA_HALF, x + TOPVIA_HALF,
-                 y + TOPVIA_HALF)
+        up_to_topmetal(self.top, x, y)
 
     def _draw_supplies(self):
         busend = self.busend

@@ -69,6 +69,26 @@ COMP_NETS = {"INP": "OUT", "INN": "VTH"}
 PRIO_NETS = {"VSS": "DVSS"}
 
 
+def rail_stack(cell, x, y):
+    """Vias from a Metal1 rail at y up to Metal4 at x."""
+    via(cell, layers.VIA1, x, y)
+    cell.add(rectangle(layers.METAL2, x - M2_LENGTH / 2, y - M2_HALF, x + M2_LENGTH / 2,
+                       y + M2_HALF))
+    via(cell, layers.VIA2, x, y)
+    cell.add(rectangle(layers.METAL3, x - M3_LENGTH / 2, y - M3_HALF, x + M3_LENGTH / 2,
+                       y + M3_HALF))
+    via(cell, layers.VIA3, x, y)
+
+
+def up_to_topmetal(cell, x, y):
+    """Metal4 at (x, y) up to TopMetal1."""
+    via(cell, layers.VIA4, x, y)
+    cell.add(rectangle(layers.METAL5, x - M5_ISLAND, y - M5_ISLAND, x + M5_ISLAND,
+                       y + M5_ISLAND))
+    cell.add(rectangle(layers.TOPVIA1, x - TOPVIA_HALF, y - TOPVIA_HALF, x + TOPVIA_HALF,
+                       y + TOPVIA_HALF))
+
+
 class Placed:
     """A cell of the pixel with its router, its offset and its nets in the pixel."""
 
@@ -298,20 +318,12 @@ class PixelLayout:
 
     def _stack(self, x, y, top):
         """Vias from a Metal1 rail at y up to Metal4 at x, or further to TopMetal1."""
-        via(self.top, layers.VIA1, x, y)
-        self.box(layers.METAL2, x - M2_LENGTH / 2, y - M2_HALF, x + M2_LENGTH / 2, y + M2_HALF)
-        via(self.top, layers.VIA2, x, y)
-        self.box(layers.METAL3, x - M3_LENGTH / 2, y - M3_HALF, x + M3_LENGTH / 2, y + M3_HALF)
-        via(self.top, layers.VIA3, x, y)
+        rail_stack(self.top, x, y)
         if top:
             self._up(x, y)
 
     def _up(self, x, y):
-        """Metal4 at (x, y) up to TopMetal1."""
-        via(self.top, layers.VIA4, x, y)
-        self.box(layers.METAL5, x - M5_ISLAND, y - M5_ISLAND, x + M5_ISLAND, y + M5_ISLAND)
-        self.box(layers.TOPVIA1, x - TOPVIA_HALF, y - TOPVIA_HALF, x + TOPVIA_HALF,
-                 y + TOPVIA_HALF)
+        up_to_topmetal(self.top, x, y)
 
     def _draw_supplies(self):
         rails = {}
