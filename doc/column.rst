@@ -431,7 +431,80 @@ has not crossed by the end of the 40 ns window counts as the whole window,
 which is past the limit, so that a weak pull-down fails with a value; the
 bench prints how many lines or outputs were counted so (capped).
 
-BUSFIGURES
+The figures below come from ``signoff sim signoff/column.toml bus --corner
+ss_hot,tt,ff_cold -j 1`` at commit 533f9ad, whose benches are those of
+47755cc, on the column extracted with capacitance only, and from ``signoff
+sim signoff/column.toml bus --schematic --corner tt,ss_hot,ff_cold -j 2`` at
+commit 23c2b95, where VTH still came through 10 kOhm. chain_ripple is a
+stretch row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 10 10 10 8
+
+   * - Row (figure), netlist
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Unit
+   * - address_valid (bus.valid_ns), extracted
+     - at most 20
+     - 8.51
+     - 13.62
+     - 5.81
+     - ns
+   * - chain_ripple (bus.ripple_ns), extracted
+     - at most 20
+     - 21.55
+     - 31.26
+     - 15.06
+     - ns
+   * - address_valid (bus.valid_ns), schematic
+     - at most 20
+     - 1.10
+     - 1.77
+     - 0.75
+     - ns
+   * - chain_ripple (bus.ripple_ns), schematic
+     - at most 20
+     - 10.40
+     - 14.62
+     - 7.52
+     - ns
+
+No line was counted as the whole window (capped is 0 in every run). AB0 is
+the last line at every corner, 13.6 ns after the MASK edge at ss_hot, and AB6
+the next at 9.0 ns. The other five lines cross 30 % of DVDD 4.8 ns to 5.7 ns
+after the edge. A pulled line settles at about 0.25 V against its pull-up.
+The schematic has no wiring, so its address time is only that of the logic
+and the pull-down on its own drains.
+
+chain_ripple misses its stretch limit at tt and ss_hot on the extracted
+column. It starts at the MASK edge, so it holds the hit path of row 0 and
+the MASK wire to it besides the 63 rows of the chain. At ss_hot, 31.3 ns is
+0.50 ns a row against the 0.31 ns that the project row row_ripple leaves to
+one priority cell, and the extracted wiring adds 16.6 ns to the schematic's
+14.6 ns. The ripple does not enter the address time of a single hit, but it
+sets how long a lower hit row drives the bus beside a higher one, as rows 5
+and 58 do in the busread bench.
+
+The figure below shows the seven lines, MASK and PFO at the bus end at
+ss_hot, drawn by ``.venv/bin/python scripts/bus_plot.py BUS_TXT
+doc/figures/bus_lines_ss_hot.png TITLE`` from the bus.txt of the ss_hot run
+of commit 533f9ad.
+
+.. image:: figures/bus_lines_ss_hot.png
+   :width: 80 %
+
+One corner of the extracted bus bench took 250 s (ss_hot) to 287 s (tt) on
+this machine, shared with other work, against the 3 minutes of the plan. A
+copy of the ss_hot run with ngspice's resource count spent 12 s reading the
+netlists, 74 s on the operating point and 110 s on the 120 ns transient (438
+time points, 114 of them rejected). Nearly all of the operating point is
+matrix loading while the first guess holds the nodes (41 iterations against
+45 ms an iteration in the transient), so fewer nodes in the first guess
+would shorten it most.
 
 7.2 Busread bench
 -----------------
