@@ -531,4 +531,45 @@ the hand resistances of Section 6 at the corner's resistance entry, and VSS
 and DVSS of every row are joined by 1.01 kOhm of substrate
 (``benches/rail_model.py``).
 
-BUSREADFIGURES
+On the extracted column the bench does not complete yet. Hand runs of the
+sign-off deck of the bench at tt (run decks of commits fc21a5a and 9b7f1de,
+ngspice 45 with KLU) gave the results below, with the window of case a cut
+to 600 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 60
+
+   * - Integration
+     - Result
+   * - gear, 10 ns largest step (the bench)
+     - stopped with a time step too small about 55 ns after COL_RST rose (at
+       303 ns and 392 ns in two timings of the cases)
+   * - gear, readout unit of analog sources in place of the XSPICE gates
+     - ran to 600 ns, bus not released
+   * - trapezoidal, 10 ns and 1 ns largest step
+     - ran to 600 ns; the comparator of row 0 stays with COMP at 1.36 V to
+       1.84 V and its node b at 1.64 V from about 50 ns after COL_RST on,
+       HIT stays high and the bus is never released
+
+At the held state the devices on node b drive 0.5 uA into it and the output
+inverter 16 uA into COMP, and only gates and capacitors load both nodes
+(ngspice operating point of those devices with the nodes held at the
+values of the run). The held state is therefore no solution of the
+circuit. The comparator as extracted alone falls 54 ns after the same input
+step (OUT from 0.766 V to 0.565 V against VTH at 0.591 V), and the hit bench
+counts one readout on the extracted pixel. The busread rows stay open in
+``signoff/pending``, with a reason that starts 'tool:'.
+
+7.3 Hand runs of the address lines and the rail model
+------------------------------------------------------
+
+Two hand runs of the extracted column at tt with row 32 hit (layout of
+commit b8602cd: 60 uA pull-ups, 0.56 um pull-down, the band before the
+empty slots) show the coupling of the address lines and the rails. AB5,
+which row 32 holds high between AB4 and AB6, dipped to 0.90 V and was back
+above 70 % of DVDD 48.5 ns after the MASK edge. With pull-ups of one
+master width (20 uA) it had dipped to 0.47 V and stood at 2.32 V 160 ns
+after the edge. OUT of the unhit rows 0 and 31 moved by at most 3.2 mV in
+450 ns with ideal rails, and by 6.1 mV on the rail model of
+``benches/rail_model.py`` (Section 7.2), against the 27 mV of the threshold.
