@@ -18,6 +18,7 @@ CASES    = ("a", "b", "c")
 MIDDLE   = 32
 TWO_HITS = (5, 58)
 LOW, HIGH = 0.3, 0.7
+LATCH    = 5e-9        # s before the COL_RST crossing, the length of its edge
 
 
 class BusReadError(Exception):
@@ -128,8 +129,9 @@ def figures(data):
     result = {"readouts": len(reads["a"]), "middle_readouts": len(reads["b"]),
               "two_hit_readouts": len(reads["c"])}
 
-    # addresses latched by the readout unit as COL_RST rises
-    found = {case: [address(data, moment, vdd) for moment in moments]
+    # addresses latched by the readout unit just before COL_RST rises, because
+    # the rising COL_RST couples into AB0 beside it
+    found = {case: [address(data, max(moment - LATCH, time[0]), vdd) for moment in moments]
              for case, moments in reads.items()}
     # case c ends once the first of its two rows, row 5, has been read
     result["address_errors"] = (sum(value != 0 for value in found["a"])

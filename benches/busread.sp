@@ -76,7 +76,10 @@ afreeze d_busy d_freeze hold
 .model both   d_and(rise_delay=1n fall_delay=1n)
 .model hold   d_buffer(rise_delay=1n fall_delay=440n)
 aunit   [d_col_rst d_freeze] [col_rst freeze] unit_out
-.model unit_out dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
+* The unit drives COL_RST and FREEZE with 5 ns edges: with 2 ns edges gear
+* stopped on a time step too small at the reset, at ff_cold in the hit bench
+* once the pixel band had changed, and in the busread bench at tt and ff_cold.
+.model unit_out dac_bridge(out_low=0 out_high={vdd} t_rise=5n t_fall=5n)
 
 * Gear integration, because the trapezoidal rule stalled at the reset edges
 * of the hit bench

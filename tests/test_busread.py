@@ -250,3 +250,11 @@ def test_flat_names_of_the_extraction_are_read(tmp_path):
     for name in check.UNHIT:
         waves[name.replace(".out", "_out")] = waves.pop(name)
     assert figures(tmp_path, waves)["readouts"] == 1
+
+
+def test_address_is_read_before_the_col_rst_edge_lifts_ab0(tmp_path):
+    waves = clean()
+    line = waves["ab0"]
+    # COL_RST rises at 250 ns and lifts AB0 of row 0 to mid level for 3 ns
+    waves["ab0"] = lambda moment: 1.6 if 250 <= moment < 253 else line(moment)
+    assert figures(tmp_path, waves)["address_errors"] == 0
