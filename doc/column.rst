@@ -573,3 +573,83 @@ master width (20 uA) it had dipped to 0.47 V and stood at 2.32 V 160 ns
 after the edge. OUT of the unhit rows 0 and 31 moved by at most 3.2 mV in
 450 ns with ideal rails, and by 6.1 mV on the rail model of
 ``benches/rail_model.py`` (Section 7.2), against the 27 mV of the threshold.
+
+
+8 Rows
+======
+
+The rows that the column benches print are listed below with the
+clean-clone CI run of commit 46fd437 (``bash .ci/run``, extracted column,
+capacitance only). The busread rows were not measured in that run (Section
+7.2) and stand open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 10 10 10 12
+
+   * - Row (figure)
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Verdict
+   * - address_valid (bus.valid_ns)
+     - at most 20 ns
+     - 8.51
+     - 13.62
+     - 5.81
+     - met
+   * - chain_ripple (bus.ripple_ns)
+     - at most 20 ns, stretch
+     - 21.55
+     - 31.26
+     - 15.06
+     - missed
+   * - column_single_hit (busread.readouts)
+     - exactly 1
+     - --
+     - --
+     - --
+     - open
+   * - middle_single_hit (busread.middle_readouts)
+     - exactly 1
+     - --
+     - --
+     - --
+     - open
+   * - bus_address_errors (busread.address_errors)
+     - at most 0
+     - --
+     - --
+     - --
+     - open
+   * - two_hit_valid (busread.two_hit_ns)
+     - at most 100 ns, stretch
+     - --
+     - --
+     - --
+     - open
+   * - bus_release (busread.release_ns)
+     - at most 100 ns, stretch
+     - --
+     - --
+     - --
+     - open
+   * - bus_disturb (busread.disturb_mv)
+     - stretch, no limit
+     - --
+     - --
+     - --
+     - open
+
+In the tt run of that CI the bench read the first two cases before it
+stopped: one readout of row 0 (COL_RST at 336.9 ns, the lines back over
+70 % of DVDD 66 ns to 83 ns later) and one of row 32 (COL_RST at 1037.5 ns),
+with AB5 back over 70 % of DVDD 18 ns after the MASK edge of case b. The
+addresses read as undecided, because the post script read them at the
+COL_RST crossing, where the rising COL_RST lifts AB0 beside it. It now
+reads them 5 ns earlier (commit 76d7da1).
+
+The planted fault narrowed_bus_pulldown (0.3/0.965 um) gave 39.5 ns, the
+whole window, at tt (two lines did not reach 30 % of DVDD) and at ss_hot
+(none did) in the same CI run.
