@@ -650,6 +650,16 @@ addresses read as undecided, because the post script read them at the
 COL_RST crossing, where the rising COL_RST lifts AB0 beside it. It now
 reads them 5 ns earlier (commit 76d7da1).
 
+In the clean-clone CI run of commit 76d7da1, with 5 ns edges from the
+readout unit model, ngspice stopped at 1.79 us at tt (57 ns after the
+COL_RST of case c) and at 386 ns at ff_cold. The post script on the tt
+record up to that point gives: one readout in each case, the addresses 0, 32
+and 5 read right, two_hit_ns 155.5 ns (AB0 and AB2 back over 70 % of DVDD
+only after row 58 let go), release_ns 241.8 ns, disturb_mv 10.7 mV and
+vth_kick_mv 83.8 mV. The release figure holds a dip of AB0 under 70 % of
+DVDD when COL_RST falls beside it at 580 ns; the lines themselves were back
+over 70 % 66 ns to 83 ns after COL_RST rose.
+
 The planted fault narrowed_bus_pulldown (0.3/0.965 um) gave 39.5 ns, the
 whole window, at tt (two lines did not reach 30 % of DVDD) and at ss_hot
 (none did) in the same CI run.
