@@ -660,6 +660,13 @@ vth_kick_mv 83.8 mV. The release figure holds a dip of AB0 under 70 % of
 DVDD when COL_RST falls beside it at 580 ns; the lines themselves were back
 over 70 % 66 ns to 83 ns after COL_RST rose.
 
+At ss_hot the same run went through all three cases, but the post script
+refused the record, because two time points of the waveform file printed
+alike at seven digits, and the figures were left unmeasured. With that one
+point dropped, the post script gives one readout in each case, the
+addresses right, two_hit_ns 164.4 ns, release_ns 248.5 ns (with the same
+dip of AB0), disturb_mv 9.4 mV and vth_kick_mv 81.8 mV.
+
 The planted fault narrowed_bus_pulldown (0.3/0.965 um) gave 39.5 ns, the
 whole window, at tt (two lines did not reach 30 % of DVDD) and at ss_hot
 (none did) in the same CI run.
