@@ -669,4 +669,5 @@ dip of AB0), disturb_mv 9.4 mV and vth_kick_mv 81.8 mV.
 
 The planted fault narrowed_bus_pulldown (0.3/0.965 um) gave 39.5 ns, the
 whole window, at tt (two lines did not reach 30 % of DVDD) and at ss_hot
-(none did) in the same CI run.
+(none did), and 29.05 ns at ff_cold, in the clean-clone CI run of commit
+76d7da1, where the sign-off counted it caught (faults 3 of 3).
