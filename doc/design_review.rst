@@ -783,6 +783,9 @@ at commit b92c7df.
   the COL_RST edge, and the readout unit model now drives COL_RST and
   FREEZE with 2 ns edges in place of 1 ns, with which it runs at every
   corner.
+- The release time of finding 26 also sets a dead time after every readout,
+  in which a new charge is partly or wholly lost. The pixel datasheet,
+  Section 1, states it, and Section 2 gives the pedestal window.
 - Finding 27 is accepted in part. The comparator current in the targets is
   read from the drawn comparator (comp bench), so pixel_ua checks only the
   CSA model around it. Once the hit bench read the settled pedestal

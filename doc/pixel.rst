@@ -76,12 +76,17 @@ sizes file, which ``kospixelsizer size`` writes (Section 4).
 
 The Mf gate selector drives G from one of three sources. While CSA_RST is
 high a transmission gate connects G to VRST (about 2 V), which discharges Cf
-in a few nanoseconds. While HIT is high and CSA_RST is low an NMOS holds G at
-VSS, so the charge stays on Cf until it is read. Otherwise G reaches VFB
+in a few nanoseconds. While HIT is high and CSA_RST is low an NMOS holds G
+at VSS, so the charge stays on Cf until it is read. Otherwise G reaches VFB
 through a switch and a starve device biased by VBR, which passes about 2 nA.
-At the end of a reset G therefore falls from VRST to VFB over about a
-microsecond, and the CSA loop removes the channel charge of Mf as it
-arrives. The selector logic is static CMOS on DVDD.
+At the end of a reset G therefore falls slowly from VRST to VFB, and the CSA
+loop removes the channel charge of Mf as it arrives. On the extracted pixel
+of commit c8df89c, in hand runs of the hit bench, G came within 10 mV of its
+operating point about 6.6 us after COL_RST fell at tt (design review,
+findings 26 and 27). Until G is back at VFB, Mf holds the CSA in strong
+feedback and drains part or all of a new charge, so the pixel cannot take a
+new hit for about that time after each readout. The selector logic is static
+CMOS on DVDD.
 
 The comparator has a PMOS input pair (INP = OUT, INN = VTH) on a PMOS tail
 biased by VBN, an NMOS mirror load, an NMOS common-source second stage with a
@@ -157,8 +162,10 @@ lines far sooner than the column's. The readout unit model sees AB6
 fall, asserts FREEZE at once, waits four cycles of 25 MHz (160 ns), and
 drives COL_RST for its minimum width of 240 ns. FREEZE drops 40 ns after
 COL_RST. The model is held in reset until 1 us after the supply ramp, as a
-chip's unit is. The count is the number of COL_RST pulses, and the pedestal
-is OUT 6 us after the charge minus OUT before it, divided by the response.
+chip's unit is. The count is the number of COL_RST pulses. The pedestal is
+the mean of OUT from 13.5 us to 14 us after the charge, once the Mf gate has
+settled, minus its mean over the 1 us before the charge, divided by the
+response and taken in magnitude.
 
 The startup figure is the time from the end of the supply ramp to the last
 time OUT is 10 mV or more off its baseline, taken from the first run up to
