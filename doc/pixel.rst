@@ -76,8 +76,8 @@ sizes file, which ``kospixelsizer size`` writes (Section 4).
 
 The Mf gate selector drives G from one of three sources. While CSA_RST is
 high a transmission gate connects G to VRST (about 2 V), which discharges Cf
-in a few nanoseconds. While HIT is high and CSA_RST is low an NMOS holds G
-at VSS, so the charge stays on Cf until it is read. Otherwise G reaches VFB
+in a few nanoseconds. While HIT is high and CSA_RST is low an NMOS holds G at
+VSS, so the charge stays on Cf until it is read. Otherwise G reaches VFB
 through a switch and a starve device biased by VBR, which passes about 2 nA.
 At the end of a reset G therefore falls slowly from VRST to VFB, and the CSA
 loop removes the channel charge of Mf as it arrives. On the extracted pixel
